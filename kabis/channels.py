@@ -1,3 +1,6 @@
+import json
+import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -5,8 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = ROOT / "channels"
 
+PREFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+))(?:[eE]([-+]?\d+))?([fpnumkMG]?)")
+VALUES = ("f0_hz", "q", "cap_f")
 
-class ChannelError(ValueError):
+
+class InputError(ValueError):
+    pass
+
+
+class ChannelError(InputError):
     pass
 
 
@@ -18,22 +29,61 @@ class Channel:
     cap_f: float
 
 
+def parse_number(text, name):
+    """A positive finite number written as 2000, 2e3 or 2k. The SI prefixes f to G are case-sensitive (m is milli, M is mega)."""
+    match = NUMBER.fullmatch(text.strip()) if isinstance(text, str) else None
+    if match is None:
+        raise InputError(f"{name}: {text!r} is not a number such as 2k, 2000 or 2e3")
+    mantissa, exponent, prefix = match.groups()
+    value = float(f"{mantissa}e{exponent or 0}") * PREFIXES[prefix]
+    if not math.isfinite(value):
+        raise InputError(f"{name}: {text!r} is not finite")
+    if value <= 0:
+        raise InputError(f"{name}: {text!r} must be greater than zero")
+    return value
+
+
+def available(folder=CHANNELS):
+    return sorted(path.stem for path in Path(folder).glob("*.toml"))
+
+
+def shown(value):
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
+
+
+def positive_value(path, values, key):
+    value = values[key]
+
+    # TOML true is an int to Python, and would pass as 1.0
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ChannelError(f"{path}: {key} = {shown(value)} is not a number")
+    if not math.isfinite(value):
+        raise ChannelError(f"{path}: {key} = {shown(value)} is not finite")
+    if value <= 0:
+        raise ChannelError(f"{path}: {key} = {shown(value)} must be positive")
+    return float(value)
+
+
 def load(name, folder=CHANNELS):
     if not name or not name.isalnum():
         raise ChannelError(f"bad channel name {name!r}: letters and digits only, such as f2k")
     path = Path(folder) / f"{name}.toml"
     if not path.is_file():
-        raise ChannelError(f"no channel file {path}")
+        raise ChannelError(f"no channel file {path}; the channels are {', '.join(available(folder)) or 'none'}")
     try:
         values = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ChannelError(f"{path}: {error}") from None
-    missing = [key for key in ("f0_hz", "q", "cap_f") if key not in values]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ChannelError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+    missing = [key for key in VALUES if key not in values]
     if missing:
         raise ChannelError(f"{path}: missing {', '.join(missing)}")
-    channel = Channel(name, float(values["f0_hz"]), float(values["q"]), float(values["cap_f"]))
-    if channel.f0_hz <= 0 or channel.q <= 0 or channel.cap_f <= 0:
-        raise ChannelError(f"{path}: f0_hz, q and cap_f must be positive")
+    channel = Channel(name, *(positive_value(path, values, key) for key in VALUES))
     if values.get("name", name) != name:
         raise ChannelError(f"{path}: names channel {values['name']!r}, not {name!r}")
     return channel

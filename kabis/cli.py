@@ -1,9 +1,19 @@
 import argparse
+import os
+import signal
 import subprocess
 import sys
 
-from . import build, channels, spice
+from . import benches, build, channels, spice
 from .build import ROOT
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose errors take one line."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
 
 
 def check_environment(channel_name):
@@ -11,32 +21,98 @@ def check_environment(channel_name):
     spice.pdk_root()
 
 
+def relative(path):
+    try:
+        return path.relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def wrote(paths):
+    for path in paths:
+        print(f"wrote {relative(path)}", flush=True)
+
+
+# LAYOUT
+def layout_outputs(channel_name):
+    values = build.load_sizing(channel_name)
+    cell = values["cell"]
+    folder = build.BUILD / channel_name
+    paths = [folder / f"{cell}.spice", folder / f"{cell}_sizing.md", build.sizing_path(channel_name)]
+    paths += [build.BUILD / "benches" / cell / f"{bench}.sp" for bench in benches.SPLITTER_BENCHES]
+    return paths + [build.BUILD / "gds" / f"{cell}.gds"]
+
+
+def stop(process):
+    """Interrupt make and its steps in their own process group and drop what they print while they stop."""
+    try:
+        os.killpg(process.pid, signal.SIGINT)
+        process.communicate(timeout=60)
+    except ProcessLookupError:
+        process.wait()
+    except (KeyboardInterrupt, subprocess.TimeoutExpired):
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+
+
+def run_make(channel_name):
+    """Run make in its own session, so that Ctrl-C reaches kabis alone and ends in one line."""
+    command = ["make", "-s", "-C", str(ROOT), f"CHANNEL={channel_name}", "layout"]
+    process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        for line in process.stderr:
+            sys.stderr.write(line)
+        return process.wait()
+    except KeyboardInterrupt:
+        stop(process)
+        raise
+
+
+def snapshot(channel_name):
+    folders = [build.BUILD / channel_name, build.BUILD / "benches", build.BUILD / "gds"]
+    return {path: path.stat().st_mtime_ns for folder in folders if folder.is_dir() for path in folder.rglob("*") if path.is_file()}
+
+
 def command_layout(args):
     check_environment(args.channel)
-    result = subprocess.run(["make", "-C", str(ROOT), f"CHANNEL={args.channel}", "layout"])
-    return result.returncode
+    print(f"kabis layout: building channel {args.channel} with make: sizing, netlist, bench decks and GDS", flush=True)
+    before = snapshot(args.channel)
+    returncode = run_make(args.channel)
+    if returncode:
+        return returncode
+
+    # The steps name what they write; make skips a step whose files are current
+    for path in layout_outputs(args.channel):
+        if not path.is_file():
+            raise FileNotFoundError(f"make finished but {relative(path)} is missing")
+        if before.get(path) == path.stat().st_mtime_ns:
+            print(f"up to date {relative(path)}")
+    return 0
 
 
+# STEPS
 def command_netlist(args):
     check_environment(args.channel)
+    print(f"sizing the splitter of {args.channel} from ngspice sweeps of the kit's models, about a minute", flush=True)
     result = build.size(args.channel)
     print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, I_BIAS {result.ibias * 1e9:.3f} nA, "
           f"loop PMOS {result.loop.w:g}/{result.loop.l:g}")
+    folder = build.BUILD / args.channel
+    wrote([folder / f"{result.cell}.spice", folder / f"{result.cell}_sizing.md", build.sizing_path(args.channel)])
     return 0
 
 
 def command_benches(args):
     check_environment(args.channel)
-    for path in build.bench_decks(args.channel):
-        print(path.relative_to(ROOT))
+    wrote(build.bench_decks(args.channel))
     return 0
 
 
 def command_gds(args):
     check_environment(args.channel)
     from .layout import splitter
-    path = splitter.build(build.load_sizing(args.channel), build.BUILD / "gds")
-    print(path.relative_to(ROOT))
+    print(f"drawing the layout of {args.channel} from its sizing", flush=True)
+    wrote([splitter.build(build.load_sizing(args.channel), build.BUILD / "gds")])
     return 0
 
 
@@ -47,26 +123,63 @@ def command_signoff(args):
     return subprocess.run(["signoff", "run", "signoff/biquad.toml"], cwd=ROOT).returncode
 
 
+# CURVES
+def command_curves(args):
+    from . import curves
+
+    kind = curves.parse_kind(args.kind)
+    order = curves.parse_order(args.order, kind)
+    qs = curves.parse_q(args.q)
+    f0_hz = channels.parse_number(args.f0, "--f0") if args.f0 is not None else None
+
+    proofs = curves.proofs_for(kind)
+    result = curves.family(kind, order, qs, f0_hz)
+    checks, held = curves.peak_checks(result)
+    for line in curves.table(result) + [f"sympy: {text}: {'proved' if proved else 'NOT PROVED'}" for text, proved in proofs] + checks:
+        print(line)
+    wrote(curves.write(result))
+    return 0 if held and all(proved for _, proved in proofs) else 1
+
+
+# COMMAND
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kabis", description="Sized, trimmable and laid-out log-domain biquads on sky130")
+    parser = Parser(prog="kabis", description="Sized, trimmable and laid-out log-domain biquads on sky130",
+                    epilog=f"Channel files in channels/: {', '.join(channels.available())}.")
     commands = parser.add_subparsers(dest="command", required=True)
+    channel_help = f"channel file in channels/: {', '.join(channels.available())}"
     for name, function, text in (
-        ("layout", command_layout, "build the netlist, benches and GDS of a channel"),
-        ("netlist", command_netlist, "size the splitter and write its netlist and report"),
-        ("benches", command_benches, "write the bench decks from the sizing"),
-        ("gds", command_gds, "draw the layout from the sizing"),
+        ("layout", command_layout, "run make: the netlist, sizing report and JSON in build/CHANNEL/, "
+                                   "the bench decks in build/benches/ and the GDS in build/gds/"),
+        ("netlist", command_netlist, "size the splitter and write its netlist, sizing report and JSON to build/CHANNEL/"),
+        ("benches", command_benches, "write the bench decks from the sizing to build/benches/"),
+        ("gds", command_gds, "draw the layout from the sizing into build/gds/"),
     ):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("--channel", required=True, help="channel name, such as f2k")
+        command = commands.add_parser(name, help=text, description=text)
+        command.add_argument("--channel", required=True, help=channel_help)
         command.set_defaults(function=function)
-    command = commands.add_parser("signoff", help="build everything and run the sign-off")
+
+    text = "build everything and run signoff run signoff/biquad.toml, which writes build/signoff/"
+    command = commands.add_parser("signoff", help=text, description=text)
     command.set_defaults(function=command_signoff)
+
+    text = ("print the DAPGF, OZGF, lowpass or 2-pole 1-zero response for each Q and write its CSV "
+            "and plot to build/curves/")
+    command = commands.add_parser("curves", help=text, description=text)
+    command.add_argument("--kind", required=True, help="dapgf, ozgf, lowpass or 2p1z (the last two of order 1)")
+    command.add_argument("--order", help="the order N, 1 or more (1 for lowpass and 2p1z)")
+    command.add_argument("--q", required=True, help="one Q (5), a list (1,2,5,10) or a range A:B[:STEP] (1:10)")
+    command.add_argument("--f0", help="f0 in Hz (2k, 2000 or 2e3); without it the frequency is over f0")
+    command.set_defaults(function=command_curves)
+
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (channels.ChannelError, spice.SimulationError, FileNotFoundError) as error:
+    except (channels.InputError, spice.SimulationError, FileNotFoundError) as error:
         print(f"kabis: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("kabis: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -247,8 +247,8 @@ def test_garbled_files_fail(tmp_path, capsys, content, says):
     path.write_bytes(content)
     with pytest.raises(check.Unreadable, match=says):
         check.check(path)
-    assert check.main([str(path)]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "layout check failed: 1 fault in 1 file"
+    assert check.main([str(path)]) == 2
+    assert capsys.readouterr().out.splitlines()[-1] == "layout check could not run: 1 of 1 file unreadable"
 
 
 def test_truncated_gds_fails(clean, tmp_path):
@@ -259,4 +259,4 @@ def test_truncated_gds_fails(clean, tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    assert check.main([str(tmp_path / "none.gds")]) == 1
+    assert check.main([str(tmp_path / "none.gds")]) == 2

@@ -283,24 +283,29 @@ def plural(count, word):
 
 
 def main(argv=None):
+    """Exit 0 when every file passes, 1 on a layout fault, and 2 when a file can't be read, so a broken input never reads as a faulty layout."""
     parser = argparse.ArgumentParser(prog="python3 -m kabis.layout.check",
                                      description="Check that every device row lies in its own closed p+ tap ring and ends in a dummy at each side")
     parser.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
     args = parser.parse_args(argv)
 
-    results, faults = [], []
+    results, faults, unreadable = [], [], []
     for path in args.gds:
         try:
             result = check(path)
         except Unreadable as error:
-            faults.append(f"{path}: {error}")
+            unreadable.append(f"{path}: not checked: {error}")
             continue
         results.append(result)
         faults.extend(f"{path}: {fault}" for fault in result.faults)
 
+    for line in faults + unreadable:
+        print(line)
+    if unreadable:
+        checked = f"; {plural(len(faults), 'fault')} in the others" if results else ""
+        print(f"layout check could not run: {len(unreadable)} of {plural(len(args.gds), 'file')} unreadable{checked}")
+        return 2
     if faults:
-        for fault in faults:
-            print(fault)
         print(f"layout check failed: {plural(len(faults), 'fault')} in {plural(len(args.gds), 'file')}")
         return 1
     names = str(results[0].path) if len(results) == 1 else plural(len(results), "file")

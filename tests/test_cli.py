@@ -1,0 +1,306 @@
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from kabis import benches, build, channels, cli
+from kabis.layout import assembly, check, splitter
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+CHANNEL = {"f0_hz": "2000.0", "q": "5.0", "cap_f": "4e-12"}
+
+
+def channel_file(folder, name, **changed):
+    lines = [f"{key} = {value}" for key, value in (CHANNEL | changed).items()]
+    (folder / f"{name}.toml").write_text("\n".join(lines) + "\n")
+
+
+# CHANNEL VALUES
+@pytest.mark.parametrize("key, value, says", [
+    ("f0_hz", '"abc"', 'f0_hz = "abc" is not a number'),
+    ("f0_hz", '"2k"', 'f0_hz = "2k" is not a number'),
+    ("cap_f", "{ value = 4e-12 }", "cap_f = {'value': 4e-12} is not a number"),
+    ("cap_f", "[4e-12]", "cap_f = [4e-12] is not a number"),
+    ("f0_hz", "nan", "f0_hz = nan is not finite"),
+    ("f0_hz", "inf", "f0_hz = inf is not finite"),
+    ("cap_f", "-inf", "cap_f = -inf is not finite"),
+    ("q", "true", "q = true is not a number"),
+    ("q", "false", "q = false is not a number"),
+    ("q", "0", "q = 0 must be positive"),
+    ("q", "-0.0", "q = -0.0 must be positive"),
+    ("f0_hz", "-2000.0", "f0_hz = -2000.0 must be positive"),
+    ("q", "1979-05-27", "q = datetime.date(1979, 5, 27) is not a number"),
+    ("f0_hz", '"2\\n000"', 'f0_hz = "2\\n000" is not a number'),
+])
+def test_channel_value_of_wrong_type_fails_in_one_line(tmp_path, key, value, says):
+    channel_file(tmp_path, "typed", **{key: value})
+    with pytest.raises(channels.ChannelError) as error:
+        channels.load("typed", tmp_path)
+    assert str(error.value) == f"{tmp_path / 'typed.toml'}: {says}"
+    assert "\n" not in str(error.value)
+
+
+def test_channel_values_just_inside_their_limits(tmp_path):
+    channel_file(tmp_path, "edge", f0_hz="2000", q="1e-300", cap_f="5e-324")
+    channel = channels.load("edge", tmp_path)
+    assert (channel.f0_hz, channel.q, channel.cap_f) == (2000.0, 1e-300, 5e-324)
+    assert all(type(value) is float for value in (channel.f0_hz, channel.q, channel.cap_f))
+
+
+def test_unreadable_channel_file_fails(tmp_path):
+    (tmp_path / "binary.toml").write_bytes(b"\xff\xfe\x00q = 5")
+    with pytest.raises(channels.ChannelError, match="cannot read"):
+        channels.load("binary", tmp_path)
+
+
+def test_missing_channel_names_the_channels():
+    with pytest.raises(channels.ChannelError, match="the channels are f2k, f6k"):
+        channels.load("nokit")
+
+
+# NUMBERS
+@pytest.mark.parametrize("text, value", [
+    ("2k", 2e3), ("2000", 2e3), ("2e3", 2e3), ("2E3", 2e3), ("2.5k", 2.5e3), (" 6k ", 6e3),
+    ("4p", 4e-12), ("1.5M", 1.5e6), ("3m", 3e-3), (".5", 0.5), ("+1", 1.0), ("5e-324", 5e-324),
+])
+def test_parse_number_accepts(text, value):
+    assert channels.parse_number(text, "--f0") == value
+
+
+@pytest.mark.parametrize("text, says", [
+    ("0", "must be greater than zero"), ("-0", "must be greater than zero"), ("-2k", "must be greater than zero"),
+    ("0.0e5", "must be greater than zero"), ("1e-400", "must be greater than zero"),
+    ("nan", "is not a number"), ("inf", "is not a number"), ("1e400", "is not finite"), ("2e308", "is not finite"),
+    ("", "is not a number"), ("k", "is not a number"), ("2kHz", "is not a number"), ("2 k", "is not a number"),
+    ("2kk", "is not a number"), ("0x10", "is not a number"), ("1_000", "is not a number"), ("1e", "is not a number"),
+    ("2K", "is not a number"), (None, "is not a number"),
+])
+def test_parse_number_rejects(text, says):
+    with pytest.raises(channels.InputError, match=says) as error:
+        channels.parse_number(text, "--f0")
+    assert str(error.value).startswith("--f0: ")
+    assert "\n" not in str(error.value)
+
+
+# FILE MODES
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o027, 0o640), (0o077, 0o600), (0o002, 0o664)])
+def test_written_files_get_the_usual_mode(tmp_path, mask, mode):
+    old = os.umask(mask)
+    try:
+        path = build.write_atomic(tmp_path / "deck.sp", "* deck\n")
+    finally:
+        os.umask(old)
+    assert path.stat().st_mode & 0o777 == mode
+    assert [one.name for one in tmp_path.iterdir()] == ["deck.sp"]
+
+
+# STEPS NAME THEIR FILES
+@pytest.fixture
+def built(tmp_path, monkeypatch):
+    """A build folder in tmp_path holding the sizing of f2k, from the layout tests' case file."""
+    monkeypatch.setattr(build, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    sizing = {"cell": "splitter_f2k", "io_top": 2.556e-9, "ibias": 0.639e-9, "k": 0.25, "f0_hz": 2000.0,
+              **json.loads((CASES / "splitter_sizing.json").read_text())}
+    path = build.sizing_path("f2k")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(sizing))
+    return tmp_path / "build"
+
+
+def test_benches_and_gds_name_every_file(built, capsys):
+    old = os.umask(0o022)
+    try:
+        assert cli.main(["benches", "--channel", "f2k"]) == 0
+        assert cli.main(["gds", "--channel", "f2k"]) == 0
+    finally:
+        os.umask(old)
+    lines = capsys.readouterr().out.splitlines()
+    decks = [f"wrote build/benches/splitter_f2k/{bench}.sp" for bench in benches.SPLITTER_BENCHES]
+    assert lines == decks + ["drawing the layout of f2k from its sizing", "wrote build/gds/splitter_f2k.gds"]
+    for line in decks + ["wrote build/gds/splitter_f2k.gds"]:
+        assert (built.parent / line.split()[1]).stat().st_mode & 0o777 == 0o644
+
+
+def test_netlist_says_what_it_does_and_names_every_file(built, capsys, monkeypatch):
+    def size(channel_name):
+        folder = build.BUILD / channel_name
+        for name in ("splitter_f2k.spice", "splitter_f2k_sizing.md", "splitter_f2k.json"):
+            build.write_atomic(folder / name, "x\n")
+        return SimpleNamespace(cell="splitter_f2k", io=1.825e-9, ibias=0.639e-9, loop=SimpleNamespace(w=42, l=0.5))
+
+    monkeypatch.setattr(build, "size", size)
+    assert cli.main(["netlist", "--channel", "f2k"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "sizing the splitter of f2k from ngspice sweeps of the kit's models, about a minute",
+        "splitter_f2k: Io 1.825 nA, I_BIAS 0.639 nA, loop PMOS 42/0.5",
+        "wrote build/f2k/splitter_f2k.spice",
+        "wrote build/f2k/splitter_f2k_sizing.md",
+        "wrote build/f2k/splitter_f2k.json",
+    ]
+
+
+def test_layout_names_the_files_that_make_kept(built, capsys, monkeypatch):
+    outputs = cli.layout_outputs("f2k")
+    for path in outputs:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not path.exists():
+            path.write_text("x\n")
+
+    def make(channel_name):
+        print("wrote build/gds/splitter_f2k.gds")
+        gds = build.BUILD / "gds" / "splitter_f2k.gds"
+        os.utime(gds, ns=(gds.stat().st_mtime_ns + 10 ** 9,) * 2)
+        return 0
+
+    monkeypatch.setattr(cli, "run_make", make)
+    assert cli.main(["layout", "--channel", "f2k"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "kabis layout: building channel f2k with make: sizing, netlist, bench decks and GDS"
+    assert lines[1] == "wrote build/gds/splitter_f2k.gds"
+    assert lines[2:] == [f"up to date {path.relative_to(built.parent)}" for path in outputs[:-1]]
+
+
+def test_layout_fails_when_make_leaves_a_file_out(built, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "run_make", lambda channel_name: 0)
+    assert cli.main(["layout", "--channel", "f2k"]) == 2
+    err = capsys.readouterr().err
+    assert err == "kabis: make finished but build/f2k/splitter_f2k.spice is missing\n"
+
+
+# HELP
+def test_help_says_what_each_command_writes(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    out = " ".join(capsys.readouterr().out.split())
+    for name, writes in [("layout", "build/gds/"), ("netlist", "build/CHANNEL/"), ("benches", "build/benches/"),
+                         ("gds", "build/gds/"), ("signoff", "build/signoff/"), ("curves", "build/curves/")]:
+        assert f" {name} " in out and writes in out.split(f" {name} ", 1)[1]
+
+
+def test_channel_help_lists_the_channel_files(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["layout", "--help"])
+    assert "channel file in channels/: f2k, f6k" in capsys.readouterr().out
+
+
+def test_usage_error_takes_one_line(capsys):
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["layout"])
+    assert exit.value.code == 2
+    assert capsys.readouterr().err == "kabis layout: the following arguments are required: --channel\n"
+
+
+# CTRL-C
+# A stand-in Makefile whose layout step prints a traceback when it is interrupted
+MAKEFILE = """layout:
+\t{python} -c 'import os, time; print("step running", os.getpid(), flush=True); time.sleep(60)'
+"""
+LAYOUT = """import sys
+from pathlib import Path
+from kabis import cli
+cli.ROOT = Path(sys.argv[1])
+sys.exit(cli.main(["layout", "--channel", "f2k"]))
+"""
+
+
+def layout_with_makefile(folder, makefile):
+    (folder / "Makefile").write_text(makefile)
+    return subprocess.Popen([sys.executable, "-c", LAYOUT, str(folder)], cwd=ROOT, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, start_new_session=True)
+
+
+def gone(pid, seconds=10):
+    deadline = time.monotonic() + seconds
+    while time.monotonic() < deadline:
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            return True
+        time.sleep(0.05)
+    return False
+
+
+def test_ctrl_c_during_layout_stops_in_one_line(tmp_path):
+    process = layout_with_makefile(tmp_path, MAKEFILE.format(python=sys.executable))
+    try:
+        assert process.stdout.readline().startswith("kabis layout: building channel f2k")
+        running = process.stdout.readline().split()
+        assert running[:2] == ["step", "running"]
+
+        # the terminal sends SIGINT to its foreground process group, which holds kabis but not make
+        os.killpg(process.pid, signal.SIGINT)
+        out, err = process.communicate(timeout=30)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+    assert process.returncode == 130
+    assert err == "kabis: interrupted\n"
+    assert out == ""
+    assert gone(int(running[2])), "the step was still running after kabis stopped"
+
+
+def test_layout_passes_make_errors_through(tmp_path):
+    process = layout_with_makefile(tmp_path, "layout:\n\t@echo 'step failed' >&2; exit 3\n")
+    out, err = process.communicate(timeout=30)
+    assert process.returncode == 2
+    assert err.splitlines() == ["step failed", "make: *** [Makefile:2: layout] Error 3"]
+
+
+# LAYOUT CHECK EXIT STATUS
+def run_check(*paths):
+    return subprocess.run([sys.executable, "-m", "kabis.layout.check", *map(str, paths)], capture_output=True, text=True)
+
+
+def test_check_of_a_missing_file_has_its_own_status(tmp_path):
+    missing = tmp_path / "none.gds"
+    done = run_check(missing)
+    assert done.returncode == 2
+    assert done.stdout.splitlines() == [
+        f"{missing}: not checked: cannot open: No such file or directory",
+        "layout check could not run: 1 of 1 file unreadable",
+    ]
+
+
+def test_check_of_an_unreadable_file_has_its_own_status(tmp_path, capsys):
+    locked = tmp_path / "locked.gds"
+    locked.write_bytes(b"\x00\x06\x00\x02")
+    locked.chmod(0)
+    if os.access(locked, os.R_OK):
+        # root reads any file, so a garbled stream stands in for an unreadable one
+        locked.write_bytes(b"GDS\n")
+    assert check.main([str(locked)]) == 2
+    assert capsys.readouterr().out.splitlines()[-1] == "layout check could not run: 1 of 1 file unreadable"
+
+
+def test_check_of_a_faulty_and_an_unreadable_file(tmp_path, capsys):
+    sizing = {"cell": "splitter_check", **json.loads((CASES / "splitter_sizing.json").read_text())}
+    drawn = splitter.build_splitter(sizing)
+    faulty = assembly.write_gds(drawn.top, tmp_path / "faulty.gds")
+    layout = db.Layout()
+    layout.read(str(faulty))
+    top = layout.top_cell()
+    ring = layout.cell("loop_ring")
+    for instance in [one for one in top.each_inst() if one.cell_index == ring.cell_index()]:
+        instance.delete()
+    assembly.write_gds(top, faulty)
+
+    assert check.main([str(faulty)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "layout check failed: 1 fault in 1 file"
+
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"GDS\n")
+    assert check.main([str(faulty), str(garbled)]) == 2
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"{faulty}: guard ring missing around row 4 of 4")
+    assert lines[1] == f"{garbled}: not checked: not a GDS stream: it does not start with a HEADER record"
+    assert lines[2] == "layout check could not run: 1 of 2 files unreadable; 1 fault in the others"
