@@ -2,6 +2,7 @@ CHANNEL ?= f2k
 PYTHON ?= python3
 KABIS = $(PYTHON) -m kabis.cli
 CELL = splitter_$(CHANNEL)
+CORE = core_$(CHANNEL)
 
 .PHONY: all layout netlist benches gds test clean
 .DELETE_ON_ERROR:
@@ -10,12 +11,15 @@ all: layout
 
 layout: gds benches
 
-netlist: build/$(CHANNEL)/$(CELL).json
+netlist: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json
 
 build/$(CHANNEL)/$(CELL).json: channels/$(CHANNEL).toml kabis/sizing.py kabis/spice.py kabis/layout/splitter.py templates/cells/splitter.sp.j2
 	$(KABIS) netlist --channel $(CHANNEL)
 
-benches: build/$(CHANNEL)/$(CELL).json
+build/$(CHANNEL)/$(CORE).json: build/$(CHANNEL)/$(CELL).json kabis/core.py kabis/sizing.py kabis/spice.py templates/cells/core.sp.j2
+	$(KABIS) core --channel $(CHANNEL)
+
+benches: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json
 	$(KABIS) benches --channel $(CHANNEL)
 
 gds: build/gds/$(CELL).gds

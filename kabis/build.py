@@ -4,7 +4,7 @@ import tempfile
 from dataclasses import asdict
 from pathlib import Path
 
-from . import benches, channels, sizing, spice
+from . import benches, channels, core, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -47,6 +47,22 @@ def size(channel_name):
     write_atomic(folder / f"{result.cell}_sizing.md", sizing.report(result))
     write_atomic(sizing_path(channel_name), json.dumps(asdict(result), indent=2))
     return result
+
+
+def core_sizing_path(channel_name):
+    return BUILD / channel_name / f"core_{channel_name}.json"
+
+
+def size_core(channel, splitter_values):
+    """Size the core from the splitter's sizing and write its netlist, report and JSON; nothing half-written."""
+    folder = BUILD / channel.name
+    result = core.size_core(channel, splitter_values, folder / "sizing_runs" / "core")
+    texts = {
+        folder / f"{result.cell}.spice": core.render(result),
+        folder / "sizing.md": core.report(result, splitter_values),
+        core_sizing_path(channel.name): json.dumps(asdict(result), indent=2),
+    }
+    return result, [write_atomic(path, text) for path, text in texts.items()]
 
 
 def load_sizing(channel_name):

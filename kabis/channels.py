@@ -87,3 +87,23 @@ def load(name, folder=CHANNELS):
     if values.get("name", name) != name:
         raise ChannelError(f"{path}: names channel {values['name']!r}, not {name!r}")
     return channel
+
+
+def name_for(f0_hz):
+    """Channel name of a centre frequency: f2k for 2 kHz, f500 for 500 Hz."""
+    if f0_hz >= 1e3 and float(f0_hz / 1e3).is_integer():
+        return f"f{int(f0_hz / 1e3)}k"
+    if float(f0_hz).is_integer():
+        return f"f{int(f0_hz)}"
+    raise InputError(f"--f0: {f0_hz:g} Hz has no channel name; use a whole number of Hz")
+
+
+def matching(target, folder=CHANNELS, tolerance=1e-9):
+    """The channel file that holds exactly the target's values."""
+    channel = load(target.name, folder)
+    for key in VALUES:
+        given, held = getattr(target, key), getattr(channel, key)
+        if abs(given - held) > tolerance * abs(held):
+            raise InputError(f"channels/{target.name}.toml holds {key} = {held:g}, not {given:g}; "
+                             "the channel file must hold what kabis size is given")
+    return channel

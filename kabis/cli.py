@@ -39,6 +39,7 @@ def layout_outputs(channel_name):
     cell = values["cell"]
     folder = build.BUILD / channel_name
     paths = [folder / f"{cell}.spice", folder / f"{cell}_sizing.md", build.sizing_path(channel_name)]
+    paths += [folder / f"core_{channel_name}.spice", folder / "sizing.md", build.core_sizing_path(channel_name)]
     paths += [build.BUILD / "benches" / cell / f"{bench}.sp" for bench in benches.SPLITTER_BENCHES]
     return paths + [build.BUILD / "gds" / f"{cell}.gds"]
 
@@ -102,6 +103,35 @@ def command_netlist(args):
     return 0
 
 
+def command_core(args):
+    check_environment(args.channel)
+    channel = channels.load(args.channel)
+    print(f"sizing the core of {args.channel} from ngspice runs of the kit's models, a few minutes", flush=True)
+    result, paths = build.size_core(channel, build.load_sizing(args.channel))
+    print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, IQ {result.iq * 1e9:.3f} nA, translinear PMOS "
+          f"{result.translinear.w:g}/{result.translinear.l:g}, predicted Q {result.q_predicted:.2f}")
+    wrote(paths)
+    return 0
+
+
+def command_size(args):
+    spice.pdk_root()
+    target = channels.Channel(channels.name_for(channels.parse_number(args.f0, "--f0")),
+                              channels.parse_number(args.f0, "--f0"), channels.parse_number(args.q, "--q"),
+                              channels.parse_number(args.cap, "--cap"))
+    channel = channels.matching(target)
+    print(f"sizing channel {channel.name} (f0 {channel.f0_hz:g} Hz, Q {channel.q:g}, C {channel.cap_f:g} F): "
+          "the splitter, then the core, from ngspice runs of the kit's models, a few minutes", flush=True)
+    splitter = build.size(channel.name)
+    folder = build.BUILD / channel.name
+    wrote([folder / f"{splitter.cell}.spice", folder / f"{splitter.cell}_sizing.md", build.sizing_path(channel.name)])
+    result, paths = build.size_core(channel, build.load_sizing(channel.name))
+    print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, IQ {result.iq * 1e9:.3f} nA, translinear PMOS "
+          f"{result.translinear.w:g}/{result.translinear.l:g}, predicted Q {result.q_predicted:.2f}")
+    wrote(paths)
+    return 0
+
+
 def command_benches(args):
     check_environment(args.channel)
     wrote(build.bench_decks(args.channel))
@@ -151,12 +181,22 @@ def main(argv=None):
         ("layout", command_layout, "run make: the netlist, sizing report and JSON in build/CHANNEL/, "
                                    "the bench decks in build/benches/ and the GDS in build/gds/"),
         ("netlist", command_netlist, "size the splitter and write its netlist, sizing report and JSON to build/CHANNEL/"),
+        ("core", command_core, "size the biquad core from the splitter's sizing and write its netlist, "
+                               "build/CHANNEL/sizing.md and its JSON"),
         ("benches", command_benches, "write the bench decks from the sizing to build/benches/"),
         ("gds", command_gds, "draw the layout from the sizing into build/gds/"),
     ):
         command = commands.add_parser(name, help=text, description=text)
         command.add_argument("--channel", required=True, help=channel_help)
         command.set_defaults(function=function)
+
+    text = ("size the splitter and the biquad core for a target and write their netlists, sizing reports and "
+            "JSON to build/CHANNEL/; the target must match a channel file")
+    command = commands.add_parser("size", help=text, description=text)
+    command.add_argument("--f0", required=True, help="centre frequency in Hz (2k, 2000 or 2e3)")
+    command.add_argument("--q", required=True, help="quality factor, above 0")
+    command.add_argument("--cap", required=True, help="capacitor of each state node in F (4p or 4e-12)")
+    command.set_defaults(function=command_size)
 
     text = "build everything and run signoff run signoff/biquad.toml, which writes build/signoff/"
     command = commands.add_parser("signoff", help=text, description=text)

@@ -1,0 +1,465 @@
+import cmath
+import math
+import re
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import spice
+from .sizing import (AVT_NFET, AVT_PFET, IO_TOP, LOOP_LEAST_VSD, WEAK_INVERSION_CORNERS, Device,
+                     pelgrom_pct, sweep_pfet, thermal_voltage)
+
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+
+# PLAN FIGURES
+STATE_PEAK = 2.0             # a state reaches about twice the top Io at m = 1
+TRANSLINEAR_L = 0.5
+FINGER_W = 5.0               # translinear fingers, um
+MIM_CA = 2e-15               # cap_mim_m3_1, F/um^2
+MIM_DW = 0.15                # cap_mim_m3_1 width growth at nominal, um
+STATE_CAP_UNITS = 4
+WIRING_F = 0.1e-12           # wiring on each capacitor node, until the core is drawn
+POLE_LIMIT = 40.0            # every loop pole at 40*w0 or above
+VOUT = 0.9                   # the benches hold the outputs here
+COPY_VSD = 0.5               # state copies sit about 0.5 V below the state rail
+HEADROOM_MARGIN = 0.150
+HEADROOM_POINTS = (          # corner, temperature, supply
+    ("ff", 0.0, 1.8), ("ss", 0.0, 1.8), ("ss", 0.0, 1.62), ("ff", 70.0, 1.62),
+)
+AREA_LIMIT_UM2 = 60000.0
+PLACEMENT_FACTOR = 3.0       # drawn area over bare gate and diffusion area, wells and rings included
+CAP_MARGIN_UM = 2.0          # capm enclosure and spacing around each MIM unit
+
+
+@dataclass
+class Cap:
+    side: float              # um, square cap_mim_m3_1 units
+    units: int
+
+    @property
+    def farads(self):
+        return self.units * MIM_CA * (self.side + MIM_DW) ** 2
+
+
+@dataclass
+class CoreSizing:
+    cell: str
+    f0_hz: float
+    q: float
+    cap_f: float
+    ut: float
+    n_state: float
+    io: float
+    iq: float
+    io_top: float
+    state_peak: float
+    density_limit: float
+    limiting_corner: str
+    node_g1_f: float
+    node_g2_f: float
+    sigma_state_pct: float
+    sigma_state_kit_pct: float
+    translinear: Device
+    cascode: Device
+    feed: Device
+    sink: Device
+    sink2: Device
+    sink_cascode: Device
+    sink_cascode2: Device
+    result: Device
+    mirror_p: Device
+    clamp: Device
+    clamp_diode: Device
+    replica: Device
+    rail_diode: Device
+    rail_feed: Device
+    cascode_diode: Device
+    state_cap: Cap
+    miller: Cap
+    poles: list = field(default_factory=list)
+    phase_a_deg: float = 0.0
+    phase_d_deg: float = 0.0
+    phase_self_deg: float = 0.0
+    q_predicted: float = 0.0
+    headroom: list = field(default_factory=list)
+    input_voltage: dict = field(default_factory=dict)
+    area_um2: float = 0.0
+
+
+# NETLIST
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def render(sizing, probe=False):
+    """Cell netlist; probe adds the four capacitor nodes to the ports, for the sizing runs only."""
+    values = asdict(sizing)
+    values["probe"] = probe
+    values["state_cap"] = sizing.state_cap
+    values["miller"] = sizing.miller
+    for name, value in list(values.items()):
+        if isinstance(value, dict) and set(value) == {"w", "l", "fingers"}:
+            values[name] = Device(**value)
+    return environment().get_template("cells/core.sp.j2").render(**values)
+
+
+def state_cap_for(cap_f, units=STATE_CAP_UNITS):
+    side = math.sqrt(cap_f / units / MIM_CA) - MIM_DW
+    return Cap(round(side, 2), units)
+
+
+def translinear_for(current, density_limit):
+    """Width for weak inversion at the largest state current, in whole 5 um fingers."""
+    squares = current / density_limit
+    fingers = max(2, math.ceil(squares * TRANSLINEAR_L / FINGER_W))
+    fingers += fingers % 2  # even, for a common-centroid row
+    return Device(fingers * FINGER_W, TRANSLINEAR_L, fingers)
+
+
+def devices(translinear, cap_f):
+    return dict(
+        translinear=translinear,
+        cascode=Device(10.0, 0.5, 2),
+        feed=Device(0.42, 8.0, 1),
+        sink=Device(1.0, 4.0, 1),
+        sink2=Device(2.0, 4.0, 2),
+        sink_cascode=Device(1.0, 1.0, 1),
+        sink_cascode2=Device(2.0, 1.0, 2),
+        result=Device(0.42, 1.0, 1),
+        mirror_p=Device(1.0, 4.0, 1),
+        clamp=Device(0.42, 2.0, 1),
+        clamp_diode=Device(2.0, 1.0, 1),
+        replica=Device(translinear.w / translinear.fingers, TRANSLINEAR_L, 1),
+        rail_diode=Device(0.42, 16.0, 1),
+        rail_feed=Device(2.0, 0.5, 1),
+        cascode_diode=Device(0.42, 8.0, 1),
+        state_cap=state_cap_for(cap_f),
+        miller=Cap(4.0, 1),
+    )
+
+
+# BENCH DECK FOR THE SIZING RUNS
+
+def sizing_deck(sizing, netlist, corner="tt", temp_c=27.0, vdd=1.8, iin=0.0, ibias=None, control=""):
+    """Core alone, fed by ideal branch currents IU, IL from the splitter law, outputs held at VOUT."""
+    ibias = sizing.io_top * 0.25 if ibias is None else ibias
+    iu = (iin + math.sqrt(iin * iin + 4 * ibias * ibias)) / 2
+    il = iu - iin
+    return f"""{sizing.cell} sizing run
+.lib {spice.model_library()} {corner}
+.temp {temp_c}
+{netlist}
+Vdd vdd 0 {vdd}
+Iio 0 io dc {sizing.io:.6g}
+Iiq 0 iq dc {sizing.iq:.6g}
+Iu 0 iu dc {iu:.6g}
+Il 0 il dc {il:.6g}
+Vlpu lpu 0 {VOUT}
+Vlpl lpl 0 {VOUT}
+Vbpu bpu 0 {VOUT}
+Vbpl bpl 0 {VOUT}
+xdut vdd 0 iu il io iq lpu lpl bpu bpl g1u g2u g1l g2l {sizing.cell}
+.control
+set num_threads=1
+option gmin=1e-15 abstol=1e-16
+{control}
+.endc
+.end
+"""
+
+
+def run_op(sizing, netlist, folder, name, vectors, **conditions):
+    control = "op\nprint " + " ".join(vectors)
+    log = spice.run(sizing_deck(sizing, netlist, control=control, **conditions), folder, name)
+    if re.search(r"transient op started", log, re.I):
+        raise spice.SimulationError(f"{name}: the operating point did not converge")
+    values = {}
+    for vector in vectors:
+        match = re.search(rf"^{re.escape(vector.lower())}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I)
+        if not match:
+            raise spice.SimulationError(f"{name}: no value for {vector}")
+        values[vector] = float(match.group(1))
+    return values
+
+
+def admittance(sizing, netlist, folder, frequency):
+    """Small-signal admittances of the four capacitor nodes at f, with the other nodes held."""
+    nodes = ("g1u", "g2u", "g1l", "g2l")
+    held = run_op(sizing, netlist, folder, "held", [f"v({node})" for node in nodes])
+    matrix = np.zeros((4, 4), dtype=complex)
+    for column, drive in enumerate(nodes):
+        sources = "".join(
+            f"Vf{node} f{node} 0 dc {held[f'v({node})']:.9g}{' ac 1' if node == drive else ''}\n"
+            f"Rf{node} f{node} {node} 1\n" for node in nodes)
+        control = f"ac lin 1 {frequency:g} {frequency:g}\nprint " + " ".join(f"i(vf{node})" for node in nodes)
+        deck = sizing_deck(sizing, netlist, control=control).replace(".control", sources + ".control", 1)
+        log = spice.run(deck, folder, f"admittance_{drive}")
+        for row, node in enumerate(nodes):
+            match = re.search(rf"^i\(vf{node}\)\s*=\s*([-+0-9.eE]+),\s*([-+0-9.eE]+)", log, re.M)
+            if not match:
+                raise spice.SimulationError(f"admittance_{drive}: no i(vf{node}) in the log")
+            # current into the node from the circuit is minus the source current
+            matrix[row, column] = -complex(float(match.group(1)), float(match.group(2)))
+    return matrix, held
+
+
+# POLE TABLE
+
+def half_nodes():
+    """Loop nodes of one half: (node, what it is, devices and terminals on it, path)."""
+    return [
+        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xaf", "d")], "self 1"),
+        ("sb", "shared source of division B", [("xb1", "s"), ("xb2", "s"), ("xnb", "s"), ("xbf", "d")], "self 1"),
+        ("sc", "shared source of division C", [("xc1", "s"), ("xc2", "s"), ("xnc", "s"), ("xcf", "d")], "self 2"),
+        ("za", "cascode source, result of A", [("xa3", "d"), ("xac3", "s")], "input"),
+        ("zb", "cascode source, result of B", [("xb2", "d"), ("xbc2", "s")], "d"),
+        ("zc", "cascode source, result of C", [("xc2", "d"), ("xcc2", "s")], "a"),
+        ("r1", "result mirror of G1, upper diode", [("xac3", "d"), ("xbc2", "d"), ("xr1e", "g"), ("xr1c", "g")], "d"),
+        ("rb1", "result mirror of G1, lower diode", [("xr1d", "g"), ("xr1o", "g"), ("xr1e", "s")], "d"),
+        ("r2", "result mirror of G2, upper diode", [("xcc2", "d"), ("xr2e", "g"), ("xr2c", "g")], "a"),
+        ("rb2", "result mirror of G2, lower diode", [("xr2d", "g"), ("xr2o", "g"), ("xr2e", "s")], "a"),
+    ]
+
+
+def device_vector(instance, quantity):
+    kind = "nfet" if instance.startswith(("xr", "xas", "xbs", "xcs", "xk")) else "pfet"
+    return f"@m.xdut.xu.{instance}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+
+
+TERMINAL_CAPS = {"g": ("cgg",), "s": ("cgs", "cbs"), "d": ("cgd", "cbd")}
+
+
+def pole_table(sizing, netlist, folder):
+    instances = sorted({instance for _, _, terms, _ in half_nodes() for instance, _ in terms})
+    vectors = [device_vector(instance, quantity) for instance in instances
+               for quantity in ("id", "cgg", "cgs", "cgd", "cbs", "cbd")]
+    values = run_op(sizing, netlist, folder, "poles", vectors)
+    w0 = 2 * math.pi * sizing.f0_hz
+    rows = []
+    for node, what, terms, path in half_nodes():
+        capacitance = 0.0
+        for instance, terminal in terms:
+            for quantity in TERMINAL_CAPS[terminal]:
+                capacitance += abs(values[device_vector(instance, quantity)])
+        # the node's conductance is that of the devices whose source or diode it is
+        carriers = [instance for instance, terminal in terms if terminal in ("s",)] or \
+                   [instance for instance, terminal in terms if terminal == "g"][:1]
+        current = sum(abs(values[device_vector(instance, "id")]) for instance in carriers)
+        if node.startswith("r"):
+            current = abs(values[device_vector("xr1d" if node.endswith("1") else "xr2d", "id")]) / 2
+        pole_hz = current / (sizing.n_state * sizing.ut * capacitance) / (2 * math.pi)
+        rows.append(dict(node=node, what=what, path=path, current_a=current, capacitance_f=capacitance,
+                         pole_hz=pole_hz, ratio=2 * math.pi * pole_hz / w0))
+    return rows
+
+
+def excess_phase(rows, f0_hz, path):
+    return sum(math.degrees(math.atan(f0_hz / row["pole_hz"])) for row in rows if row["path"] == path)
+
+
+def predicted_q(q, phase_a_deg, phase_d_deg, phase_self_deg, io_over_w2=1.2):
+    """Q after the loop's excess phase, and the loss of damping from a lagging self term of integrator 2.
+
+    The damping IQ is the difference of the division's self term (IQ + W2) and the injected copy W2, so a lag
+    of that self term takes (IQ + W2)*(1 - cos(phi)) off it.
+    """
+    damping = 1 / q - io_over_w2 * (1 - math.cos(math.radians(phase_self_deg)))
+    loop = math.radians(phase_a_deg + phase_d_deg)
+    return 1 / (damping - loop)
+
+
+# HEADROOM
+
+def least_slack(values, names):
+    """Least |VDS| - |VDSAT| over the named devices of an operating point."""
+    slacks = []
+    for name in names:
+        vds, vdsat = values.get(device_vector(name, "vds")), values.get(device_vector(name, "vdsat"))
+        if vds is None or vdsat is None or not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise spice.SimulationError(f"headroom: no VDS or VDSAT of {name}")
+        slacks.append(abs(vds) - abs(vdsat))
+    if not slacks:
+        raise spice.SimulationError("headroom: no devices")
+    return min(slacks)
+
+
+def headroom(sizing, netlist, folder):
+    """Least slack VDS - VDSAT of every saturated device, at the largest state current."""
+    groups = {
+        "feed": ["xaf", "xbf", "xcf"],
+        "translinear": ["xa2", "xa3", "xb1", "xb2", "xc1", "xc2"],
+        "cascode": ["xac2", "xac3", "xbc1", "xbc2", "xcc1", "xcc2"],
+        "sink": ["xas", "xas2", "xbs", "xbs2", "xcs", "xcs2"],
+        "result mirror": ["xr1c", "xr1o", "xr2c", "xr2o"],
+        "copy": ["xx1", "xx2", "xob", "xol"],
+    }
+    rows = []
+    iin = STATE_PEAK * sizing.io_top
+    for corner, temp_c, vdd in HEADROOM_POINTS:
+        for sign in (1, -1):
+            vectors = [device_vector(instance, quantity) for names in groups.values() for instance in names
+                       for quantity in ("vds", "vdsat")]
+            values = run_op(sizing, netlist, folder, f"headroom_{corner}_{temp_c:g}_{vdd:g}_{'+' if sign > 0 else '-'}",
+                            vectors, corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin)
+            for group, names in groups.items():
+                slack = least_slack(values, names)
+                rows.append(dict(corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin, group=group, slack_v=slack))
+    return rows
+
+
+# MISMATCH
+
+def kit_sigma_pct(device, vsg, folder, samples=20, seed=11):
+    """Spread of the drain current of one device over instances with the kit's mismatch drawn."""
+    lines = [f"X{k} d g s s sky130_fd_pr__pfet_01v8 w={device.w / device.fingers:g} l={device.l} m={device.fingers}"
+             for k in range(samples)]
+    for k in range(samples):
+        lines[k] = lines[k].replace(" d g ", f" d{k} g ")
+        lines.append(f"V{k} d{k} 0 0.9")
+    deck = f"""state device mismatch
+.lib {spice.model_library().parent / 'sky130.lib.spice'} tt_mm
+.option seed={seed}
+Vs s 0 1.8
+Vg g 0 {1.8 - vsg:.6g}
+{chr(10).join(lines)}
+.control
+set num_threads=1
+op
+print {' '.join(f'i(v{k})' for k in range(samples))}
+.endc
+.end
+"""
+    log = spice.run(deck, folder, "mismatch")
+    log_values = re.findall(r"^i\(v\d+\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    currents = np.array([abs(float(value)) for value in log_values])
+    if len(currents) != samples:
+        raise spice.SimulationError(f"mismatch: {len(currents)} currents, expected {samples}")
+    return 100 * float(np.std(currents, ddof=1) / np.mean(currents))
+
+
+# AREA
+
+def area_estimate(sizing):
+    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 7, "sink2": 1,
+             "sink_cascode": 2 * 3 + 7, "sink_cascode2": 1, "result": 2 * 8, "mirror_p": 2 + 3, "clamp": 4,
+             "clamp_diode": 1, "replica": 1, "rail_diode": 1, "rail_feed": 1, "cascode_diode": 1}
+    devices_um2 = sum(number * getattr(sizing, name).w * (getattr(sizing, name).l + 1.0)
+                      for name, number in count.items())
+    caps = [(sizing.state_cap, 4), (sizing.miller, 6)]
+    caps_um2 = sum(number * cap.units * (cap.side + CAP_MARGIN_UM) ** 2 for cap, number in caps)
+    # the capacitors sit over the PMOS arrays, so the larger of the two sets the footprint
+    return max(PLACEMENT_FACTOR * devices_um2, caps_um2) + 0.25 * min(PLACEMENT_FACTOR * devices_um2, caps_um2)
+
+
+# SIZING
+
+def size_core(channel, splitter, folder):
+    folder = Path(folder)
+    cell = f"core_{channel.name}"
+    density_limit = splitter["loop_density_limit"]
+    ut = thermal_voltage(27.0)
+    node_f = channel.cap_f + WIRING_F + 0.5e-12
+    node_g1 = node_g2 = node_f
+    translinear = Device(80.0, TRANSLINEAR_L, 16)
+    sizing = None
+    for step in range(2):
+        sweep = sweep_pfet(translinear.w, translinear.l, folder / f"translinear_{step}", vsd=COPY_VSD)
+        node_f = math.sqrt(node_g1 * node_g2)
+        n_state = sweep.n0
+        for _ in range(20):
+            io = 2 * math.pi * channel.f0_hz * n_state * node_f * ut
+            n_state = sweep.n_at(io)
+        io = 2 * math.pi * channel.f0_hz * n_state * node_f * ut
+        io_top = IO_TOP * io
+        peak = STATE_PEAK * io_top
+        translinear = translinear_for(peak, density_limit)
+        sizing = CoreSizing(
+            cell=cell, f0_hz=channel.f0_hz, q=channel.q, cap_f=channel.cap_f, ut=ut, n_state=n_state,
+            io=io, iq=io / channel.q, io_top=io_top, state_peak=peak, density_limit=density_limit,
+            limiting_corner=splitter["limiting_corner"], node_g1_f=node_g1, node_g2_f=node_g2,
+            sigma_state_pct=0.0, sigma_state_kit_pct=0.0, **devices(translinear, channel.cap_f))
+        netlist = render(sizing, probe=True)
+        matrix, _ = admittance(sizing, netlist, folder / f"admittance_{step}", channel.f0_hz)
+        w0 = 2 * math.pi * channel.f0_hz
+        node_g1, node_g2 = abs(matrix[0, 0].imag) / w0, abs(matrix[1, 1].imag) / w0
+    sizing.node_g1_f, sizing.node_g2_f = node_g1, node_g2
+    netlist = render(sizing, probe=True)
+
+    # MISMATCH OF THE STATE DEVICES
+    vsg_io = float(np.interp(np.log(io), np.log(sweep.current), sweep.vsg))
+    sizing.sigma_state_pct = pelgrom_pct(AVT_PFET, n_state, ut, translinear.w, translinear.l)
+    sizing.sigma_state_kit_pct = kit_sigma_pct(translinear, vsg_io, folder / "mismatch")
+
+    # POLES, PREDICTED Q, HEADROOM, AREA
+    sizing.poles = pole_table(sizing, netlist, folder / "poles")
+    sizing.phase_a_deg = excess_phase(sizing.poles, channel.f0_hz, "a")
+    sizing.phase_d_deg = excess_phase(sizing.poles, channel.f0_hz, "d")
+    sizing.phase_self_deg = excess_phase(sizing.poles, channel.f0_hz, "self 2")
+    sizing.q_predicted = predicted_q(channel.q, sizing.phase_a_deg, sizing.phase_d_deg, sizing.phase_self_deg)
+    sizing.headroom = headroom(sizing, netlist, folder / "headroom")
+    for corner, temp_c in (("tt", 27.0), ("ss", 70.0), ("ff", 0.0)):
+        values = run_op(sizing, netlist, folder / "inputs", f"input_{corner}", ["v(iu)"], corner=corner, temp_c=temp_c,
+                        ibias=splitter["ibias"])
+        sizing.input_voltage[f"{corner} {temp_c:g} C"] = values["v(iu)"]
+    sizing.area_um2 = area_estimate(sizing)
+    return sizing
+
+
+# REPORT
+
+def report(sizing, splitter):
+    s = sizing
+    w0 = 2 * math.pi * s.f0_hz
+    rows = [
+        ("UT", f"{s.ut * 1e3:.3f} mV", "kT/q at 27 C"),
+        ("n at Io", f"{s.n_state:.3f}", f".dc sweep of pfet_01v8 {s.translinear.w:g}/{s.translinear.l:g} at VSD = {COPY_VSD} V, tt, 27 C"),
+        ("C of G1, effective at f0", f"{s.node_g1_f * 1e12:.3f} pF", f"Im(Y)/w0 of the node at the operating point, others held; MIM {s.state_cap.farads * 1e12:.2f} pF plus gates"),
+        ("C of G2, effective at f0", f"{s.node_g2_f * 1e12:.3f} pF", "as for G1"),
+        ("Io", f"{s.io * 1e9:.4f} nA", "2*pi*f0*n*C*UT, C the geometric mean of the two nodes"),
+        ("IQ", f"{s.iq * 1e9:.4f} nA", f"Io/Q, Q = {s.q:g}"),
+        ("top of the Io range", f"{s.io_top * 1e9:.4f} nA", f"{IO_TOP} * Io"),
+        ("largest state current", f"{s.state_peak * 1e9:.3f} nA", f"{STATE_PEAK} * top Io, m = 1"),
+        ("weak-inversion density limit", f"{s.density_limit * 1e12:.1f} pA/sq", f"gm*n0*UT/ID >= 0.9 at VSD = {LOOP_LEAST_VSD} V, least over tt 27 C, ss 0 C and ff 0 C ({s.limiting_corner}), from the splitter's sizing"),
+        ("translinear PMOS", f"{s.translinear.w:g}/{s.translinear.l:g} um, {s.translinear.fingers} fingers", "largest state current over the density limit, whole 5 um fingers, even count"),
+        ("state capacitor", f"{s.state_cap.units} x cap_mim_m3_1 {s.state_cap.side:g}/{s.state_cap.side:g} um", f"{s.state_cap.farads * 1e12:.3f} pF at 2 fF/um^2"),
+        ("sigma(dI/I) of a state device, Pelgrom", f"{s.sigma_state_pct:.2f} %", "A_VT 5.86 mV*um over n*UT*sqrt(W*L)"),
+        ("sigma(dI/I) of a state device, kit", f"{s.sigma_state_kit_pct:.2f} %", "20 instances at the VSG of Io with the kit's mismatch (tt_mm, seed 11)"),
+        ("excess phase, W1 to G2 (integrator 2)", f"{s.phase_a_deg:.3f} deg", "sum of atan(f0/fp) over the nodes of path a in the pole table"),
+        ("excess phase, W2 to G1 (integrator 1)", f"{s.phase_d_deg:.3f} deg", "path d"),
+        ("lag of the self term of integrator 2", f"{s.phase_self_deg:.3f} deg", "node sc"),
+        ("predicted Q", f"{s.q_predicted:.3f}", "1/(1/Q - 1.2*(1 - cos(self lag)) - (phase a + phase d))"),
+        ("area estimate", f"{s.area_um2:,.0f} um^2", f"core alone; the area row allows {AREA_LIMIT_UM2:,.0f} um^2 for the whole block"),
+    ]
+    lines = [f"# Sizing of {s.cell}", "",
+             "Generated by `kabis size` (kabis/core.py) from ngspice runs of the kit's models; do not edit.", "",
+             f"Target: f0 = {s.f0_hz:g} Hz, Q = {s.q:g}, C = {s.cap_f * 1e12:g} pF. Splitter: I_BIAS = {splitter['ibias'] * 1e9:.3f} nA.", "",
+             "| Quantity | Value | Source |", "|---|---|---|"]
+    lines += [f"| {name} | {value} | {source} |" for name, value, source in rows]
+    lines += ["", "## Poles of the loop nodes", "",
+              "Each pole is I/(n*UT*C) at the node's quiescent current, with C the sum of the gate, source or drain and junction capacitances of the operating point. Path a carries W1 to the draw from G2, path d carries W2 of the other half to the draw from G1.", "",
+              "| Node | What | Path | Current (nA) | C (fF) | Pole (kHz) | Pole / w0 | Limit |", "|---|---|---|---|---|---|---|---|"]
+    for row in s.poles:
+        verdict = "met" if row["ratio"] >= POLE_LIMIT else "under 40*w0"
+        lines.append(f"| {row['node']} | {row['what']} | {row['path']} | {row['current_a'] * 1e9:.3f} | "
+                     f"{row['capacitance_f'] * 1e15:.1f} | {row['pole_hz'] / 1e3:.1f} | {row['ratio']:.0f} | {verdict} |")
+    lines += ["", "## Headroom", "",
+              f"Least VDS - VDSAT of each group of saturated devices, with IIN at plus and minus {STATE_PEAK} times the top Io (the largest state current). The plan asks for {HEADROOM_MARGIN * 1e3:.0f} mV of margin.", "",
+              "| Corner | Temperature | VDD | IIN (nA) | Group | Slack (mV) | Margin |", "|---|---|---|---|---|---|---|"]
+    for row in s.headroom:
+        verdict = "met" if row["slack_v"] >= HEADROOM_MARGIN else "under 150 mV"
+        lines.append(f"| {row['corner']} | {row['temp_c']:g} C | {row['vdd']:g} V | {row['iin'] * 1e9:+.2f} | {row['group']} | "
+                     f"{row['slack_v'] * 1e3:.0f} | {verdict} |")
+    lines += ["", "## Input node voltage", "",
+              "The core's inputs IU and IL are cascoded NMOS diodes; the splitter's copies see this voltage.", "",
+              "| Corner | Voltage |", "|---|---|"]
+    lines += [f"| {corner} | {voltage:.3f} V |" for corner, voltage in s.input_voltage.items()]
+    lines += ["", "## Devices", "", "| Device | W/L (um) | Fingers |", "|---|---|---|"]
+    for name in ("translinear", "cascode", "feed", "sink", "sink2", "sink_cascode", "sink_cascode2", "result",
+                 "mirror_p", "clamp", "clamp_diode", "replica", "rail_diode", "rail_feed", "cascode_diode"):
+        device = getattr(s, name)
+        lines.append(f"| {name.replace('_', ' ')} | {device.w:g}/{device.l:g} | {device.fingers} |")
+    return "\n".join(lines) + "\n"

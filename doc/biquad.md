@@ -1,0 +1,107 @@
+# Biquad core
+
+`core_f2k` is the pseudo-differential class-AB log-domain biquad of the 2 kHz channel. It takes the two branch currents IU and IL from the splitter and delivers the lowpass states W2U, W2L and the 2-pole 1-zero states W1U, W1L as output currents. Io and IQ come from testbench sources in this release and from the trim DACs later. This note describes the circuit as built, on the schematic. No layout exists yet.
+
+## State cell
+
+Each state W is the current of a pfet_01v8 whose gate is a capacitor node G and whose source and own n-well sit on the state rail VR, so W = I0*exp((VR - VG)/(n*UT)). Raising VG lowers W, so every term of the state equations appears at the node with the opposite sign: the divisions are drawn from the node, and IQ and the cross terms are injected into it. For the upper half:
+
+    Ic1U = -Io*IU/W1U - Io*W2L/W1U + W1L
+    Ic2U = -Io*W1U/W2U + IQ + W2L
+
+With IR = Io a cross term is a copy of the other half's state, a translinear PMOS with its gate on the other half's node and its source on VR (XX1, XX2). The output copies XOB and XOL are the same device with their drains on the ports. The virtual "state device" of the equations is any translinear PMOS with its gate on G and its source on VR, so no device is spent on it alone.
+
+## Divisions
+
+Each division is an alternating loop of two pfet_01v8 that share a source node S, each in its own n-well tied to S. The loop's other half is the state device and either a diode carrying Io (division A) or a second state (divisions B and C), all on VR, so that
+
+    VSG(W) + VSG(R) = VSG(Io) + VSG(X)   gives   R = Io*X/W
+
+| Division | Device on S carrying the forced current | Device on S carrying the result | Result drawn from |
+|---|---|---|---|
+| A, Io*IU/W1 | XA2, gate G1, carries IU | XA3, gate G2B (Io diode on VR) | G1 |
+| B, Io*W2O/W1 | XB1, gate G1, carries Io | XB2, gate G2O (other half's W2) | G1 |
+| C, Io*W1/W2 | XC1, gate G2, carries Io | XC2, gate G1 | G2 |
+
+The forced current is held by a cascoded NMOS sink, and S is held by a flipped voltage follower: the feed PMOS XAF (XBF, XCF) from VDD is driven by the forced device's drain, so S supplies whatever the result device needs. A 37 fF MIM capacitor from the follower's gate to S splits its two poles. Without it the three followers oscillated near 75 kHz on the schematic.
+
+Both loop devices drain through PMOS cascodes with a common gate VC. Their drains then sit within a few tens of mV of each other, and the loop holds to about 1% over a decade of W. Without the cascodes the drains differed by 0.6 V, and the divisions were 8% to 15% high with an error that varied with W, which lowered Q from 5 to about 4.
+
+The results of A and B are summed into one self-biased cascode NMOS mirror that draws them from G1, and C's result is drawn from G2 in the same way. The cascode holds the output device at the drain voltage of the input diode, so the mirror gain is 1.000 over the whole range of the state.
+
+## Neutralisers
+
+XB2 and XC2 have their gates on a state node while their source S follows the other state through its follower. Their gate-to-source and gate-to-well charge therefore couples one integrator into the other with a 90 degree lead of the transconductance, which acts as excess phase. With 80 um devices on 4 pF this raised the BP peak from 5.6 to 9.1. Each half therefore carries two neutralisers, XNB and XNC: translinear PMOS with drain, source and well on S_B or S_C and their gate on the node that the coupling of the other half reaches. They carry no current and couple the opposite sign.
+
+## Biases and rails
+
+| Node | Set by | Value at tt |
+|---|---|---|
+| VR | flipped follower XRF, XRS: VR = VBR + VSG(XRS at Io), VBR = VDD - VSG(XRD, 0.42/16 um at 2 Io) | 1.43 V |
+| G2B | translinear diode XG2 on VR carrying Io | VR - VSG(Io) |
+| VC | diode XVC (0.42/8 um) on VR carrying Io | 0.56 V |
+| VQ | PMOS diode XIQP carrying IQ, the gate of the IQ injectors XQ | about 1.08 V |
+| VCL | NMOS diode XCLD on GR, GR = VR - VSG of a one-finger replica at Io | about 1.28 V |
+
+VR sits 0.31 V to 0.42 V below VDD over the corners, because the loop's shared sources rise above VR by n*UT*ln(X/W) when a state is small, and the feed needs its own saturation voltage above that.
+
+## Floor clamps
+
+At power-up the capacitor nodes start at 0 V, where every state is at its largest. XK1 and XK2 are NMOS followers on each node from VDD, biased by VCL so that they start to conduct when a state exceeds about 16 Io. In normal operation each leaks a few pA into its node. A start-up transient from VDD = 0 at tt settles to the operating point within 5 ms.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| IU, IL | input | branch currents from the splitter, into cascoded NMOS diodes |
+| IO | input | Io, sourced into the block |
+| IQ | input | IQ, sourced into the block |
+| LPU, LPL | output | W2U, W2L, sourced into nodes held by the next stage |
+| BPU, BPL | output | W1U, W1L, sourced into nodes held by the next stage |
+
+The benches hold the outputs at 0.9 V. The output copies are saturated down to about VR - 0.2 V.
+
+## Sizing
+
+`kabis size --f0 2k --q 5 --cap 4p` sizes the splitter and then the core, and writes build/f2k/sizing.md. The steps are those of the plan's Sizing section:
+
+- n at Io from a .dc sweep of the translinear device at VSD = 0.5 V.
+- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes, iterated twice because the devices depend on Io.
+- W/L of the translinear devices from the weak-inversion density limit (the same limit and rule as the splitter) at twice the top of the Io range, in whole 5 um fingers.
+- Pelgrom's sigma of a state device, compared with 20 instances drawn with the kit's mismatch.
+- The pole table of every loop node at its quiescent current, the excess phase of each integrator at f0, and the predicted Q.
+- The headroom of every device group at the largest state current, and an area estimate.
+
+## Results of the sizing run
+
+These figures come from the sizing run of the commit that adds this note (build/f2k/sizing.md holds the run's own numbers).
+
+| Quantity | Value |
+|---|---|
+| Io, IQ | 1.809 nA, 0.362 nA |
+| translinear PMOS | 80/0.5 um, 16 fingers |
+| effective C of G1, G2 at f0 | 4.14 pF, 4.23 pF |
+| excess phase of integrators 1 and 2 | 0.21 deg, 0.19 deg |
+| predicted Q | 5.18 |
+| sigma(dI/I) of a state device | 2.7% by Pelgrom, 8.5% from the kit's mismatch |
+| area estimate of the core | 14,000 um^2 |
+
+The effective C is below the 4 pF of the MIM capacitors plus about 0.5 pF of gates, because the lag of the self terms acts as a negative capacitance at f0.
+
+The kit's mismatch gives about three times the spread that Pelgrom predicts with A_VT = 5.86 mV*um for these devices. The splitter showed the same direction (1.6 times). Mismatch is not yet budgeted in the core, because the trim DACs that absorb the common part do not exist yet.
+
+## Headroom
+
+The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group (build/f2k/sizing.md, section Headroom). The sinks, result mirrors, copies and feeds keep 130 mV to 550 mV. The loop devices keep 70 mV to 145 mV, and the PMOS cascodes under them go down to -50 mV (out of saturation) at ss, 0 C, 1.62 V and at ff, 70 C, 1.62 V. The cause is the fixed cascode gate VC: the feed's gate voltage falls with VDD while VC follows VR. These headroom points are unmet and listed in signoff/pending under the core's rows.
+
+## Input node voltage
+
+The splitter's copies drive the core's input diodes. Their voltage from the sizing run is 0.80 V at tt, 0.72 V at ss and 70 C, and 0.83 V at ff and 0 C. The splitter benches hold IUO and ILO at 0.9 V. They have not yet been moved to these voltages, because a met splitter row must not be put at risk without a run at the new voltage.
+
+## Findings while building
+
+- A first version without cascodes on the loop drains had divisions 8% to 15% high, and a DC Jacobian of the four nodes gave Q = 4.1 to 4.6 against 5.
+- The Cgs coupling above raised the BP peak from 5.6 to 9.1 before the neutralisers.
+- The followers oscillated near 75 kHz until the 37 fF capacitors were added. A 107 fF capacitor also stabilises them, but its lag raised the BP peak to 7.0.
+- The sign of Q's error from the self-term lag is upward: the self term of integrator 2 is 1.2 Io and the injected copy 1.0 Io, so a small lag of the self term removes damping at second order.
