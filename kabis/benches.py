@@ -1,6 +1,9 @@
+import math
 from pathlib import Path
 
 import jinja2
+
+from . import measure
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates" / "benches"
 
@@ -74,3 +77,62 @@ def write(bench, folder, preamble=(), **values):
 def write_splitter_benches(folder, preamble=(), **values):
     return [write(bench, folder, preamble, **values) for bench in SPLITTER_BENCHES]
 
+
+CORE_BENCHES = ("core_ac", "core_step", "core_supply", "core_trim")
+
+# CORE VALUES, FROM THE SIZINGS
+CORE_KEYS = ("cell", "splitter", "ibias", "io", "iq", "f0", "q", "q_predicted")
+
+# CORE SWEEPS
+CORE_SWEEPS = {
+    "vout": 0.9,
+    "span": 100.0,
+    "points_per_decade": 200,
+    "trim_points_per_decade": 400,
+    "step_fraction": 0.1,
+    "t_step": 1e-3,
+    "settle_periods": 20,
+    "margin_periods": 2,
+    "points_per_period": 200,
+    "trim_runs": 5,
+    "f0_tolerance": 1e-3,
+    "peak_tolerance_db": 0.01,
+}
+MIN_CORE_POINTS_PER_DECADE = 40
+
+
+def core_settings(values):
+    settings = {**CORE_SWEEPS, **values}
+    f0, io = float(settings["f0"]), float(settings["io"])
+    for key in ("points_per_decade", "trim_points_per_decade"):
+        if settings[key] < MIN_CORE_POINTS_PER_DECADE:
+            raise ValueError(f"{key}: ac sweep needs at least {MIN_CORE_POINTS_PER_DECADE} points a decade, not {settings[key]}")
+    period = 1.0 / f0
+    settings.update(
+        fstart=f0 / settings["span"],
+        fstop=f0 * settings["span"],
+        step=settings["step_fraction"] * io,
+        period=period,
+        t_settle=settings["t_step"] + settings["settle_periods"] * period,
+        t_stop=settings["t_step"] + (settings["settle_periods"] + settings["margin_periods"]) * period,
+        t_max=period / settings["points_per_period"],
+        peak_db=20.0 * math.log10(measure.peak_2p1z(float(settings["q"]))[1]),
+    )
+    return settings
+
+
+def render_core(bench, preamble=(), **values):
+    """Deck text of one bench of the biquad core, fed by its splitter; preamble as in render()."""
+    missing = [key for key in CORE_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{bench}: no {', '.join(missing)} given; they come from the sizing")
+    template = environment().get_template(f"{bench}.sp.j2")
+    return template.render(bench=bench, preamble=list(preamble), **core_settings(values))
+
+
+def write_core(bench, folder, preamble=(), **values):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{bench}.sp"
+    path.write_text(render_core(bench, preamble, **values))
+    return path

@@ -1,6 +1,7 @@
 from collections import namedtuple
 
 import numpy as np
+from scipy import optimize
 
 MIN_SWEEP_POINTS = 101
 MIN_POINTS_PER_DECADE = 20
@@ -239,3 +240,191 @@ def settling_pct(time, response, step, t_step, t_settle, tail_fraction=0.1):
     if moved < 0.5 * step:
         raise MeasureError(f"output moved by {moved:.3g} for a step of {step:.3g}: check the bench's polarity")
     return 100.0 * float(np.max(np.abs(response[after] - final))) / step
+
+
+# PHASE CROSSING
+
+def phase_crossing_hz(frequency, response, level_deg=-90.0, min_points_per_decade=MIN_POINTS_PER_DECADE):
+    """First frequency where the unwrapped phase falls to level_deg.
+
+    Interpolated linearly in phase against log frequency. Returns the frequency and
+    whether the crossing was found; if not, the sweep's bottom when the phase starts
+    at or below the level, else the sweep's top.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    check_frequencies(frequency, min_points_per_decade)
+    response = _finite("response", response)
+    _same_length(frequency=frequency, response=response)
+    if np.any(response == 0):
+        raise MeasureError("response is zero at some frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    if phase[0] <= level_deg:
+        return float(frequency[0]), False
+    below = np.flatnonzero(phase <= level_deg)
+    if below.size == 0:
+        return float(frequency[-1]), False
+
+    i = below[0]
+    fraction = (phase[i - 1] - level_deg) / (phase[i - 1] - phase[i])
+    exponent = np.log10(frequency[i - 1]) + fraction * (np.log10(frequency[i]) - np.log10(frequency[i - 1]))
+    return float(10.0 ** exponent), True
+
+
+# RESPONSE PEAK
+
+def response_peak(frequency, response, min_points_per_decade=MIN_POINTS_PER_DECADE):
+    """Greatest magnitude of the response and its frequency.
+
+    A peak inside the sweep is refined by a parabola through the three points around
+    it, in dB against log frequency. Returns the frequency, the linear magnitude and
+    whether the peak lies inside the sweep.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    check_frequencies(frequency, min_points_per_decade)
+    level = magnitude_db(response)
+    _same_length(frequency=frequency, response=level)
+
+    i = int(np.argmax(level))
+    if i == 0 or i == level.size - 1:
+        return float(frequency[i]), float(10.0 ** (level[i] / 20.0)), False
+
+    x = np.log10(frequency[i - 1:i + 2])
+    y = level[i - 1:i + 2]
+    curvature, slope, offset = np.polyfit(x - x[1], y, 2)
+    if curvature >= 0:
+        return float(frequency[i]), float(10.0 ** (level[i] / 20.0)), True
+    shift = -slope / (2.0 * curvature)
+    top = offset - slope**2 / (4.0 * curvature)
+    return float(10.0 ** (x[1] + shift)), float(10.0 ** (top / 20.0)), True
+
+
+# 2-POLE 1-ZERO PEAK AND ITS Q
+
+Q_PEAK_AT_DC = 1.0 / np.sqrt(1.0 + np.sqrt(2.0))  # below this Q the 2p1z peak sits at DC
+Q_SEARCH_TOP = 1e4
+
+
+def peak_2p1z(q):
+    """Peak of w0*(s + w0/Q)/(s^2 + s*w0/Q + w0^2): frequency over f0 and linear gain.
+
+    |H|^2 is stationary where (f/f0)^2 = sqrt(1 + 2/Q^2) - 1/Q^2, which lies at DC
+    for Q below 1/sqrt(1 + sqrt(2)).
+    """
+    # curves imports build, which imports this module through benches
+    from kabis import curves
+
+    _positive("Q", q)
+    a = 1.0 / q**2
+    squared = np.sqrt(1.0 + 2.0 * a) - a
+    x = float(np.sqrt(squared)) if squared > 0 else 0.0
+    return x, float(np.exp(curves.log_magnitude("2p1z", 1, q, x)))
+
+
+def least_2p1z_peak():
+    """Q at which the 2p1z peak is least, and that peak."""
+    found = optimize.minimize_scalar(lambda q: peak_2p1z(q)[1], bounds=(Q_PEAK_AT_DC, 2.0), method="bounded",
+                                     options={"xatol": 1e-10})
+    return float(found.x), float(found.fun)
+
+
+def q_from_peak(gain):
+    """The Q at or above the least-peak Q whose exact 2p1z peak equals gain (linear)."""
+    _positive("peak gain", gain)
+    q_least, least = least_2p1z_peak()
+    if gain < least:
+        raise MeasureError(f"peak gain {gain:.4g} is below {least:.4g}, the least peak of any 2-pole 1-zero "
+                           f"response (at Q = {q_least:.3g})")
+    if gain == least:
+        return q_least
+    top = max(2.0 * gain, 2.0)
+    if top > Q_SEARCH_TOP:
+        raise MeasureError(f"peak gain {gain:.4g} needs a Q above {Q_SEARCH_TOP:g}")
+    return float(optimize.brentq(lambda q: peak_2p1z(q)[1] - gain, q_least, top, xtol=1e-12, rtol=1e-12))
+
+
+# STEP SETTLING AND RINGING
+
+RINGING_FLOOR = 0.01  # lobes under 1 % of the step are not counted as ringing peaks
+
+
+def _step_waveform(time, response, t_step, period):
+    _positive("period", period)
+    time = _finite("time", time)
+    response = _finite("response", response)
+    _same_length(time=time, response=response)
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time does not rise monotonically")
+    if np.count_nonzero(time < t_step) < 10:
+        raise MeasureError("too few points before the step")
+    if time[-1] - t_step < 2 * period:
+        raise MeasureError(f"run ends {time[-1] - t_step:.3g} s after the step, shorter than two periods")
+    return time, response
+
+
+def window_mean(time, values, inside):
+    """Time-weighted mean over the points marked inside; the transient's points are not evenly spaced."""
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{np.count_nonzero(inside)} points in a window that needs at least 10")
+    t, v = time[inside], values[inside]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / (2.0 * (t[-1] - t[0])))
+
+
+def final_value(time, response, period):
+    """Mean over the last period of the run."""
+    return window_mean(time, response, time >= time[-1] - period)
+
+
+def step_moved(time, response, step, t_step, period):
+    """Final value after the step, and its rise over the value before the step; raises unless it rose by half the step."""
+    before = window_mean(time, response, (time >= t_step - period) & (time < t_step))
+    final = final_value(time, response, period)
+    moved = final - before
+    if moved < 0.5 * step:
+        raise MeasureError(f"output moved by {moved:.4g} for a step of {step:.4g}: check the bench's polarity")
+    return final, moved
+
+
+def settle_pct(time, response, step, t_step, t_settle, period):
+    """Largest |response - final| from t_settle to the end, in % of the step.
+
+    The final value is the mean over the last period. t_settle must leave at least one
+    period before that window starts.
+    """
+    _positive("step", step)
+    time, response = _step_waveform(time, response, t_step, period)
+    if not t_step < t_settle <= time[-1] - period:
+        raise MeasureError(f"settling time {t_settle:.4g} s lies outside {t_step:.4g}..{time[-1] - period:.4g} s")
+    final, _ = step_moved(time, response, step, t_step, period)
+    after = time >= t_settle
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("too few points after the settling time")
+    return 100.0 * float(np.max(np.abs(response[after] - final))) / step
+
+
+def ringing_peaks(time, deviation):
+    """Largest |deviation| of each lobe that starts and ends on a sign change: (time, amplitude) pairs."""
+    sign = np.where(deviation >= 0, 1, -1)
+    changes = np.flatnonzero(sign[1:] * sign[:-1] < 0) + 1
+    peaks = []
+    for start, stop in zip(changes[:-1], changes[1:]):
+        i = start + int(np.argmax(np.abs(deviation[start:stop])))
+        peaks.append((float(time[i]), float(abs(deviation[i]))))
+    return peaks
+
+
+def decay_ratio(time, response, step, t_step, period, floor=RINGING_FLOOR):
+    """Amplitude of the last ringing peak over the first, and the peaks counted.
+
+    Lobes are cut where the response crosses its final value, the mean over the last
+    period, and only whole lobes of at least floor * step count. Raises when fewer
+    than two are found.
+    """
+    _positive("step", step)
+    time, response = _step_waveform(time, response, t_step, period)
+    final, _ = step_moved(time, response, step, t_step, period)
+    after = time >= t_step
+    peaks = [peak for peak in ringing_peaks(time[after], response[after] - final) if peak[1] >= floor * step]
+    if len(peaks) < 2:
+        raise MeasureError(f"{len(peaks)} ringing peaks of at least {100 * floor:g} % of the step; two are needed")
+    return peaks[-1][1] / peaks[0][1], peaks

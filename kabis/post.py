@@ -15,6 +15,9 @@ COLUMNS = {
     "splitter_supply": 6,
     "splitter_ac": 3,
     "splitter_step": 2,
+    "core_ac": 6,
+    "core_step": 2,
+    "core_trim": 5,
 }
 
 REQUIRED = {
@@ -22,6 +25,10 @@ REQUIRED = {
     "splitter_supply": ("io", "ibias", "k", "vdd_min", "vdd_step"),
     "splitter_ac": ("fstart", "fstop"),
     "splitter_step": ("step", "t_step", "t_settle", "k"),
+    "core_ac": ("f0", "q_predicted", "fstart", "fstop", "points_per_decade"),
+    "core_step": ("step", "t_step", "t_settle", "period"),
+    "core_supply": ("io", "iq", "ibias"),
+    "core_trim": ("io", "iq", "f0", "peak_db", "trim_runs", "f0_tolerance", "peak_tolerance_db"),
 }
 
 
@@ -163,11 +170,139 @@ def splitter_step(folder, args):
     return {"settling_pct": settling[worst]}, notes
 
 
+def complex_pairs(table, path):
+    """Frequency and complex vectors of a wrdata file of complex vectors: f, re, im for each."""
+    frequency = table[:, 0]
+    vectors = []
+    for column in range(0, table.shape[1], 3):
+        if not np.array_equal(table[:, column], frequency):
+            raise MeasureError(f"{Path(path).name}: column {column + 1} is not the sweep scale")
+        vectors.append(table[:, column + 1] + 1j * table[:, column + 2])
+    return frequency, vectors
+
+
+def core_response(path, params):
+    frequency, (lowpass, bandpass) = complex_pairs(read_table(path, COLUMNS["core_ac"]), path)
+    ends = [frequency[0], frequency[-1]]
+    if not np.allclose(ends, [params["fstart"], params["fstop"]], rtol=1e-3, atol=0):
+        raise MeasureError(f"{Path(path).name}: sweep runs {ends[0]:g}..{ends[1]:g} Hz, "
+                           f"not {params['fstart']:g}..{params['fstop']:g} Hz")
+    density = int(params["points_per_decade"])
+    f0, crossed = measure.phase_crossing_hz(frequency, lowpass, -90.0, density)
+    peak_hz, peak, inside = measure.response_peak(frequency, bandpass, density)
+    notes = []
+    if not crossed:
+        notes.append(f"the LP phase does not cross -90 deg in the sweep; f0 is reported at its edge, {f0:g} Hz")
+    if not inside:
+        notes.append(f"the BP magnitude is greatest at the sweep's edge, {peak_hz:g} Hz")
+    notes.append(f"LP gain {abs(lowpass[0]):.4g} at {frequency[0]:g} Hz; BP peak {peak:.4g} at {peak_hz:.5g} Hz")
+    return f0, crossed, peak, notes
+
+
+def core_ac(folder, args):
+    """Figures of the Q = 5 and Q = 1 runs.
+
+    A BP peak that no 2-pole 1-zero response reaches leaves its Q figures out, with a
+    note, so that their rows fail as not measured while the f0 rows keep their values.
+    """
+    folder = Path(folder)
+    params_path = folder / "core_ac.params"
+    params = read_params(params_path)
+    require(params, REQUIRED["core_ac"], params_path)
+    if params["q_predicted"] <= 0:
+        raise MeasureError(f"{params_path.name}: q_predicted = {params['q_predicted']:g} must be positive")
+
+    figures, notes = {}, []
+    for suffix, label in (("", "at Q = 5"), ("_q1", "at Q = 1")):
+        f0, crossed, peak, run_notes = core_response(folder / f"core_ac{suffix}.data", params)
+        notes += [f"{label}: {note}" for note in run_notes]
+        figures[f"f0_hz{suffix}"] = f0
+        if not suffix:
+            figures["f0_error_pct"] = 100.0 * (f0 / params["f0"] - 1.0)
+            figures["bp_peak_db"] = 20.0 * math.log10(peak)
+        figures[f"f0_in_sweep{suffix}"] = float(crossed)
+        try:
+            q = measure.q_from_peak(peak)
+        except MeasureError as error:
+            notes.append(f"{label}: q_measured{suffix} not measured: {error}")
+            continue
+        figures[f"q_measured{suffix}"] = q
+        if not suffix:
+            figures["q_error_pct"] = 100.0 * (q / params["q_predicted"] - 1.0)
+    return figures, notes
+
+
+def core_step(folder, args):
+    table, params, path = load("core_step", folder)
+    time, (lowpass,) = scale_and_vectors(table, path)
+    step, t_step, t_settle, period = params["step"], params["t_step"], params["t_settle"], params["period"]
+    settle = measure.settle_pct(time, lowpass, step, t_step, t_settle, period)
+    ratio, peaks = measure.decay_ratio(time, lowpass, step, t_step, period)
+    notes = [f"decay_ratio over {len(peaks)} ringing peaks, first {100 * peaks[0][1] / step:.3g} % of the step "
+             f"at {peaks[0][0] - t_step:.4g} s after it, last {100 * peaks[-1][1] / step:.3g} % "
+             f"at {peaks[-1][0] - t_step:.4g} s"]
+    return {"settle_pct": settle, "decay_ratio": ratio}, notes
+
+
+def core_supply(folder, args):
+    folder = Path(folder)
+    params_path = folder / "core_supply.params"
+    params = read_params(params_path)
+    io, iq, bias = require(params, REQUIRED["core_supply"], params_path)
+    data_path = folder / "core_supply.data"
+    (idd,) = require(read_params(data_path), ("idd",), data_path)
+    if idd <= 0:
+        raise MeasureError(f"VDD delivers {idd:.4g} A: check the bench's polarity")
+    for name, value in (("io", io), ("iq", iq), ("ibias", bias)):
+        if value <= 0:
+            raise MeasureError(f"{params_path.name}: {name} = {value:g} must be positive")
+    return {"idd_ua": (idd + io + iq + bias) * 1e6}, [f"idd_ua: VDD {idd * 1e6:.4g} uA, references {(io + iq + bias) * 1e6:.4g} uA"]
+
+
+TRIM_STAGES = (1, 2)
+
+
+def core_trim(folder, args):
+    table, params, path = load("core_trim", folder)
+    runs = int(params["trim_runs"])
+    stages = table[:, 0]
+    if not np.all(np.isin(stages, TRIM_STAGES)) or np.any(np.diff(stages) < 0):
+        raise MeasureError(f"{path.name}: stages are not 1 then 2")
+    unfound = np.flatnonzero(np.any(table[:, 1:4] <= 0, axis=1))
+    if unfound.size:
+        raise MeasureError(f"{path.name}: run {unfound[0] + 1} has no f0 or a current that is not positive")
+    finals = []
+    for stage in TRIM_STAGES:
+        rows = table[stages == stage]
+        if not 1 <= len(rows) <= runs:
+            raise MeasureError(f"{path.name}: {len(rows)} runs in stage {stage}, expected 1 to {runs}")
+        finals.append(rows[-1])
+    _, io_found, _, f0_found, _ = finals[0]
+    _, io_held, iq_found, f0_final, peak_final = finals[1]
+
+    if not abs(f0_found / params["f0"] - 1) < params["f0_tolerance"]:
+        raise MeasureError(f"f0 search ends at {f0_found:.6g} Hz after {np.count_nonzero(stages == 1)} runs, "
+                           f"not within {100 * params['f0_tolerance']:g} % of {params['f0']:g} Hz")
+    if not abs(peak_final - params["peak_db"]) < params["peak_tolerance_db"]:
+        raise MeasureError(f"peak search ends at {peak_final:.6g} dB after {np.count_nonzero(stages == 2)} runs, "
+                           f"not within {params['peak_tolerance_db']:g} dB of {params['peak_db']:.6g} dB")
+    if not math.isclose(io_held, io_found, rel_tol=1e-5):
+        raise MeasureError(f"peak search ran at Io = {io_held:.6g}, not at the Io found, {io_found:.6g}")
+
+    notes = [f"Io {io_found:.6g} A in {np.count_nonzero(stages == 1)} runs, IQ {iq_found:.6g} A in "
+             f"{np.count_nonzero(stages == 2)} runs; f0 then {f0_final:.6g} Hz, BP peak {peak_final:.6g} dB"]
+    return {"io_ratio": io_found / params["io"], "iq_ratio": iq_found / params["iq"]}, notes
+
+
 POSTS = {
     "splitter_dc": splitter_dc,
     "splitter_supply": splitter_supply,
     "splitter_ac": splitter_ac,
     "splitter_step": splitter_step,
+    "core_ac": core_ac,
+    "core_step": core_step,
+    "core_supply": core_supply,
+    "core_trim": core_trim,
 }
 
 

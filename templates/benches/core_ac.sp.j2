@@ -1,0 +1,52 @@
+{{ cell }} small-signal response from IIN to LP and BP, at Q = {{ q | spice }} and at Q = 1
+{% for line in preamble %}
+{{ line }}
+{% endfor %}
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 dc {vdd}
+Ibias 0 ibias dc {{ ibias | spice }}
+Iio 0 io dc {{ io | spice }}
+Iiq 0 iq dc {{ iq | spice }}
+
+* INPUT AND HELD OUTPUTS
+Iin 0 iin dc 0 ac 1
+Vlpu lpu 0 dc {{ vout | spice }}
+Vlpl lpl 0 dc {{ vout | spice }}
+Vbpu bpu 0 dc {{ vout | spice }}
+Vbpl bpl 0 dc {{ vout | spice }}
+
+xsplit vdd 0 iin ibias iu il {{ splitter }}
+xdut vdd 0 iu il io iq lpu lpl bpu bpl {{ cell }}
+
+.ac dec {{ points_per_decade }} {{ fstart | spice }} {{ fstop | spice }}
+
+.control
+set num_threads=1
+option gmin=1e-15 abstol=1e-16
+* ngspice falls back to a transient operating point by default; a zero step turns it off, so that an
+* operating point that does not converge fails the run
+optran 1 1 1 0 2n 0
+
+* RUNS: frequency, real and imaginary LP, then BP
+run
+let lp = i(vlpu) - i(vlpl)
+let bp = i(vbpu) - i(vbpl)
+wrdata {{ bench }}.data lp bp
+alter iiq dc = {{ io | spice }}
+run
+let lp = i(vlpu) - i(vlpl)
+let bp = i(vbpu) - i(vbpl)
+wrdata {{ bench }}_q1.data lp bp
+
+echo "io = {{ io | spice }}" > {{ bench }}.params
+echo "iq = {{ iq | spice }}" >> {{ bench }}.params
+echo "f0 = {{ f0 | spice }}" >> {{ bench }}.params
+echo "q = {{ q | spice }}" >> {{ bench }}.params
+echo "q_predicted = {{ q_predicted | spice }}" >> {{ bench }}.params
+echo "fstart = {{ fstart | spice }}" >> {{ bench }}.params
+echo "fstop = {{ fstop | spice }}" >> {{ bench }}.params
+echo "points_per_decade = {{ points_per_decade }}" >> {{ bench }}.params
+.endc
+
+.end
