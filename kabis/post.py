@@ -25,7 +25,7 @@ REQUIRED = {
     "splitter_supply": ("io", "ibias", "k", "vdd_min", "vdd_step"),
     "splitter_ac": ("fstart", "fstop"),
     "splitter_step": ("step", "t_step", "t_settle", "k"),
-    "core_ac": ("f0", "q_predicted", "fstart", "fstop", "points_per_decade"),
+    "core_ac": ("f0", "q", "q_predicted", "fstart", "fstop", "points_per_decade"),
     "core_step": ("step", "t_step", "t_settle", "period"),
     "core_supply": ("io", "iq", "ibias"),
     "core_trim": ("io", "iq", "f0", "peak_db", "trim_runs", "f0_tolerance", "peak_tolerance_db"),
@@ -213,7 +213,7 @@ def core_ac(folder, args):
         raise MeasureError(f"{params_path.name}: q_predicted = {params['q_predicted']:g} must be positive")
 
     figures, notes = {}, []
-    for suffix, label in (("", "at Q = 5"), ("_q1", "at Q = 1")):
+    for suffix, label in (("", f"at Q = {params['q']:g}"), ("_q1", "at Q = 1")):
         f0, crossed, peak, run_notes = core_response(folder / f"core_ac{suffix}.data", params)
         notes += [f"{label}: {note}" for note in run_notes]
         figures[f"f0_hz{suffix}"] = f0

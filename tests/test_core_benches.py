@@ -233,7 +233,7 @@ def test_settling_rejects_bad_input(broken):
 
 # DECAY RATIO
 
-@pytest.mark.parametrize("first, second", [(0.6, 0.3), (0.3, 0.6)])
+@pytest.mark.parametrize("first, second", [(0.6, 0.3), (0.3, 0.6), (0.5, 0.495), (0.5, 0.505)])
 def test_decay_ratio_of_two_unequal_peaks_in_both_orders(first, second):
     time, values = lobes([first, second] + tail())
     ratio, peaks = measure.decay_ratio(time, values, STEP, T_STEP, PERIOD)
@@ -414,7 +414,7 @@ def ac_files(folder, q=5.5, q_one=1.1, f0=1950.0):
     for suffix, value in (("", q), ("_q1", q_one)):
         write_ac(folder, response("lowpass", value, frequency, f0), response("2p1z", value, frequency, f0), frequency, suffix)
     (folder / "core_ac.params").write_text(
-        "f0 = 2000\nq_predicted = 5.5\nfstart = 20\nfstop = 200000\npoints_per_decade = 200\n")
+        "f0 = 2000\nq = 5\nq_predicted = 5.5\nfstart = 20\nfstop = 200000\npoints_per_decade = 200\n")
 
 
 def run_post(bench, folder, capsys):
