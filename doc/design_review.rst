@@ -153,3 +153,38 @@ A second reviewer, again with only the requirements, the plan and the changes (s
      - low
      - No row fails. The offset is linear and the biquad's trim does not see it. The copies' output voltage goes into the datasheet when the biquad fixes it.
      - not covered
+
+Review of the biquad core
+-------------------------
+
+Before the core's sizing was fixed, a reviewer who had only the requirements, the plan and doc/biquad.md (first version) worked cases through it by hand, with a model of the state equations and with small ngspice decks of its own on the kit models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The kit draws a device's mismatch from w*l*mult and ignores m, so a translinear PMOS netlisted as 16 fingers with m = 16 gets one finger's mismatch on all of them. At tt_mm and the VSG of Io, 25 instances give sigma(dI/I) = 11.6% with m alone, 2.5% with mult = m, 2.4% with nf = 16 and 2.8% as 16 separate devices, against 2.75% by Pelgrom. The sizing's 8.5% was this artefact. In a model of the state equations an 8.5% device spread puts 7 of 40 samples over the 2% THD row, and 2.8% puts none.
+     - high
+     - The core's template gives every multi-finger device mult equal to m, and the sizing's kit figure uses the same form. The splitter's netlist is unchanged in this change, because its LVS passes with m alone; its schematic Monte Carlo runs carry the same artefact.
+     - sizing report (kit and Pelgrom sigma); pending ``kabis:mismatch:splitter_f2k``
+   * - B2
+     - At the largest state current the sinks, result mirrors, copies and feeds go down to 130 mV of VDS - VDSAT, the loop devices to 70 mV and the division cascodes below zero at 1.62 V, against the plan's 150 mV. A division error that varies by 1% a decade of W moves the BP peak by 0.4 dB at Q = 5.
+     - medium
+     - The result mirrors were widened to 1.68/1 um, which lowers their input stack by about 0.1 V, and division A sinks a standing Io from its shared source, so its feed's gate stays low when IU is small. Every group below 150 mV is listed with its corner and least device in the sizing report. What is left stands on a pending row.
+     - sizing report, section Headroom; pending ``kabis:headroom:core_f2k``
+   * - B3
+     - The note blamed the fixed cascode gate VC for the cascodes leaving saturation at 1.62 V. VC follows VR and the feed's gate follows VDD, both 1:1 with VDD, so that cannot fail at 1.62 V alone.
+     - low
+     - The failing devices were the result-side cascodes, whose drains sit on the NMOS mirror's two-VGS input, which is referenced to VSS. The note now says so, and the widened mirror is the fix.
+     - sizing report, section Headroom
+   * - B4
+     - Mismatch between the upper and lower halves is not trimmed by the common Io and IQ codes and turns the class-AB common mode into even harmonics: with a 2.8% device spread and 1% on the NMOS mirrors, up to 1.07% THD at m = 1 and Q = 1, half of the row.
+     - low
+     - None yet. The THD bench and its Monte Carlo run come with the THD row.
+     - pending ``kabis:mismatch:core_f2k``

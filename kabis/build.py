@@ -1,6 +1,5 @@
 import json
 import os
-import sys
 import tempfile
 from dataclasses import asdict
 from pathlib import Path
@@ -83,11 +82,7 @@ def bench_decks(channel_name):
     paths = []
     for bench in benches.SPLITTER_BENCHES:
         paths.append(write_atomic(folder / f"{bench}.sp", benches.render(bench, **settings)))
-    if core_sizing_path(channel_name).is_file():
-        paths += core_bench_decks(channel_name)
-    else:
-        print(f"no {core_sizing_path(channel_name)}: the core's bench decks are not written", file=sys.stderr)
-    return paths
+    return paths + core_bench_decks(channel_name)
 
 
 CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted")
@@ -98,13 +93,13 @@ def core_bench_decks(channel_name):
     path = core_sizing_path(channel_name)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run the core step first")
-    core = json.loads(path.read_text())
-    missing = [key for key in CORE_JSON_KEYS if key not in core]
+    values = json.loads(path.read_text())
+    missing = [key for key in CORE_JSON_KEYS if key not in values]
     if missing:
         raise channels.InputError(f"{path}: no {', '.join(missing)}")
     settings = {
-        "cell": core["cell"], "splitter": splitter["cell"], "ibias": splitter["ibias"], "io": core["io"],
-        "iq": core["iq"], "f0": core["f0_hz"], "q": core["q"], "q_predicted": core["q_predicted"],
+        "cell": values["cell"], "splitter": splitter["cell"], "ibias": splitter["ibias"], "io": values["io"],
+        "iq": values["iq"], "f0": values["f0_hz"], "q": values["q"], "q_predicted": values["q_predicted"],
     }
-    folder = BUILD / "benches" / core["cell"]
+    folder = BUILD / "benches" / values["cell"]
     return [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]

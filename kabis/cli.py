@@ -41,6 +41,7 @@ def layout_outputs(channel_name):
     paths = [folder / f"{cell}.spice", folder / f"{cell}_sizing.md", build.sizing_path(channel_name)]
     paths += [folder / f"core_{channel_name}.spice", folder / "sizing.md", build.core_sizing_path(channel_name)]
     paths += [build.BUILD / "benches" / cell / f"{bench}.sp" for bench in benches.SPLITTER_BENCHES]
+    paths += [build.BUILD / "benches" / f"core_{channel_name}" / f"{bench}.sp" for bench in benches.CORE_BENCHES]
     return paths + [build.BUILD / "gds" / f"{cell}.gds"]
 
 

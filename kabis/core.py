@@ -1,6 +1,7 @@
-import cmath
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -129,9 +130,9 @@ def devices(translinear, cap_f):
         sink2=Device(2.0, 4.0, 2),
         sink_cascode=Device(1.0, 1.0, 1),
         sink_cascode2=Device(2.0, 1.0, 2),
-        result=Device(0.42, 1.0, 1),
+        result=Device(1.68, 1.0, 4),
         mirror_p=Device(1.0, 4.0, 1),
-        clamp=Device(0.42, 2.0, 1),
+        clamp=Device(0.42, 4.0, 1),
         clamp_diode=Device(2.0, 1.0, 1),
         replica=Device(translinear.w / translinear.fingers, TRANSLINEAR_L, 1),
         rail_diode=Device(0.42, 16.0, 1),
@@ -140,6 +141,15 @@ def devices(translinear, cap_f):
         state_cap=state_cap_for(cap_f),
         miller=Cap(4.0, 1),
     )
+
+
+# RUNS
+
+def parallel(function, items, workers=None):
+    """Map over items with one ngspice process a worker, each in its own run folder; results in order."""
+    workers = workers or max(1, min(4, (os.cpu_count() or 2) // 2))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))
 
 
 # BENCH DECK FOR THE SIZING RUNS
@@ -174,7 +184,7 @@ option gmin=1e-15 abstol=1e-16
 
 def run_op(sizing, netlist, folder, name, vectors, **conditions):
     control = "op\nprint " + " ".join(vectors)
-    log = spice.run(sizing_deck(sizing, netlist, control=control, **conditions), folder, name)
+    log = spice.run(sizing_deck(sizing, netlist, control=control, **conditions), Path(folder) / name, name)
     if re.search(r"transient op started", log, re.I):
         raise spice.SimulationError(f"{name}: the operating point did not converge")
     values = {}
@@ -191,19 +201,24 @@ def admittance(sizing, netlist, folder, frequency):
     nodes = ("g1u", "g2u", "g1l", "g2l")
     held = run_op(sizing, netlist, folder, "held", [f"v({node})" for node in nodes])
     matrix = np.zeros((4, 4), dtype=complex)
-    for column, drive in enumerate(nodes):
+
+    def column_of(drive):
         sources = "".join(
             f"Vf{node} f{node} 0 dc {held[f'v({node})']:.9g}{' ac 1' if node == drive else ''}\n"
             f"Rf{node} f{node} {node} 1\n" for node in nodes)
         control = f"ac lin 1 {frequency:g} {frequency:g}\nprint " + " ".join(f"i(vf{node})" for node in nodes)
         deck = sizing_deck(sizing, netlist, control=control).replace(".control", sources + ".control", 1)
-        log = spice.run(deck, folder, f"admittance_{drive}")
-        for row, node in enumerate(nodes):
+        log = spice.run(deck, Path(folder) / drive, f"admittance_{drive}")
+        column = []
+        for node in nodes:
             match = re.search(rf"^i\(vf{node}\)\s*=\s*([-+0-9.eE]+),\s*([-+0-9.eE]+)", log, re.M)
             if not match:
                 raise spice.SimulationError(f"admittance_{drive}: no i(vf{node}) in the log")
-            # current into the node from the circuit is minus the source current
-            matrix[row, column] = -complex(float(match.group(1)), float(match.group(2)))
+            column.append(-complex(float(match.group(1)), float(match.group(2))))
+        return column
+
+    for index, column in enumerate(parallel(column_of, nodes)):
+        matrix[:, index] = column
     return matrix, held
 
 
@@ -212,7 +227,7 @@ def admittance(sizing, netlist, folder, frequency):
 def half_nodes():
     """Loop nodes of one half: (node, what it is, devices and terminals on it, path)."""
     return [
-        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xaf", "d")], "self 1"),
+        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xaf", "d"), ("xal", "d")], "self 1"),
         ("sb", "shared source of division B", [("xb1", "s"), ("xb2", "s"), ("xnb", "s"), ("xbf", "d")], "self 1"),
         ("sc", "shared source of division C", [("xc1", "s"), ("xc2", "s"), ("xnc", "s"), ("xcf", "d")], "self 2"),
         ("za", "cascode source, result of A", [("xa3", "d"), ("xac3", "s")], "input"),
@@ -226,7 +241,7 @@ def half_nodes():
 
 
 def device_vector(instance, quantity):
-    kind = "nfet" if instance.startswith(("xr", "xas", "xbs", "xcs", "xk")) else "pfet"
+    kind = "nfet" if instance.startswith(("xr", "xas", "xbs", "xcs", "xk", "xal")) else "pfet"
     return f"@m.xdut.xu.{instance}.msky130_fd_pr__{kind}_01v8[{quantity}]"
 
 
@@ -274,6 +289,10 @@ def predicted_q(q, phase_a_deg, phase_d_deg, phase_self_deg, io_over_w2=1.2):
 
 # HEADROOM
 
+def worst_device(values, names):
+    return min(names, key=lambda name: abs(values[device_vector(name, "vds")]) - abs(values[device_vector(name, "vdsat")]))
+
+
 def least_slack(values, names):
     """Least |VDS| - |VDSAT| over the named devices of an operating point."""
     slacks = []
@@ -297,26 +316,28 @@ def headroom(sizing, netlist, folder):
         "result mirror": ["xr1c", "xr1o", "xr2c", "xr2o"],
         "copy": ["xx1", "xx2", "xob", "xol"],
     }
-    rows = []
     iin = STATE_PEAK * sizing.io_top
-    for corner, temp_c, vdd in HEADROOM_POINTS:
-        for sign in (1, -1):
-            vectors = [device_vector(instance, quantity) for names in groups.values() for instance in names
-                       for quantity in ("vds", "vdsat")]
-            values = run_op(sizing, netlist, folder, f"headroom_{corner}_{temp_c:g}_{vdd:g}_{'+' if sign > 0 else '-'}",
-                            vectors, corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin)
-            for group, names in groups.items():
-                slack = least_slack(values, names)
-                rows.append(dict(corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin, group=group, slack_v=slack))
-    return rows
+    vectors = [device_vector(instance, quantity) for names in groups.values() for instance in names
+               for quantity in ("vds", "vdsat")]
+    points = [(corner, temp_c, vdd, sign) for corner, temp_c, vdd in HEADROOM_POINTS for sign in (1, -1)]
+
+    def rows_of(point):
+        corner, temp_c, vdd, sign = point
+        values = run_op(sizing, netlist, folder, f"headroom_{corner}_{temp_c:g}_{vdd:g}_{'+' if sign > 0 else '-'}",
+                        vectors, corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin)
+        return [dict(corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin, group=group,
+                     slack_v=least_slack(values, names), worst=worst_device(values, names))
+                for group, names in groups.items()]
+
+    return [row for rows in parallel(rows_of, points) for row in rows]
 
 
 # MISMATCH
 
 def kit_sigma_pct(device, vsg, folder, samples=20, seed=11):
     """Spread of the drain current of one device over instances with the kit's mismatch drawn."""
-    lines = [f"X{k} d g s s sky130_fd_pr__pfet_01v8 w={device.w / device.fingers:g} l={device.l} m={device.fingers}"
-             for k in range(samples)]
+    lines = [f"X{k} d g s s sky130_fd_pr__pfet_01v8 w={device.w / device.fingers:g} l={device.l} m={device.fingers} "
+             f"mult={device.fingers}" for k in range(samples)]
     for k in range(samples):
         lines[k] = lines[k].replace(" d g ", f" d{k} g ")
         lines.append(f"V{k} d{k} 0 0.9")
@@ -344,8 +365,8 @@ print {' '.join(f'i(v{k})' for k in range(samples))}
 # AREA
 
 def area_estimate(sizing):
-    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 7, "sink2": 1,
-             "sink_cascode": 2 * 3 + 7, "sink_cascode2": 1, "result": 2 * 8, "mirror_p": 2 + 3, "clamp": 4,
+    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 4 + 7, "sink2": 2,
+             "sink_cascode": 2 * 4 + 7, "sink_cascode2": 2, "result": 2 * 8, "mirror_p": 2 + 4, "clamp": 4,
              "clamp_diode": 1, "replica": 1, "rail_diode": 1, "rail_feed": 1, "cascode_diode": 1}
     devices_um2 = sum(number * getattr(sizing, name).w * (getattr(sizing, name).l + 1.0)
                       for name, number in count.items())
@@ -401,10 +422,10 @@ def size_core(channel, splitter, folder):
     sizing.phase_self_deg = excess_phase(sizing.poles, channel.f0_hz, "self 2")
     sizing.q_predicted = predicted_q(channel.q, sizing.phase_a_deg, sizing.phase_d_deg, sizing.phase_self_deg)
     sizing.headroom = headroom(sizing, netlist, folder / "headroom")
-    for corner, temp_c in (("tt", 27.0), ("ss", 70.0), ("ff", 0.0)):
-        values = run_op(sizing, netlist, folder / "inputs", f"input_{corner}", ["v(iu)"], corner=corner, temp_c=temp_c,
-                        ibias=splitter["ibias"])
-        sizing.input_voltage[f"{corner} {temp_c:g} C"] = values["v(iu)"]
+    corners = (("tt", 27.0), ("ss", 70.0), ("ff", 0.0))
+    voltages = parallel(lambda point: run_op(sizing, netlist, folder / "inputs", f"input_{point[0]}", ["v(iu)"],
+                                             corner=point[0], temp_c=point[1], ibias=splitter["ibias"])["v(iu)"], corners)
+    sizing.input_voltage = {f"{corner} {temp_c:g} C": voltage for (corner, temp_c), voltage in zip(corners, voltages)}
     sizing.area_um2 = area_estimate(sizing)
     return sizing
 
@@ -448,11 +469,11 @@ def report(sizing, splitter):
                      f"{row['capacitance_f'] * 1e15:.1f} | {row['pole_hz'] / 1e3:.1f} | {row['ratio']:.0f} | {verdict} |")
     lines += ["", "## Headroom", "",
               f"Least VDS - VDSAT of each group of saturated devices, with IIN at plus and minus {STATE_PEAK} times the top Io (the largest state current). The plan asks for {HEADROOM_MARGIN * 1e3:.0f} mV of margin.", "",
-              "| Corner | Temperature | VDD | IIN (nA) | Group | Slack (mV) | Margin |", "|---|---|---|---|---|---|---|"]
+              "| Corner | Temperature | VDD | IIN (nA) | Group | Slack (mV) | Least device | Margin |", "|---|---|---|---|---|---|---|---|"]
     for row in s.headroom:
         verdict = "met" if row["slack_v"] >= HEADROOM_MARGIN else "under 150 mV"
         lines.append(f"| {row['corner']} | {row['temp_c']:g} C | {row['vdd']:g} V | {row['iin'] * 1e9:+.2f} | {row['group']} | "
-                     f"{row['slack_v'] * 1e3:.0f} | {verdict} |")
+                     f"{row['slack_v'] * 1e3:.0f} | {row.get('worst', '').upper()} | {verdict} |")
     lines += ["", "## Input node voltage", "",
               "The core's inputs IU and IL are cascoded NMOS diodes; the splitter's copies see this voltage.", "",
               "| Corner | Voltage |", "|---|---|"]

@@ -1,5 +1,5 @@
 {% macro fet(name, d, g, s, b, device, kind='pfet') -%}
-{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ kind }}_01v8 w={{ '%g' | format(device.w / device.fingers) }} l={{ device.l }} m={{ device.fingers }}
+{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ kind }}_01v8 w={{ '%g' | format(device.w / device.fingers) }} l={{ device.l }} m={{ device.fingers }} mult={{ device.fingers }}
 {%- endmacro %}
 {% macro nfet(name, d, g, s, device) -%}
 {{ fet(name, d, g, s, 'VSS', device, 'nfet') }}
@@ -10,6 +10,8 @@
 {% endfor %}
 {%- endmacro %}
 * {{ cell }}: pseudo-differential class-AB log-domain biquad core, C = {{ '%.4g' | format(cap_f) }} F a node
+* The kit draws a device's mismatch from its w*l*mult and ignores m, so mult repeats m; with m alone all
+* fingers of a device would share one finger's mismatch.
 .subckt {{ cell }}_half VDD VSS VR G2B VC VQ IOB IOC IUB IUC VCL G1 G2 G1O G2O BP LP
 
 * DIVISION A: Io*IU/W1, drawn from G1
@@ -21,6 +23,9 @@
 {{ cap('XAM', 'da', 'sa', miller) }}
 {{ nfet('XAS', 'da', 'IUC', 'ja', sink_cascode) }}
 {{ nfet('XAS2', 'ja', 'IUB', 'VSS', sink) }}
+* A standing Io through the feed keeps its gate, and so the cascodes, in range when IU is small.
+{{ nfet('XAL', 'sa', 'IOC', 'jl', sink_cascode) }}
+{{ nfet('XAL2', 'jl', 'IOB', 'VSS', sink) }}
 
 * DIVISION B: Io*W2O/W1, drawn from G1
 {{ fet('XB1', 'yb', 'G1', 'sb', 'sb', translinear) }}
@@ -106,11 +111,15 @@
 {{ fet('XIQP', 'vq', 'vq', 'VDD', 'VDD', mirror_p) }}
 
 * CLAMP BIAS
-* gr sits where a state carries the replica's current density, 16 Io in an 80 um device.
+* gr sits where a state carries the replica's current density, 16 Io in an 80 um device. The clamp
+* diode's Io flows into gr too, so gr sinks 2 Io and the replica keeps Io whatever IQ is.
+{{ fet('XIOP', 'vp', 'vp', 'VDD', 'VDD', mirror_p) }}
+{{ nfet('XIOPS', 'vp', 'IO', 'jp', sink_cascode) }}
+{{ nfet('XIOPS2', 'jp', 'iob', 'VSS', sink) }}
 {{ fet('XCR', 'gr', 'gr', 'VR', 'VR', replica) }}
-{{ nfet('XCRS', 'gr', 'IO', 'jr', sink_cascode) }}
-{{ nfet('XCRS2', 'jr', 'iob', 'VSS', sink) }}
-{{ fet('XCLP', 'vcl', 'vq', 'VDD', 'VDD', mirror_p) }}
+{{ nfet('XCRS', 'gr', 'IO', 'jr', sink_cascode2) }}
+{{ nfet('XCRS2', 'jr', 'iob', 'VSS', sink2) }}
+{{ fet('XCLP', 'vcl', 'vp', 'VDD', 'VDD', mirror_p) }}
 {{ nfet('XCLD', 'vcl', 'vcl', 'gr', clamp_diode) }}
 
 * INPUT DIODES

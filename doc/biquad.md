@@ -23,11 +23,11 @@ Each division is an alternating loop of two pfet_01v8 that share a source node S
 | B, Io*W2O/W1 | XB1, gate G1, carries Io | XB2, gate G2O (other half's W2) | G1 |
 | C, Io*W1/W2 | XC1, gate G2, carries Io | XC2, gate G1 | G2 |
 
-The forced current is held by a cascoded NMOS sink, and S is held by a flipped voltage follower: the feed PMOS XAF (XBF, XCF) from VDD is driven by the forced device's drain, so S supplies whatever the result device needs. A 37 fF MIM capacitor from the follower's gate to S splits its two poles. Without it the three followers oscillated near 75 kHz on the schematic.
+The forced current is held by a cascoded NMOS sink, and S is held by a flipped voltage follower: the feed PMOS XAF (XBF, XCF) from VDD is driven by the forced device's drain, so S supplies whatever the result device needs. A 37 fF MIM capacitor from the follower's gate to S splits its two poles. Without it the three followers oscillated near 75 kHz on the schematic. Division A also sinks a standing Io from S_A. Its forced current IU falls to about 0.08 nA at the largest negative input, and without the standing current the feed's gate then rose until the cascode above it left saturation at ff, 70 C, 1.62 V.
 
 Both loop devices drain through PMOS cascodes with a common gate VC. Their drains then sit within a few tens of mV of each other, and the loop holds to about 1% over a decade of W. Without the cascodes the drains differed by 0.6 V, and the divisions were 8% to 15% high with an error that varied with W, which lowered Q from 5 to about 4.
 
-The results of A and B are summed into one self-biased cascode NMOS mirror that draws them from G1, and C's result is drawn from G2 in the same way. The cascode holds the output device at the drain voltage of the input diode, so the mirror gain is 1.000 over the whole range of the state.
+The results of A and B are summed into one self-biased cascode NMOS mirror that draws them from G1, and C's result is drawn from G2 in the same way. The cascode holds the output device at the drain voltage of the input diode, so the mirror gain is 1.000 over the whole range of the state. The mirror devices are 1.68/1 um, four times the least width, to lower the input stack by about 0.1 V for the PMOS cascodes above it at ss and 0 C. That costs about 0.4 deg of excess phase on each integrator, which the pole table carries.
 
 ## Neutralisers
 
