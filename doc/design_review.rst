@@ -76,8 +76,8 @@ Second set of cases
    * - S1
      - The state PMOS with its source on the capacitor draws its own current W from the node. At tt the plan's biquad gives Q = 0.61 to 0.65 for Io/IQ from 1 to 10, and a cell with the gate on the node and the plan's signs is unstable (doc/review_cases.md, case 1).
      - high
-     - State PMOS gate on the capacitor, source and well at a fixed voltage, every capacitor current reversed. The fixed cell gave Q = 5.22 at Io/IQ = 5 in the same run.
-     - pending ``kabis:size`` (the biquad is not sized yet)
+     - State PMOS gate on the capacitor, source and well at a fixed voltage, every capacitor current reversed. The fixed cell gave Q = 5.22 at Io/IQ = 5 in the same run. core_f2k is built with it (doc/biquad.md).
+     - rows ``core_f2k_q`` and ``core_f2k_q1`` on the schematic
    * - S2
      - The weak-inversion check normalised to the operating-point n passes moderate inversion. On the kit model, pfet 100/1 at Io = 10 nA reads 0.981 while its gm*n0*UT/ID at 1.4*Io is 0.873 (doc/review_cases.md, case 2).
      - medium
@@ -111,8 +111,8 @@ A reviewer who had only the requirements, the plan and the changes (doc/plan_cha
    * - C2
      - Every loop that uses a state's VSG puts one more gate on the capacitor node, about 0.65 pF on top of the 0.2 pF that the changes count, so Io comes out about 15% low and ss_hot needs 1.47*Io_tt, above the DAC's top.
      - medium
-     - Sizing of the biquad counts the gate capacitance of every device on the capacitor node from an operating-point run. Not built yet.
-     - pending ``kabis:size``
+     - The core's sizing takes the capacitance of each node as Im(Y)/w0 at the operating point, which counts every gate on it (4.14 pF and 4.21 pF effective against 4.00 pF of MIM).
+     - build/f2k/sizing.md; row ``core_f2k_f0`` on the schematic
    * - C3
      - The weak-inversion limit was taken at 27 C (73 pA per square). At 0 C it is 35 pA per square, and 20/0.5 um is over it at ff_cold.
      - low
@@ -172,12 +172,12 @@ Before the core's sizing was fixed, a reviewer who had only the requirements, th
      - The kit draws a device's mismatch from w*l*mult and ignores m, so a translinear PMOS netlisted as 16 fingers with m = 16 gets one finger's mismatch on all of them. At tt_mm and the VSG of Io, 25 instances give sigma(dI/I) = 11.6% with m alone, 2.5% with mult = m, 2.4% with nf = 16 and 2.8% as 16 separate devices, against 2.75% by Pelgrom. The sizing's 8.5% was this artefact. In a model of the state equations an 8.5% device spread puts 7 of 40 samples over the 2% THD row, and 2.8% puts none.
      - high
      - The core's template gives every multi-finger device mult equal to m, and the sizing's kit figure uses the same form. The splitter's netlist is unchanged in this change, because its LVS passes with m alone; its schematic Monte Carlo runs carry the same artefact.
-     - sizing report (kit and Pelgrom sigma); pending ``kabis:mismatch:splitter_f2k``
+     - sizing report (kit and Pelgrom sigma); pending ``kabis:proof:f2k`` for the splitter
    * - B2
      - At the largest state current the sinks, result mirrors, copies and feeds go down to 130 mV of VDS - VDSAT, the loop devices to 70 mV and the division cascodes below zero at 1.62 V, against the plan's 150 mV. A division error that varies by 1% a decade of W moves the BP peak by 0.4 dB at Q = 5.
      - medium
      - The result mirrors were widened to 1.68/1 um, which lowers their input stack by about 0.1 V, and division A sinks a standing Io from its shared source, so its feed's gate stays low when IU is small. Every group below 150 mV is listed with its corner and least device in the sizing report. What is left stands on a pending row.
-     - sizing report, section Headroom; pending ``kabis:headroom:core_f2k``
+     - sizing report, section Headroom; pending ``kabis:proof:f2k`` (1.8 V) and ``kabis:crossings`` (1.62 V)
    * - B3
      - The note blamed the fixed cascode gate VC for the cascodes leaving saturation at 1.62 V. VC follows VR and the feed's gate follows VDD, both 1:1 with VDD, so that cannot fail at 1.62 V alone.
      - low
@@ -187,4 +187,4 @@ Before the core's sizing was fixed, a reviewer who had only the requirements, th
      - Mismatch between the upper and lower halves is not trimmed by the common Io and IQ codes and turns the class-AB common mode into even harmonics: with a 2.8% device spread and 1% on the NMOS mirrors, up to 1.07% THD at m = 1 and Q = 1, half of the row.
      - low
      - None yet. The THD bench and its Monte Carlo run come with the THD row.
-     - pending ``kabis:mismatch:core_f2k``
+     - pending ``kabis:proof:f2k``

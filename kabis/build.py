@@ -72,11 +72,22 @@ def load_sizing(channel_name):
     return json.loads(path.read_text())
 
 
+def core_input_voltage(channel_name):
+    """Voltage of the core's input diodes at tt, where the splitter benches hold the splitter's copies."""
+    path = core_sizing_path(channel_name)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the core step first")
+    voltage = json.loads(path.read_text()).get("input_voltage", {}).get("tt 27 C")
+    if not isinstance(voltage, (int, float)) or not 0.3 < voltage < 1.5:
+        raise channels.InputError(f"{path}: no input voltage at tt 27 C between 0.3 V and 1.5 V")
+    return float(voltage)
+
+
 def bench_decks(channel_name):
     values = load_sizing(channel_name)
     settings = {
         "cell": values["cell"], "io": values["io_top"], "ibias": values["ibias"],
-        "k": values["k"], "f0": values["f0_hz"],
+        "k": values["k"], "f0": values["f0_hz"], "vout": core_input_voltage(channel_name),
     }
     folder = BUILD / "benches" / values["cell"]
     paths = []
@@ -102,4 +113,5 @@ def core_bench_decks(channel_name):
         "iq": values["iq"], "f0": values["f0_hz"], "q": values["q"], "q_predicted": values["q_predicted"],
     }
     folder = BUILD / "benches" / values["cell"]
-    return [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]
+    paths = [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]
+    return paths + [write_atomic(folder / f"{benches.THD_BENCH}.sp", benches.render_thd(**settings))]

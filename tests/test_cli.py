@@ -313,3 +313,19 @@ def test_check_of_a_faulty_and_an_unreadable_file(tmp_path, capsys):
     assert lines[0].startswith(f"{faulty}: guard ring missing around row 4 of 4")
     assert lines[1] == f"{garbled}: not checked: not a GDS stream: it does not start with a HEADER record"
     assert lines[2] == "layout check could not run: 1 of 2 files unreadable; 1 fault in the others"
+
+
+@pytest.mark.parametrize("voltage", [None, "0.8", 0.2, 1.6])
+def test_splitter_benches_need_a_sane_core_input_voltage(built, capsys, voltage):
+    path = build.core_sizing_path("f2k")
+    values = json.loads(path.read_text())
+    values["input_voltage"] = {} if voltage is None else {"tt 27 C": voltage}
+    path.write_text(json.dumps(values))
+    assert cli.main(["benches", "--channel", "f2k"]) == 2
+    assert "input voltage" in capsys.readouterr().err
+
+
+def test_splitter_benches_hold_the_copies_at_the_core_input_voltage(built):
+    assert cli.main(["benches", "--channel", "f2k"]) == 0
+    deck = (built / "benches" / "splitter_f2k" / "splitter_dc.sp").read_text()
+    assert "Vuo iuo 0 dc 0.7998" in deck and "Vlo ilo 0 dc 0.7998" in deck

@@ -41,13 +41,13 @@ XB2 and XC2 have their gates on a state node while their source S follows the ot
 | G2B | translinear diode XG2 on VR carrying Io | VR - VSG(Io) |
 | VC | diode XVC (0.42/8 um) on VR carrying Io | 0.56 V |
 | VQ | PMOS diode XIQP carrying IQ, the gate of the IQ injectors XQ | about 1.08 V |
-| VCL | NMOS diode XCLD on GR, GR = VR - VSG of a one-finger replica at Io | about 1.28 V |
+| VCL | NMOS diode XCLD at Io on GR, GR = VR - VSG of a one-finger replica at Io | about 1.32 V |
 
 VR sits 0.31 V to 0.42 V below VDD over the corners, because the loop's shared sources rise above VR by n*UT*ln(X/W) when a state is small, and the feed needs its own saturation voltage above that.
 
 ## Floor clamps
 
-At power-up the capacitor nodes start at 0 V, where every state is at its largest. XK1 and XK2 are NMOS followers on each node from VDD, biased by VCL so that they start to conduct when a state exceeds about 16 Io. In normal operation each leaks a few pA into its node. A start-up transient from VDD = 0 at tt settles to the operating point within 5 ms.
+At power-up the capacitor nodes start at 0 V, where every state is at its largest. XK1 and XK2 are NMOS followers on each node from VDD, biased by VCL so that they start to conduct when a state exceeds about 16 Io. In normal operation each leaks a few pA into its node. Start-up transients of the core alone, from VDD = 0 with a 100 us ramp and ideal branch currents, at tt 27 C and at ss and ff at 0 C and 70 C, all settle to W1 between 2.06 nA and 2.11 nA within 12 ms, with less than 15 pA of ripple left. These runs used scratch decks outside the repository on the netlist of this commit. No bench or row covers start-up yet.
 
 ## Ports
 
@@ -75,29 +75,54 @@ The benches hold the outputs at 0.9 V. The output copies are saturated down to a
 
 ## Results of the sizing run
 
-These figures come from the sizing run of the commit that adds this note (build/f2k/sizing.md holds the run's own numbers).
+These figures come from `make all` of the commit that adds this note (build/f2k/sizing.md holds the run's own numbers).
 
 | Quantity | Value |
 |---|---|
-| Io, IQ | 1.809 nA, 0.362 nA |
+| Io, IQ | 1.817 nA, 0.363 nA |
 | translinear PMOS | 80/0.5 um, 16 fingers |
-| effective C of G1, G2 at f0 | 4.14 pF, 4.23 pF |
-| excess phase of integrators 1 and 2 | 0.21 deg, 0.19 deg |
-| predicted Q | 5.18 |
-| sigma(dI/I) of a state device | 2.7% by Pelgrom, 8.5% from the kit's mismatch |
-| area estimate of the core | 14,000 um^2 |
+| effective C of G1, G2 at f0 | 4.14 pF, 4.21 pF |
+| excess phase of integrators 1 and 2 | 0.59 deg, 0.56 deg |
+| predicted Q | 5.56 |
+| sigma(dI/I) of a state device | 2.70% by Pelgrom, 2.13% from 20 instances with the kit's mismatch |
+| area estimate of the core | 14,200 um^2 |
+| core input voltage | 0.80 V at tt, 0.72 V at ss and 70 C, 0.83 V at ff and 0 C |
 
 The effective C is below the 4 pF of the MIM capacitors plus about 0.5 pF of gates, because the lag of the self terms acts as a negative capacitance at f0.
 
-The kit's mismatch gives about three times the spread that Pelgrom predicts with A_VT = 5.86 mV*um for these devices. The splitter showed the same direction (1.6 times). Mismatch is not yet budgeted in the core, because the trim DACs that absorb the common part do not exist yet.
+Every multi-finger device is netlisted with mult equal to m. The kit draws a device's mismatch from w*l*mult and ignores m, so with m alone the 16 fingers of a translinear device shared one finger's mismatch, and the same 20 instances gave 8.5%.
+
+## Results of the benches
+
+The sign-off run of the commit that adds this section (`signoff run signoff/biquad.toml` on this machine, 17 minutes in all) held the schematic of core_f2k, driven by the extracted splitter, to its rows. The core has no layout yet, so each row is pending on the extracted netlist.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| untrimmed f0 | 1935.9 Hz (-3.2%) | 1547.3 Hz (-22.6%) | 2331.5 Hz (+16.6%) | within 5% at tt, met |
+| Q from the BP peak, Io/IQ = 5 | 5.63 (+1.3% on the predicted 5.56) | 5.57 | 5.59 | within 10% at tt, met |
+| Q at Io/IQ = 1 | 1.08 | 1.11 | 1.06 | printed |
+| LP off its final value 20 periods after a 0.1 Io step | 0.0011% | 0.0075% | 0.0004% | at most 2%, met |
+| last over first ringing peak | 0.018 | 0.016 | 0.013 | below 1, met |
+| Io that puts f0 on 2 kHz, over the sized Io | 1.033 | 1.295 | 0.854 | 0.76 to 1.35, met |
+| IQ that then puts the BP peak on its Q = 5 value, over the sized IQ | 1.151 | 1.458 | 0.926 | printed |
+| supply current of core and splitter with IO, IQ and I_BIAS, Q = 1 | 0.065 uA | 0.065 uA | 0.064 uA | printed |
+
+The untrimmed f0 moves by -23% and +17% at the extreme corners, mostly through the capacitor corners (+11% and -11%) and UT. The Io that recovers 2 kHz stays inside the plan's Io DAC range of 0.76 to 1.35. The IQ needed at ss_hot is 1.46 times the sized value, so the IQ DAC's range must reach that far; its design is not done yet.
+
+One run of each bench with `signoff sim` takes 3 s (supply), 8 s (ac), 9 s (step) and 10 s (trim) on this machine.
 
 ## Headroom
 
-The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group (build/f2k/sizing.md, section Headroom). The sinks, result mirrors, copies and feeds keep 130 mV to 550 mV. The loop devices keep 70 mV to 145 mV, and the PMOS cascodes under them go down to -50 mV (out of saturation) at ss, 0 C, 1.62 V and at ff, 70 C, 1.62 V. The cause is the fixed cascode gate VC: the feed's gate voltage falls with VDD while VC follows VR. These headroom points are unmet and listed in signoff/pending under the core's rows.
+The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group and names its least device (build/f2k/sizing.md, section Headroom).
+
+- At 1.8 V only the loop devices fall short, with 97 mV to 133 mV at ss and 0 C and at ff and 0 C. Their drains are set by the cascode gate VC, which is a fixed drop below VR, while their shared source moves by n*UT*ln(X/W) with the signal.
+- At 1.62 V the cascodes of divisions A and B fall to 5 mV at ss and 0 C and to -41 mV at ff and 70 C, where they leave saturation. At ss and 0 C the result-side cascode's drain is the NMOS mirror's two-VGS input, which is referenced to VSS, while its source follows VR and VDD. At ff and 70 C the forced side of division A is short when IU is small.
+
+The result mirrors were widened and division A given a standing current to recover what they could (see Divisions). What is still short stands on a pending row.
 
 ## Input node voltage
 
-The splitter's copies drive the core's input diodes. Their voltage from the sizing run is 0.80 V at tt, 0.72 V at ss and 70 C, and 0.83 V at ff and 0 C. The splitter benches hold IUO and ILO at 0.9 V. They have not yet been moved to these voltages, because a met splitter row must not be put at risk without a run at the new voltage.
+The splitter's copies drive the core's input diodes, at 0.80 V at tt, 0.72 V at ss and 70 C, and 0.83 V at ff and 0 C in the sizing run. The splitter benches now hold IUO and ILO at the tt value, taken from the core's sizing. On the schematic the splitter's law error at tt is 15.4% there, against 11.3% at 0.9 V, and 18.7% at ss and 70 C at that corner's own 0.72 V, under the 20% row.
 
 ## Findings while building
 
@@ -105,3 +130,4 @@ The splitter's copies drive the core's input diodes. Their voltage from the sizi
 - The Cgs coupling above raised the BP peak from 5.6 to 9.1 before the neutralisers.
 - The followers oscillated near 75 kHz until the 37 fF capacitors were added. A 107 fF capacitor also stabilises them, but its lag raised the BP peak to 7.0.
 - The sign of Q's error from the self-term lag is upward: the self term of integrator 2 is 1.2 Io and the injected copy 1.0 Io, so a small lag of the self term removes damping at second order.
+- The first clamp bias took its current from the IQ mirror and let it flow into the replica's node. At IQ = Io the replica then carried almost nothing, the clamp threshold rose into the signal range and every state collapsed to about 10 pA. The clamp diode now takes Io from its own PMOS mirror, and the replica's node sinks 2 Io.
