@@ -2,15 +2,11 @@
 
 kabis (Kit for Adaptive Biquad Sizing) turns a filter target into a sized, trimmable and laid-out log-domain biquad on the SkyWater sky130 PDK, for analog front ends in hearing research. The first release is one pseudo-differential class-AB biquad with its geometric-mean splitter and two 5-bit trim DACs, for two channels (f0 = 2 kHz and 6 kHz, Q = 5, C = 4 pF).
 
-The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the splitter of the 2 kHz channel (`splitter_f2k`), described in doc/splitter.md, and the reference responses of `kabis curves`, described in doc/curves.md. The rows and cells that are not built or not met stand in `signoff/pending`.
+The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the 2 kHz channel's splitter (`splitter_f2k`, doc/splitter.md, laid out) and its biquad core (`core_f2k`, doc/biquad.md, schematic only), and the reference responses of `kabis curves` (doc/curves.md). The rows and cells that are not built or not met stand in `signoff/pending`.
 
 ## Fresh machine
 
-The package needs Python 3.11 or newer. Print the reference responses (no PDK or simulator needed):
-
-    python3 -m pip install -e . && kabis curves --kind ozgf --order 4 --q 1:10
-
-Run the main job (sizing, netlist, bench decks and GDS of the 2 kHz channel into `build/`):
+The package needs Python 3.11 or newer. Run the main job (sizing, netlist, bench decks and GDS of the 2 kHz channel into `build/`):
 
     python3 -m pip install -e . && kabis layout --channel f2k
 
@@ -45,8 +41,10 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 |---|---|
 | `kabis curves --kind ozgf --order 4 --q 1:10` | the DAPGF, OZGF, lowpass or 2-pole 1-zero response for each Q, as a table, `build/curves/KIND_orderN.csv` and `.png`, with the 80 dB check for the DAPGF (doc/curves.md) |
 | `kabis layout --channel f2k` | `make layout` (sizing, netlist, bench decks and GDS), naming every file that it writes or finds up to date |
+| `kabis size --f0 2k --q 5 --cap 4p` | sizing of the splitter and the core for a target that its channel file must hold, their netlists, `build/f2k/sizing.md` and their JSON |
 | `kabis netlist --channel f2k` | sizing of the splitter, `build/f2k/splitter_f2k.spice`, its sizing report and its JSON |
-| `kabis benches --channel f2k` | bench decks in `build/benches/splitter_f2k/` |
+| `kabis core --channel f2k` | sizing of the core from the splitter's, `build/f2k/core_f2k.spice`, `build/f2k/sizing.md` and its JSON |
+| `kabis benches --channel f2k` | bench decks in `build/benches/splitter_f2k/` and `build/benches/core_f2k/` |
 | `kabis gds --channel f2k` | `build/gds/splitter_f2k.gds` |
 | `kabis signoff` | builds everything and runs `signoff run signoff/biquad.toml` |
 | `python3 -m kabis.layout.check GDS` | our own layout check: every device row in its own closed p+ guard ring, with a dummy at each end |
