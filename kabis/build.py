@@ -113,5 +113,4 @@ def core_bench_decks(channel_name):
         "iq": values["iq"], "f0": values["f0_hz"], "q": values["q"], "q_predicted": values["q_predicted"],
     }
     folder = BUILD / "benches" / values["cell"]
-    paths = [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]
-    return paths + [write_atomic(folder / f"{benches.THD_BENCH}.sp", benches.render_thd(**settings))]
+    return [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]
