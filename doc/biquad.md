@@ -92,6 +92,40 @@ The effective C is below the 4 pF of the MIM capacitors plus about 0.5 pF of gat
 
 Every multi-finger device is netlisted with mult equal to m. The kit draws a device's mismatch from w*l*mult and ignores m, so with m alone the 16 fingers of a translinear device shared one finger's mismatch, and the same 20 instances gave 8.5%.
 
+### Pole table
+
+Each loop node's pole is I/(n*UT*C) at its quiescent current, with C the sum of the gate, source or drain and junction capacitances of the operating point in the sizing run. Path a carries W1 to the draw from G2 (integrator 2), path d carries the other half's W2 to the draw from G1 (integrator 1), and the self paths carry a node's own state through its follower. Every node is above the plan's 40*w0.
+
+| Node | What | Path | Current (nA) | C (fF) | Pole / w0 |
+|---|---|---|---|---|---|
+| sa | shared source of division A | self 1 | 1.19 | 22.2 | 124 |
+| sb | shared source of division B | self 1 | 3.35 | 51.8 | 150 |
+| sc | shared source of division C | self 2 | 3.97 | 54.3 | 170 |
+| za | cascode source, result of A | input | 0.56 | 2.3 | 559 |
+| zb | cascode source, result of B | d | 1.53 | 3.0 | 1190 |
+| zc | cascode source, result of C | a | 2.16 | 3.3 | 1530 |
+| r1 | result mirror of G1, upper diode | d | 1.04 | 9.3 | 259 |
+| rb1 | result mirror of G1, lower diode | d | 1.04 | 13.4 | 181 |
+| r2 | result mirror of G2, upper diode | a | 1.08 | 9.4 | 267 |
+| rb2 | result mirror of G2, lower diode | a | 1.08 | 13.4 | 186 |
+
+The excess phase at f0 is the sum of atan(f0/fp) over each path's nodes, 0.56 deg for integrator 2 and 0.59 deg for integrator 1. With the 0.34 deg lag of the self term of integrator 2 (node sc), the predicted Q is 1/(1/5 - 1.2*(1 - cos 0.34 deg) - (0.56 + 0.59) deg) = 5.56.
+
+### Headroom table
+
+Least VDS - VDSAT in mV of each device group at the largest state current (IIN at plus and minus twice the top Io), with the least device named where the plan's 150 mV is not met. These figures are copied from build/f2k/core_f2k.json of the sizing run of this commit.
+
+| Corner | Temperature | VDD | IIN | Feed | Translinear | Cascode | Sink | Result mirror | Copy |
+|---|---|---|---|---|---|---|---|---|---|
+| ff | 0 C | 1.8 V | +5.09 nA | 264 | 133 (XC1) | 278 | 336 | 305 | 508 |
+| ff | 0 C | 1.8 V | -5.09 nA | 250 | 131 (XB2) | 170 | 276 | 348 | 508 |
+| ss | 0 C | 1.8 V | +5.09 nA | 216 | 101 (XC1) | 267 | 297 | 349 | 550 |
+| ss | 0 C | 1.8 V | -5.09 nA | 202 | 97 (XB2) | 180 | 315 | 372 | 550 |
+| ss | 0 C | 1.62 V | +5.09 nA | 215 | 101 (XC1) | 89 (XBC2) | 119 (XAS) | 196 | 370 |
+| ss | 0 C | 1.62 V | -5.09 nA | 202 | 95 (XB2) | 5 (XAC3) | 168 | 194 | 370 |
+| ff | 70 C | 1.62 V | +5.09 nA | 319 | 146 (XC1) | 40 (XBC1) | 297 | 197 | 252 |
+| ff | 70 C | 1.62 V | -5.09 nA | 301 | 130 (XA2) | -41 (XAC2) | 160 | 249 | 252 |
+
 ## Results of the benches
 
 The sign-off run of the commit that adds this section (`signoff run signoff/biquad.toml` on this machine, 17 minutes in all) held the schematic of core_f2k, driven by the extracted splitter, to its rows. The core has no layout yet, so each row is pending on the extracted netlist.
