@@ -136,3 +136,49 @@ def write_core(bench, folder, preamble=(), **values):
     path = folder / f"{bench}.sp"
     path.write_text(render_core(bench, preamble, **values))
     return path
+
+
+THD_BENCH = "thd"
+
+# THD RUNS
+THD_SWEEPS = {
+    "amplitudes": (1, 2, 4, 8),
+    "settle_periods": 4,
+    "measure_periods": 2,
+    "harmonics": 9,
+    "points_per_period": 200,
+    "drift_limit_pct": 0.2,
+}
+
+
+def thd_settings(values):
+    settings = core_settings(values)
+    settings.update({key: value for key, value in THD_SWEEPS.items() if key not in values})
+    if settings["amplitudes"][0] != 1 or list(settings["amplitudes"]) != sorted(set(settings["amplitudes"])):
+        raise ValueError(f"amplitudes {settings['amplitudes']}: m = 1 first, then rising")
+    if settings["points_per_period"] < measure.MIN_POINTS_PER_HARMONIC * settings["harmonics"]:
+        raise ValueError(f"{settings['points_per_period']} points a period do not resolve harmonic "
+                         f"{settings['harmonics']} with {measure.MIN_POINTS_PER_HARMONIC} points")
+    if settings["measure_periods"] < 2:
+        raise ValueError("the drift between periods needs at least two measured periods")
+    periods = settings["settle_periods"] + settings["measure_periods"]
+    settings.update(periods=periods, t_stop=periods * settings["period"],
+                    t_max=settings["period"] / settings["points_per_period"])
+    return settings
+
+
+def render_thd(preamble=(), **values):
+    """Deck text of the THD bench of the biquad core, fed by its splitter; preamble as in render()."""
+    missing = [key for key in CORE_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{THD_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    template = environment().get_template(f"{THD_BENCH}.sp.j2")
+    return template.render(bench=THD_BENCH, preamble=list(preamble), **thd_settings(values))
+
+
+def write_thd(folder, preamble=(), **values):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{THD_BENCH}.sp"
+    path.write_text(render_thd(preamble, **values))
+    return path

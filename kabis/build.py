@@ -93,13 +93,13 @@ def bench_decks(channel_name):
     paths = []
     for bench in benches.SPLITTER_BENCHES:
         paths.append(write_atomic(folder / f"{bench}.sp", benches.render(bench, **settings)))
-    return paths + core_bench_decks(channel_name)
+    return paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)]
 
 
 CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted")
 
 
-def core_bench_decks(channel_name):
+def core_bench_settings(channel_name):
     splitter = load_sizing(channel_name)
     path = core_sizing_path(channel_name)
     if not path.is_file():
@@ -112,5 +112,14 @@ def core_bench_decks(channel_name):
         "cell": values["cell"], "splitter": splitter["cell"], "ibias": splitter["ibias"], "io": values["io"],
         "iq": values["iq"], "f0": values["f0_hz"], "q": values["q"], "q_predicted": values["q_predicted"],
     }
-    folder = BUILD / "benches" / values["cell"]
+    return BUILD / "benches" / values["cell"], settings
+
+
+def core_bench_decks(channel_name):
+    folder, settings = core_bench_settings(channel_name)
     return [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]
+
+
+def thd_bench_deck(channel_name):
+    folder, settings = core_bench_settings(channel_name)
+    return write_atomic(folder / f"{benches.THD_BENCH}.sp", benches.render_thd(**settings))

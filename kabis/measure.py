@@ -1,7 +1,7 @@
 from collections import namedtuple
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize
 
 MIN_SWEEP_POINTS = 101
 MIN_POINTS_PER_DECADE = 20
@@ -428,3 +428,90 @@ def decay_ratio(time, response, step, t_step, period, floor=RINGING_FLOOR):
     if len(peaks) < 2:
         raise MeasureError(f"{len(peaks)} ringing peaks of at least {100 * floor:g} % of the step; two are needed")
     return peaks[-1][1] / peaks[0][1], peaks
+
+
+# HARMONIC DISTORTION
+
+GRID_PER_PERIOD = 1024
+MIN_POINTS_PER_HARMONIC = 20  # record points in one period of the highest harmonic
+
+
+def last_whole_periods(time, period, count):
+    """Start and end of the last count whole periods of the record, counted from time zero.
+
+    The end is the last multiple of the period inside the record, so a record cut off in
+    mid-period loses its broken period. A last point within 1e-6 of a period short of a
+    multiple counts as reaching it.
+    """
+    _positive("period", period)
+    if count < 1 or count != int(count):
+        raise MeasureError(f"{count} periods: a whole number of at least one is needed")
+    time = _finite("time", time)
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time does not rise monotonically")
+    end = np.floor(time[-1] / period + 1e-6) * period
+    start = end - count * period
+    if start < time[0] - 1e-6 * period:
+        raise MeasureError(f"record of {time[0]:.4g} s to {time[-1]:.4g} s holds fewer than {count} whole periods "
+                           f"of {period:.4g} s")
+    return max(start, float(time[0])), min(end, float(time[-1]))
+
+
+def _record(time, values):
+    time = _finite("time", time)
+    values = _finite("waveform", values)
+    _same_length(time=time, waveform=values)
+    if time.size < 4:
+        raise MeasureError(f"{time.size} points are too few for a waveform")
+    return time, values
+
+
+def harmonic_amplitudes(time, values, frequency, periods, harmonics=9):
+    """Zero-to-peak amplitudes of harmonics 1 to harmonics over the last whole periods.
+
+    The record is taken through a cubic spline onto a uniform grid of GRID_PER_PERIOD
+    points a period, and each harmonic is read from the DFT bin at an exact multiple of
+    the frequency. The record's largest step across the window must leave at least
+    MIN_POINTS_PER_HARMONIC points in a period of the highest harmonic.
+    """
+    _positive("frequency", frequency)
+    if harmonics < 2 or harmonics != int(harmonics):
+        raise MeasureError(f"{harmonics} harmonics: a whole number of at least 2 is needed")
+    harmonics = int(harmonics)
+    time, values = _record(time, values)
+    period = 1.0 / frequency
+    start, end = last_whole_periods(time, period, periods)
+
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, end, side="left")), time.size - 1)
+    largest = float(np.max(np.diff(time[first:last + 1])))
+    if largest > period / (MIN_POINTS_PER_HARMONIC * harmonics) * (1 + 1e-3):
+        raise MeasureError(f"largest step {largest:.4g} s leaves fewer than {MIN_POINTS_PER_HARMONIC} points in a "
+                           f"period of harmonic {harmonics}")
+
+    count = int(periods) * GRID_PER_PERIOD
+    grid = start + (end - start) * np.arange(count) / count
+    spectrum = np.fft.rfft(interpolate.CubicSpline(time, values)(grid)) * 2.0 / count
+    return np.abs(spectrum[int(periods) * np.arange(1, harmonics + 1)])
+
+
+def thd_pct(amplitudes):
+    """Root sum square of harmonics 2 and up over the fundamental, in percent."""
+    amplitudes = _finite("harmonic amplitudes", amplitudes)
+    if amplitudes.size < 2:
+        raise MeasureError("THD needs the fundamental and at least one harmonic")
+    if not amplitudes[0] > 0:
+        raise MeasureError("the fundamental is zero")
+    return 100.0 * float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def drift_pct(time, values, frequency, fundamental):
+    """Largest change of the waveform over one period, in the last whole period, in % of the fundamental."""
+    _positive("frequency", frequency)
+    _positive("fundamental", fundamental)
+    time, values = _record(time, values)
+    period = 1.0 / frequency
+    start, end = last_whole_periods(time, period, 2)
+    grid = start + period + period * np.arange(GRID_PER_PERIOD) / GRID_PER_PERIOD
+    spline = interpolate.CubicSpline(time, values)
+    return 100.0 * float(np.max(np.abs(spline(grid) - spline(grid - period)))) / fundamental

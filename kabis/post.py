@@ -18,6 +18,9 @@ COLUMNS = {
     "core_ac": 6,
     "core_step": 2,
     "core_trim": 5,
+    "thd": 4,
+    "thd_search": 2,
+    "thd_runs": 3,
 }
 
 REQUIRED = {
@@ -29,6 +32,8 @@ REQUIRED = {
     "core_step": ("step", "t_step", "t_settle", "period"),
     "core_supply": ("io", "iq", "ibias"),
     "core_trim": ("io", "iq", "f0", "peak_db", "trim_runs", "f0_tolerance", "peak_tolerance_db"),
+    "thd": ("io", "f0", "trim_runs", "f0_tolerance", "periods", "measure_periods", "harmonics", "t_max",
+            "drift_limit_pct", "multiples", "mismatch"),
 }
 
 
@@ -132,23 +137,37 @@ def splitter_supply(folder, args):
     return {"lowest_vdd": figure}, [f"lowest_vdd {note}"]
 
 
-def splitter_ac(folder, args):
-    table, params, path = load("splitter_ac", folder)
+def splitter_ac_response(path, params):
+    table = read_table(path, COLUMNS["splitter_ac"])
     frequency = table[:, 0]
-    response = table[:, 1] + 1j * table[:, 2]
     ends = [frequency[0], frequency[-1]]
     if not np.allclose(ends, [params["fstart"], params["fstop"]], rtol=1e-3, atol=0):
-        raise MeasureError(f"{path.name}: sweep runs {ends[0]:g}..{ends[1]:g} Hz, not {params['fstart']:g}..{params['fstop']:g} Hz")
+        raise MeasureError(f"{Path(path).name}: sweep runs {ends[0]:g}..{ends[1]:g} Hz, "
+                           f"not {params['fstart']:g}..{params['fstop']:g} Hz")
+    return frequency, table[:, 1] + 1j * table[:, 2]
 
-    bandwidth, reached = measure.bandwidth_hz(frequency, response)
+
+AC_LEVELS = {"zero": "", "negative": "_negative", "positive": "_positive"}
+
+
+def splitter_ac(folder, args):
+    """Bandwidth at IIN = 0, and the largest peaking of the runs at IIN = 0, -top Io and +top Io."""
+    folder = Path(folder)
+    params_path = folder / "splitter_ac.params"
+    params = read_params(params_path)
+    require(params, REQUIRED["splitter_ac"], params_path)
+    responses = {level: splitter_ac_response(folder / f"splitter_ac{suffix}.data", params)
+                 for level, suffix in AC_LEVELS.items()}
+
+    bandwidth, reached = measure.bandwidth_hz(*responses["zero"])
     notes = []
     if not reached:
         notes.append(f"bandwidth_khz: the response stays within {measure.DROP_DB:g} dB up to {bandwidth:g} Hz, the sweep's top")
-    figures = {
-        "bandwidth_khz": bandwidth / 1e3,
-        "peaking_db": measure.peaking_db(frequency, response),
-    }
-    return figures, notes
+    peaking = {level: measure.peaking_db(*response) for level, response in responses.items()}
+    worst = max(peaking, key=peaking.get)
+    notes.append(f"peaking_db {peaking[worst]:.3g} dB at IIN {worst}; " +
+                 ", ".join(f"{level} {value:.3g} dB" for level, value in peaking.items()))
+    return {"bandwidth_khz": bandwidth / 1e3, "peaking_db": peaking[worst]}, notes
 
 
 STEP_LEVELS = ("negative", "zero", "positive")
@@ -294,6 +313,96 @@ def core_trim(folder, args):
     return {"io_ratio": io_found / params["io"], "iq_ratio": iq_found / params["iq"]}, notes
 
 
+# THD AT Q = 1
+# LP fundamental over the input at f0 and Q = 1. The ideal biquad gives 1, and a splitter copy error e
+# gives 1 + e/2, which a planted 3x copy takes to 2.
+LOWPASS_GAIN = (0.5, 4.0)
+
+
+def thd_search(folder, params):
+    """Io of the last run of the f0 search, which must have converged."""
+    path = Path(folder) / "thd_search.data"
+    table = read_table(path, COLUMNS["thd_search"])
+    if not 1 <= len(table) <= params["trim_runs"]:
+        raise MeasureError(f"{path.name}: {len(table)} runs, expected 1 to {int(params['trim_runs'])}")
+    if np.any(table <= 0):
+        raise MeasureError(f"{path.name}: a run has no f0 or an Io that is not positive")
+    io_found, f0_found = table[-1]
+    if not abs(f0_found / params["f0"] - 1) < params["f0_tolerance"]:
+        raise MeasureError(f"f0 search ends at {f0_found:.6g} Hz after {len(table)} runs, "
+                           f"not within {100 * params['f0_tolerance']:g} % of {params['f0']:g} Hz")
+    return io_found, f0_found, len(table)
+
+
+def thd_runs(folder, io_found, expected):
+    """Multiples m of the sine runs, each checked to have run at the Io found with an amplitude of m*Io."""
+    path = Path(folder) / "thd_runs.data"
+    table = read_table(path, COLUMNS["thd_runs"])
+    if len(table) != expected:
+        raise MeasureError(f"{path.name}: {len(table)} sine runs, expected {expected}")
+    multiples = [int(round(m)) for m in table[:, 0]]
+    if multiples[0] != 1 or multiples != sorted(set(multiples)) or not np.allclose(table[:, 0], multiples):
+        raise MeasureError(f"{path.name}: multiples {table[:, 0].tolist()} are not 1 and then rising whole numbers")
+    for m, io, amplitude in table:
+        if not math.isclose(io, io_found, rel_tol=1e-5):
+            raise MeasureError(f"{path.name}: run m = {m:g} at Io = {io:.6g}, not at the Io found, {io_found:.6g}")
+        if not math.isclose(amplitude, m * io, rel_tol=1e-5):
+            raise MeasureError(f"{path.name}: run m = {m:g} has an amplitude of {amplitude:.6g}, not m*Io")
+    return multiples
+
+
+def thd(folder, args):
+    """THD of LP and BP at each multiple m, from the last whole periods of each run.
+
+    A run whose LP still drifts from one period to the next by more than drift_limit_pct of
+    its fundamental, or whose LP gain at m = 1 lies outside LOWPASS_GAIN, leaves its THD
+    figures out, with a note, so that their rows fail as not measured.
+    """
+    folder = Path(folder)
+    params_path = folder / "thd.params"
+    params = read_params(params_path)
+    require(params, REQUIRED["thd"], params_path)
+    io_found, f0_found, searches = thd_search(folder, params)
+    frequency = params["f0"]
+    periods, measured, harmonics = params["periods"], params["measure_periods"], params["harmonics"]
+
+    if params["mismatch"] not in (0, 1):
+        raise MeasureError(f"{params_path.name}: mismatch = {params['mismatch']:g}, not 0 or 1")
+    # a Monte Carlo sample runs m = 1 alone
+    expected = 1 if params["mismatch"] else int(params["multiples"])
+
+    figures = {"io_ratio": io_found / params["io"], "f0_hz": f0_found}
+    notes = [f"Io {io_found:.6g} A with IQ = Io after {searches} ac runs, f0 then {f0_found:.6g} Hz"]
+    for m in thd_runs(folder, io_found, expected):
+        suffix = "" if m == 1 else f"_m{m}"
+        path = folder / f"thd_m{m}.data"
+        time, (lowpass, bandpass) = scale_and_vectors(read_table(path, COLUMNS["thd"]), path)
+        if not abs(time[-1] - periods / frequency) <= params["t_max"]:
+            raise MeasureError(f"{path.name}: run ends at {time[-1]:.6g} s, not after {periods:g} periods")
+        lp = measure.harmonic_amplitudes(time, lowpass, frequency, measured, harmonics)
+        bp = measure.harmonic_amplitudes(time, bandpass, frequency, measured, harmonics)
+        gain = lp[0] / (m * io_found)
+        drift = measure.drift_pct(time, lowpass, frequency, lp[0])
+        figures[f"lp_gain{suffix}"] = gain
+        figures[f"drift_pct{suffix}"] = drift
+        values = f"THD of LP {measure.thd_pct(lp):.4g} %, of BP {measure.thd_pct(bp):.4g} %"
+        reasons = []
+        if not drift <= params["drift_limit_pct"]:
+            reasons.append(f"LP changes by {drift:.3g} % of its fundamental from one period to the next, "
+                           f"over {params['drift_limit_pct']:g} %")
+        if m == 1 and not LOWPASS_GAIN[0] <= gain <= LOWPASS_GAIN[1]:
+            reasons.append(f"LP gain at f0 is {gain:.3g}, outside {LOWPASS_GAIN[0]:g} to {LOWPASS_GAIN[1]:g}")
+        if reasons:
+            notes.append(f"m = {m}: thd_pct{suffix} and thd_bp_pct{suffix} not measured: " + "; ".join(reasons) +
+                         f" ({values} over the last {measured:g} periods)")
+            continue
+        figures[f"thd_pct{suffix}"] = measure.thd_pct(lp)
+        figures[f"thd_bp_pct{suffix}"] = measure.thd_pct(bp)
+        notes.append(f"m = {m}: {values}; LP harmonics 2 to {harmonics:g} in % of the fundamental: " +
+                     " ".join(f"{100 * value / lp[0]:.3g}" for value in lp[1:]))
+    return figures, notes
+
+
 POSTS = {
     "splitter_dc": splitter_dc,
     "splitter_supply": splitter_supply,
@@ -303,6 +412,7 @@ POSTS = {
     "core_step": core_step,
     "core_supply": core_supply,
     "core_trim": core_trim,
+    "thd": thd,
 }
 
 

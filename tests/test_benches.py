@@ -185,7 +185,7 @@ def test_behavioural_ac(tmp_path, pole_hz):
 
     assert figures["bandwidth_khz"] == pytest.approx(pole_hz / 1e3, rel=5e-3)
     assert figures["peaking_db"] == pytest.approx(0, abs=1e-3)
-    assert note == ""
+    assert note.startswith("splitter_ac: peaking_db ") and note.count("\n") == 1
 
     # at IIN = 0, dIU/dIIN = 1/2 and dIL/dIIN = -1/2, so the low-frequency gain is k*(1 + e/2)
     table = post.read_table(tmp_path / "splitter_ac.data", 3)

@@ -509,9 +509,12 @@ def test_post_supply_needs_its_limits(tmp_path, capsys):
 AC_PARAMS = "io = 2.55e-09\nibias = 4.55e-10\nk = 1\nvout = 0.9\nf0 = 2000\nfstart = 10\nfstop = 1e+07\npoints_per_decade = 20\n"
 
 
-def write_ac(folder, frequency, response, params=AC_PARAMS):
-    rows = [f" {f:.8e}  {h.real:.8e}  {h.imag:.8e} " for f, h in zip(frequency, response)]
-    (folder / "splitter_ac.data").write_text("\n".join(rows) + "\n")
+def write_ac(folder, frequency, response, params=AC_PARAMS, others=None):
+    """The run at IIN = 0, and the runs at -top Io and +top Io (the same response unless given)."""
+    others = others or {}
+    for suffix in ("", "_negative", "_positive"):
+        rows = [f" {f:.8e}  {h.real:.8e}  {h.imag:.8e} " for f, h in zip(frequency, others.get(suffix, response))]
+        (folder / f"splitter_ac{suffix}.data").write_text("\n".join(rows) + "\n")
     (folder / "splitter_ac.params").write_text(params)
 
 
@@ -528,6 +531,27 @@ def test_post_ac_prints_bandwidth_and_peaking(tmp_path, capsys):
     assert frequency[79] / 1e3 < values["bandwidth_khz"] < frequency[80] / 1e3
 
 
+@pytest.mark.parametrize("negative, positive", [(3.0, 6.35), (6.35, 3.0)])
+def test_post_ac_peaking_is_the_largest_of_the_three_levels(tmp_path, capsys, negative, positive):
+    frequency = frequencies(stop=7)
+
+    def shape(bump, drop):
+        level = np.zeros(frequency.size)
+        level[drop - 10:drop - 5] = bump
+        level[drop:] = -6.0
+        return from_db(level)
+
+    others = {"_negative": shape(negative, 60), "_positive": shape(positive, 60)}
+    write_ac(tmp_path, frequency, shape(1.0, 80), others=others)
+    code, out, err = run_post(capsys, "splitter_ac", "--dir", str(tmp_path))
+    assert code == 0, err
+    values = figures(out)
+    assert values["peaking_db"] == pytest.approx(max(negative, positive), rel=1e-6)
+    # the bandwidth comes from the run at IIN = 0 alone
+    assert frequency[79] / 1e3 < values["bandwidth_khz"] < frequency[80] / 1e3
+    assert f"at IIN {'positive' if positive > negative else 'negative'}" in err
+
+
 def test_post_ac_without_a_drop_prints_the_top_frequency(tmp_path, capsys):
     frequency = frequencies(stop=7)
     write_ac(tmp_path, frequency, from_db(np.zeros(frequency.size)))
@@ -537,7 +561,7 @@ def test_post_ac_without_a_drop_prints_the_top_frequency(tmp_path, capsys):
     assert "sweep's top" in err
 
 
-@pytest.mark.parametrize("broken", ["nan", "short sweep", "missing fstart", "real only"])
+@pytest.mark.parametrize("broken", ["nan", "short sweep", "missing fstart", "real only", "missing positive"])
 def test_post_ac_fails_on_bad_files(tmp_path, capsys, broken):
     frequency = frequencies(stop=7)
     response = from_db(np.zeros(frequency.size))
@@ -552,6 +576,8 @@ def test_post_ac_fails_on_bad_files(tmp_path, capsys, broken):
     if broken == "real only":
         data = tmp_path / "splitter_ac.data"
         data.write_text("\n".join(" ".join(line.split()[:2]) for line in data.read_text().splitlines()) + "\n")
+    elif broken == "missing positive":
+        (tmp_path / "splitter_ac_positive.data").unlink()
     code, out, err = run_post(capsys, "splitter_ac", "--dir", str(tmp_path))
     assert code == 1 and out == ""
     assert err.count("\n") == 1

@@ -1,4 +1,4 @@
-{{ cell }} small-signal response from IIN to I(IUO) - I(ILO)
+{{ cell }} small-signal response from IIN to I(IUO) - I(ILO) at IIN = -Io, 0 and +Io
 {% for line in preamble %}
 {{ line }}
 {% endfor %}
@@ -19,11 +19,23 @@ xdut vdd 0 iin ibias iuo ilo {{ cell }}
 .control
 set num_threads=1
 option gmin=1e-15 abstol=1e-15
-run
+* ngspice falls back to a transient operating point by default; a zero step turns it off, so that an
+* operating point that does not converge fails the run
+optran 1 1 1 0 2n 0
 
-* DATA: frequency, real and imaginary I(IUO) - I(ILO)
+* RUNS: frequency, real and imaginary I(IUO) - I(ILO) at IIN = 0, -top Io and +top Io
+run
 let difference = i(vuo) - i(vlo)
 wrdata {{ bench }}.data difference
+alter iin dc = {{ -io | spice }}
+run
+let difference = i(vuo) - i(vlo)
+wrdata {{ bench }}_negative.data difference
+alter iin dc = {{ io | spice }}
+run
+let difference = i(vuo) - i(vlo)
+wrdata {{ bench }}_positive.data difference
+
 echo "io = {{ io | spice }}" > {{ bench }}.params
 echo "ibias = {{ ibias | spice }}" >> {{ bench }}.params
 echo "k = {{ k | spice }}" >> {{ bench }}.params

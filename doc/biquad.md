@@ -145,6 +145,46 @@ The untrimmed f0 moves by -23% and +17% at the extreme corners, mostly through t
 
 One run of each bench with `signoff sim` takes 3 s (supply), 8 s (ac), 9 s (step) and 10 s (trim) on this machine.
 
+## THD at f0
+
+The bench `thd_f2k` holds the specification's THD row and the row core_f2k_thd on the schematic of the core, fed by the splitter. One ngspice run does the following at each corner:
+
+- IQ is set equal to Io (Q = 1), and the secant search of the trim bench moves Io until the LP phase crosses -90 deg within 0.1% of 2 kHz, with IQ following Io at every step. It ends after three .ac runs.
+- A sine at 2 kHz with a zero-to-peak of m*Io, for the Io found, is applied at IIN from rest, for m = 1, 2, 4 and 8 in turn. Each .tran runs 6 periods with a largest step of T/200, which leaves 22 points in a period of the 9th harmonic. A Monte Carlo sample (the kit's MC_MM_SWITCH = 1) runs m = 1 alone, because no row takes the larger inputs over samples.
+- The post script takes harmonics 1 to 9 of LP and of BP over the last two whole periods, counted from the start of the sine, and prints their THD. It also prints the LP gain at f0 and the drift, the largest change of LP from the fifth period to the sixth in % of its fundamental.
+
+Six periods are enough because the Q = 1 poles decay by exp(-pi) a period, so four periods leave exp(-4*pi) = 3.5e-6 of the start-up, and the splitter comes within 5% of a small step a tenth of a period after it (its settling row). A 30-period run at tt gave the same THD to four digits from the third period on, and a drift of 0.001% or less after six periods at m = 1, 2 and 4. The post leaves a THD out when LP still drifts by more than 0.2% of its fundamental, a tenth of the row's limit, or when the LP gain at f0 and m = 1 lies outside 0.5 to 4. A core that has collapsed to a few pA, as it did with the first clamp bias, therefore cannot pass with a small THD.
+
+The harmonics are read from a DFT at exact multiples of f0, after a cubic spline onto 1024 points a period. On a behavioural test deck the THD agrees with ngspice's own fourier command on the same run within 0.5%, and the whole bench with the behavioural splitter and biquad agrees with the hand THD of a known copy error within 2%.
+
+One run of `signoff sim signoff/biquad.toml thd_f2k --corner C --schematic` at each corner gave:
+
+| Corner | Io found over the sized Io | LP gain at f0 | THD of LP | THD of BP | Run time |
+|---|---|---|---|---|---|
+| tt | 1.109 | 1.052 | 0.37% | 0.81% | 28 s |
+| ss_hot | 1.409 | 1.066 | 0.50% | 1.04% | 31 s |
+| ff_cold | 0.907 | 1.037 | 0.30% | 0.67% | 29 s |
+
+The third harmonic dominates (0.36% at tt against 0.09% for the second). With the extracted splitter, as in the sign-off run, the THD of LP is 0.49% at tt (second harmonic 0.26%), 0.69% at ss_hot and 0.37% at ff_cold, and a run takes 41 s to 49 s. A Monte Carlo sample takes 17 s to 26 s. The rows stay pending on the extracted netlist until the core is laid out.
+
+The Io found at Q = 1 is 7% above the one that the trim bench finds at Q = 5 (1.109 against 1.033 times the sized Io at tt). With the extracted splitter at tt and the sized Io, the LP phase crosses -90 deg at 1806 Hz with IQ = Io and at 1936 Hz with IQ = Io/5 (the sign-off run above), so f0 moves with IQ. We have not traced the cause. The trim must therefore set Io at the Q in use.
+
+Over 20 Monte Carlo samples at tt the THD spreads from 0.41% to 2.53% with the extracted splitter, and the mismatch between the core's two halves causes most of it. The runs and the decision about the splitter's matching are in the splitter note, section Matching and THD.
+
+## Larger inputs
+
+The same runs print the THD of LP at m = 2, 4 and 8:
+
+| Corner | m = 2 | m = 4 | m = 8 |
+|---|---|---|---|
+| tt | 0.79% | 1.58% | not settled, drift 19.6% |
+| ss_hot | 0.89% | not settled, drift 26% | not settled, drift 3.2% |
+| ff_cold | 0.73% | 1.63% | not settled, drift 32% |
+
+At m = 2 and 4 the output settles as fast as at m = 1 at tt and ff_cold, with a drift of 0.001% or less. At m = 8 it does not settle on the schematic at any corner, nor at m = 4 at ss_hot. In a 30-period run at tt the drift stays between 3% and 30% of the fundamental throughout, and LP carries broadband content from 70 kHz to 130 kHz. That waveform also depends on the time step: at T/1000 the LP fundamental is 9.5 nA against 11.8 nA at T/200, and LP gains a DC offset of 9 nA. A THD taken there is no measurement, so the post leaves thd_pct_m8 out and the stretch row core_f2k_thd_m8 stands as not measured. This failing case is listed under kabis:proof:f2k in signoff/pending. With the extracted splitter the output settles at m = 4 at every corner (1.70% at ss_hot) and at m = 8 at ff_cold (3.21%), drifts by 0.22% at m = 8 at tt, just over the post's limit, and does not settle at m = 8 at ss_hot (drift 11.8%).
+
+The splitter alone on the schematic, with its outputs held at 0.80 V and a sine at IIN, follows 4 Io within 3%. At 6 Io its output spikes to about 90 nA, and at 8 Io to about 10 uA, once a period shortly after IIN turns negative, with the same size at T/200 and T/1000. These were scratch runs outside the repository, and we have not traced the cause. In the filter run at m = 8 the simulator's shortest steps fall at the same phase, so the filter's failure to settle most likely starts with this spike.
+
 ## Headroom
 
 The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group and names its least device (build/f2k/sizing.md, section Headroom).

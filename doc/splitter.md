@@ -17,7 +17,7 @@ The translinear loop is an alternating loop of four pfet_01v8 devices, each in i
 | XUC | IUO | vb | s2 | copy of IU | 42/0.5 |
 | XLC | ILO | IIN | s1 | copy of IL | 42/0.5 |
 
-XA and XB each sit in a flipped voltage follower with a feed PMOS (XF1, XF2) from VDD, so s1 and s2 supply any current while A and B carry exactly what their cascoded NMOS sinks draw. B runs at four times I_BIAS and A at I_BIAS with four times the width, so (IA/WA)*(IB/WB) equals (I_BIAS/W)^2 and the law is unchanged. The faster follower on s2 keeps the loop damped when IIN is large and positive, where IL and the conductance of the diode L are small.
+XA and XB each sit in a flipped voltage follower with a feed PMOS (XF1, XF2) from VDD, so s1 and s2 supply any current while A and B carry exactly what their cascoded NMOS sinks draw. B runs at four times I_BIAS and A at I_BIAS with four times the width, so (IA/WA)*(IB/WB) equals (I_BIAS/W)^2 and the law is unchanged. The faster follower on s2 does not keep the loop damped when IIN is large and positive, where IL and the conductance of the diode L are small. There the extracted splitter peaks by 6.3 dB near 50 kHz, against 2.6 dB at IIN = 0 and 1.1 dB at IIN = -top Io (see Results).
 
 XU's current is mirrored into the input node by a cascoded NMOS mirror (XN1, XN1C, XN2, XN2C), where KCL gives IL + IIN = IU. The difference is therefore set by KCL and not by the loop devices, so a mis-sized loop device only scales IU*IL. The loop gate vb comes from a long, narrow diode XR, which places s1 about 0.2 V below VDD. Every path from VDD to VSS holds one translinear VSG and at most two saturated devices.
 
@@ -52,7 +52,7 @@ The weak-inversion check uses the deep weak-inversion slope n0 (the least n betw
 
 Every device is netlisted as the fingers that are drawn (10 fingers of 4.2/0.5 um for a 42/0.5 device, 4 fingers of 1/4 um for a sink of B). The kit's models are binned by width, and a schematic with one 160 um device gave a law error of 45% where the drawn fingers give 11%.
 
-I_BIAS is a quarter of the top of the Io range. That is 0.35*Io at tt, 0.28*Io at ss_hot (where the trim raises Io by about 1.27) and 0.43*Io at ff_cold. It sits at the top of the plan's 0.1 to 0.25 window measured against the largest Io, because the loop poles scale with I_BIAS. By hand, a copy error of e = 2 (one copy PMOS at 3x W) at m = 1 and Q = 1 gives a THD at the lowpass output of 3.6% at I_BIAS = 0.35*Io, 4.0% at 0.28*Io and 3.2% at 0.43*Io, all above the 2% row. This is the output IIN + e*(IIN + sqrt(IIN^2 + 4*I_BIAS^2))/2 passed through the Q = 1 lowpass at f0, where the second harmonic is attenuated by 0.277.
+I_BIAS is a quarter of the top of the Io range. That is 0.35*Io at tt, 0.28*Io at ss_hot (where the trim raises Io by about 1.27) and 0.43*Io at ff_cold. It sits at the top of the plan's 0.1 to 0.25 window measured against the largest Io, because the loop poles scale with I_BIAS. By hand, a copy error of e = 2 (one copy PMOS at 3x W) at m = 1 and Q = 1 gives a THD at the lowpass output of 3.6% at I_BIAS = 0.35*Io, 4.0% at 0.28*Io and 3.2% at 0.43*Io, all above the 2% row. This is the output IIN + e*(IIN + sqrt(IIN^2 + 4*I_BIAS^2))/2 passed through the Q = 1 lowpass at f0, where the second harmonic is attenuated by 0.277. The THD bench sets Io at Q = 1, where it comes out higher than at Q = 5 (I_BIAS is then 0.32, 0.25 and 0.39 of it on the schematic), and there the same hand calculation gives 3.8%, 4.2% and 3.4%.
 
 ## Rows and their limits
 
@@ -66,7 +66,7 @@ The limits of the first five rows were set from the plan's budgets before the la
 | lowest supply | at most 1.47 V | 150 mV below the bottom of the supply range |
 | bandwidth | at least 80 kHz | 40 * f0, the plan's pole budget |
 | settling | at most 5% of a 0.2 nA step, 50 us after it, at IIN = -top Io, 0 and +top Io | 50 us is a tenth of a period at f0, so the loop's own mode has died out well before the next cycle of a signal at f0. 5% at 50 us asks for a damping of about 0.3 in a mode near 30 kHz. |
-| peaking | at most 1 dB, stretch | printed only |
+| peaking | at most 1 dB, stretch, the largest of three .ac runs at IIN = -top Io, 0 and +top Io | printed only |
 
 The sweeps run over |IIN| up to the top of the Io range (2.55 nA), so every corner's trimmed Io is covered, and nonlinearity is given in % of that current. The supply search steps VDD down from 1.8 V to 1.4 V in 10 mV with 101 input points a step, and reports 1.4 V when every step passes. Each point of the extracted netlist needs gmin stepping under the sign-off's simulator settings, so a search down to 1.2 V made the run too long.
 
@@ -81,14 +81,16 @@ Extracted figures are from `signoff run signoff/biquad.toml` on this machine (th
 | lowest supply | 1.40 V or lower | 1.40 V or lower | 1.40 V or lower | 1.47 V |
 | bandwidth | 47.8 kHz | 43.0 kHz | 51.1 kHz | 80 kHz, unmet, out of reach |
 | settling | 3.0% | 3.3% | 3.0% | 5% |
-| peaking | 2.6 dB | 2.6 dB | 2.6 dB | 1 dB, stretch |
+| peaking, largest of IIN = -top Io, 0 and +top Io | 6.3 dB | 6.6 dB | 6.0 dB | 1 dB, stretch |
 | nonlinearity over 20 samples at tt | 0.27% to 8.16%, 12 samples over 2% | | | 2.0%, unmet |
+
+The peaking figures come from `signoff sim signoff/biquad.toml splitter_f2k_ac --corner tt,ss_hot,ff_cold` on the extracted netlist, after the bench gained its runs at IIN = -top Io and +top Io. The largest peak is at IIN = +top Io in every corner, near 50 kHz (45 kHz at ss_hot). At IIN = 0 it is 2.6 dB near 12 kHz, and at IIN = -top Io 1.0 dB to 1.1 dB. The schematic gives 7.0 dB, 7.5 dB and 6.6 dB near 120 kHz at +top Io.
 
 The block is 4,115 um^2 and carries 421 fF of extracted wiring capacitance. One run of each bench takes, on this machine, 13 s (dc at tt), 3 s (ac at tt), 10 s (step at tt) and 620 s (supply at ss_hot); the whole sign-off took 735 s in the fresh-clone CI run of the commit that restored 101 points a supply step.
 
 The Pelgrom estimate in the sizing report gives a copy error e with a sigma of 12.3%, and the nonlinearity is 0.188*|e| of the top Io, so the estimate predicts an rms nonlinearity of 2.3% over the samples. The 20 extracted samples give an rms of 3.7% (values 4.30, 8.16, 2.76, 3.68, 4.10, 3.82, 4.11, 0.66, 0.97, 2.01, 0.27, 3.83, 0.70, 4.94, 1.38, 0.69, 7.95, 2.12, 1.95 and 1.16%). The kit's mismatch model therefore gives about 1.6 times the current mismatch that the A_VT figures predict for these devices, and the Pelgrom figures in the sizing report are low by that factor.
 
-The fault `splitter_copy_3x` (IU copy at 3x W, e = 2) gives 36 to 37% nonlinearity in the same run, against 0.163 * 2 = 33% of the top Io by hand.
+The fault `splitter_copy_3x` (IU copy at 3x W, e = 2) gives 36 to 37% nonlinearity in the same run, against 0.188*e = 37.7% of the top Io by hand, the factor for a sweep to the top Io with I_BIAS = 0.25 times it. On the filter's THD row the same copy (fault `splitter_copy_3x_thd`) gives 3.10% at tt, 3.63% at ss_hot and 2.60% at ff_cold with the extracted splitter, in `signoff run signoff/biquad.toml --only faults`. That is 14% to 24% under the hand figures of the Sizing section (3.8%, 4.2% and 3.4%), which take Q as exactly 1 and the law as exact, and well over the 2% limit.
 
 ## Crossings
 
@@ -124,6 +126,23 @@ Each loop node has a pole near I/(n*UT*Cn). Weak inversion at the largest curren
 Shorter channels break the law row through DIBL before the bandwidth row is met. A larger I_BIAS would help both rows, but above about 0.5*Io at the corner with the smallest Io the planted 3x copy no longer lifts the THD above 2% (2.2% at 0.7*Io by hand), so the fault that the requirements name could not be caught.
 
 Matching needs the opposite. Every sample under 2% asks for a copy error sigma of about 4%. Pelgrom gives that at about 80/1 um for the PMOS pairs and 8/4 um for the NMOS mirror, and the kit's mismatch model asks for more (see Results). Schematic runs of an earlier version of the loop with such devices (PMOS 52/2, NMOS 8/4) kept 16 of 16 samples under 1.4%, with the bandwidth at 15 to 30 kHz. Those runs were made with ad-hoc decks outside the repository. The design keeps the bandwidth and the settling row and leaves the Monte Carlo row open. A fix needs a change of the plan, for example a trimmed copy ratio or a splitter that runs at a higher current than the biquad's branches.
+
+## Matching and THD
+
+We ran the THD bench of the filter (the biquad note, section THD at f0) over 20 Monte Carlo samples at tt with `signoff sim signoff/biquad.toml thd_f2k --corner tt --samples 20`, on four netlists:
+
+| Splitter | Core | THD of LP at m = 1 | Mean | Sigma | Samples over 2% |
+|---|---|---|---|---|---|
+| schematic (`--schematic`) | schematic | 0.55% to 3.57% | 1.50% | 0.82% | 4 |
+| extracted | schematic | 0.41% to 2.53% | 1.16% | 0.59% | 2 |
+| extracted | schematic, no mismatch | 0.33% to 1.49% | 0.64% | 0.26% | 0 |
+| extracted, no mismatch | schematic | 0.39% to 2.90% | 1.08% | 0.64% | 1 |
+
+The nominal THD is 0.37% with both schematics and 0.49% with the extracted splitter. What the samples add is almost all second harmonic, so it comes from a mismatch between the two halves of the filter.
+
+The splitter's netlist gives its fingers m without mult, and the kit draws a device's mismatch from w*l*mult and ignores m. On the schematic each splitter device therefore gets one finger's mismatch for all its fingers, a sigma about three times too large for the 10-finger loop and copy devices and six times for the 40-finger XA, and the first row overstates the splitter's part. The extracted splitter has each finger as its own device and draws the right mismatch, and the core's netlist repeats m as mult, so the second row is the realistic one and is what the sign-off's row core_f2k_thd_mc runs. The last two rows were scratch runs outside the repository: the sample decks of the second row, with the kit's pfet_01v8 and nfet_01v8 copied under a new name with MC_MM_SWITCH set to 0 and used for the devices of one cell.
+
+We decided to leave the splitter's matching as it is. Its own mismatch keeps every sample under 1.5%, while the core's halves alone reach 2.9%. Better splitter copies would cost the bandwidth and settling rows (see above) and would still leave the spread that the core's halves cause. The splitter's Monte Carlo row stays unmet on its pending row, and the matching between the core's halves is the term that must be budgeted next. With the deck as committed, which runs m = 1 alone in a sample, the second row's 20 samples take 17 s to 26 s each (432 s in all) and give the same figures. The first row and the scratch rows were run with a first version of the deck that also ran m = 2, 4 and 8 in every sample.
 
 ## Layout
 
