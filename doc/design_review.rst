@@ -19,7 +19,7 @@ Review of the plan
      - A splitter loop PMOS at 2x W only scales IU*IL, and KCL keeps IU - IL = IIN, so the THD is unchanged and the fault would never be caught.
      - high
      - The fault is put on an output copy outside the loop, at 3x W (e = 2). By hand, e = 2 gives 3.2% to 4.0% THD at the lowpass output over the three corners (doc/splitter.md, Sizing).
-     - pending ``kabis:fault:splitter_pmos`` (needs the THD bench of the biquad)
+     - fault ``splitter_copy_3x_thd`` on row ``core_f2k_thd`` (THD 2.6% to 3.6% on the schematic core)
    * - R2
      - Gate-switched DAC units leak tens of pA each at 70 C and starve a one-unit reference at ss_hot.
      - high

@@ -9,8 +9,7 @@ import jinja2
 import numpy as np
 
 from . import spice
-from .sizing import (AVT_NFET, AVT_PFET, IO_TOP, LOOP_LEAST_VSD, WEAK_INVERSION_CORNERS, Device,
-                     pelgrom_pct, sweep_pfet, thermal_voltage)
+from .sizing import AVT_PFET, IO_TOP, LOOP_LEAST_VSD, Device, pelgrom_pct, sweep_pfet, thermal_voltage
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
@@ -21,7 +20,7 @@ FINGER_W = 5.0               # translinear fingers, um
 MIM_CA = 2e-15               # cap_mim_m3_1, F/um^2
 MIM_DW = 0.15                # cap_mim_m3_1 width growth at nominal, um
 STATE_CAP_UNITS = 4
-WIRING_F = 0.1e-12           # wiring on each capacitor node, until the core is drawn
+NODE_GUESS_F = 0.6e-12       # gates on a capacitor node, a first guess before the admittance run
 POLE_LIMIT = 40.0            # every loop pole at 40*w0 or above
 VOUT = 0.9                   # the benches hold the outputs here
 COPY_VSD = 0.5               # state copies sit about 0.5 V below the state rail
@@ -383,7 +382,7 @@ def size_core(channel, splitter, folder):
     cell = f"core_{channel.name}"
     density_limit = splitter["loop_density_limit"]
     ut = thermal_voltage(27.0)
-    node_f = channel.cap_f + WIRING_F + 0.5e-12
+    node_f = channel.cap_f + NODE_GUESS_F
     node_g1 = node_g2 = node_f
     translinear = Device(80.0, TRANSLINEAR_L, 16)
     sizing = None

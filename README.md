@@ -33,7 +33,7 @@ The sign-off is the machine's `signoff` command, configured in `signoff/biquad.t
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
 
-While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply` and `core_f2k_trim`) take one run of 3 to 11 s each, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists.
+While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take one run of 3 to 30 s each, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists.
 
 ## Commands
 

@@ -67,7 +67,7 @@ The benches hold the outputs at 0.9 V. The output copies are saturated down to a
 `kabis size --f0 2k --q 5 --cap 4p` sizes the splitter and then the core, and writes build/f2k/sizing.md. The steps are those of the plan's Sizing section:
 
 - n at Io from a .dc sweep of the translinear device at VSD = 0.5 V.
-- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes, iterated twice because the devices depend on Io.
+- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. No wiring estimate is added, because the schematic has no wiring; the extracted value will take its place once the core is drawn. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes, iterated twice because the devices depend on Io.
 - W/L of the translinear devices from the weak-inversion density limit (the same limit and rule as the splitter) at twice the top of the Io range, in whole 5 um fingers.
 - Pelgrom's sigma of a state device, compared with 20 instances drawn with the kit's mismatch.
 - The pole table of every loop node at its quiescent current, the excess phase of each integrator at f0, and the predicted Q.
