@@ -187,7 +187,7 @@ The splitter alone on the schematic, with its outputs held at 0.80 V and a sine 
 
 ## Headroom
 
-The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group and names its least device (build/f2k/sizing.md, section Headroom).
+The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group and names its least device (Headroom table above, and build/f2k/sizing.md of each run).
 
 - At 1.8 V only the loop devices fall short, with 97 mV to 133 mV at ss and 0 C and at ff and 0 C. Their drains are set by the cascode gate VC, which is a fixed drop below VR, while their shared source moves by n*UT*ln(X/W) with the signal.
 - At 1.62 V the cascodes of divisions A and B fall to 5 mV at ss and 0 C and to -41 mV at ff and 70 C, where they leave saturation. At ss and 0 C the result-side cascode's drain is the NMOS mirror's two-VGS input, which is referenced to VSS, while its source follows VR and VDD. At ff and 70 C the forced side of division A is short when IU is small.
