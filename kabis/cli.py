@@ -104,21 +104,24 @@ def command_netlist(args):
     return 0
 
 
-def command_core(args):
-    check_environment(args.channel)
-    channel = channels.load(args.channel)
-    print(f"sizing the core of {args.channel} from ngspice runs of the kit's models, a few minutes", flush=True)
-    result, paths = build.size_core(channel, build.load_sizing(args.channel))
+def size_core(channel):
+    result, paths = build.size_core(channel, build.load_sizing(channel.name))
     print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, IQ {result.iq * 1e9:.3f} nA, translinear PMOS "
           f"{result.translinear.w:g}/{result.translinear.l:g}, predicted Q {result.q_predicted:.2f}")
     wrote(paths)
+
+
+def command_core(args):
+    check_environment(args.channel)
+    print(f"sizing the core of {args.channel} from ngspice runs of the kit's models, a few minutes", flush=True)
+    size_core(channels.load(args.channel))
     return 0
 
 
 def command_size(args):
     spice.pdk_root()
-    target = channels.Channel(channels.name_for(channels.parse_number(args.f0, "--f0")),
-                              channels.parse_number(args.f0, "--f0"), channels.parse_number(args.q, "--q"),
+    f0_hz = channels.parse_number(args.f0, "--f0")
+    target = channels.Channel(channels.name_for(f0_hz), f0_hz, channels.parse_number(args.q, "--q"),
                               channels.parse_number(args.cap, "--cap"))
     channel = channels.matching(target)
     print(f"sizing channel {channel.name} (f0 {channel.f0_hz:g} Hz, Q {channel.q:g}, C {channel.cap_f:g} F): "
@@ -126,10 +129,7 @@ def command_size(args):
     splitter = build.size(channel.name)
     folder = build.BUILD / channel.name
     wrote([folder / f"{splitter.cell}.spice", folder / f"{splitter.cell}_sizing.md", build.sizing_path(channel.name)])
-    result, paths = build.size_core(channel, build.load_sizing(channel.name))
-    print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, IQ {result.iq * 1e9:.3f} nA, translinear PMOS "
-          f"{result.translinear.w:g}/{result.translinear.l:g}, predicted Q {result.q_predicted:.2f}")
-    wrote(paths)
+    size_core(channel)
     return 0
 
 

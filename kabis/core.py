@@ -9,7 +9,7 @@ import jinja2
 import numpy as np
 
 from . import spice
-from .sizing import AVT_PFET, IO_TOP, LOOP_LEAST_VSD, Device, pelgrom_pct, sweep_pfet, thermal_voltage
+from .sizing import AVT_PFET, IO_TOP, LOOP_LEAST_VSD, Device, io_for, pelgrom_pct, sweep_pfet, thermal_voltage
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
@@ -389,11 +389,7 @@ def size_core(channel, splitter, folder):
     for step in range(2):
         sweep = sweep_pfet(translinear.w, translinear.l, folder / f"translinear_{step}", vsd=COPY_VSD)
         node_f = math.sqrt(node_g1 * node_g2)
-        n_state = sweep.n0
-        for _ in range(20):
-            io = 2 * math.pi * channel.f0_hz * n_state * node_f * ut
-            n_state = sweep.n_at(io)
-        io = 2 * math.pi * channel.f0_hz * n_state * node_f * ut
+        io, n_state = io_for(channel.f0_hz, sweep, node_f)
         io_top = IO_TOP * io
         peak = STATE_PEAK * io_top
         translinear = translinear_for(peak, density_limit)

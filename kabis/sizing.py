@@ -130,6 +130,14 @@ class SplitterSizing:
     sink: Device
 
 
+def io_for(f0_hz, sweep, capacitance):
+    """Io = 2*pi*f0*n*C*UT, with n read from the sweep at Io itself; returns Io and n."""
+    n = sweep.n0
+    for _ in range(20):
+        n = sweep.n_at(2 * math.pi * f0_hz * n * capacitance * sweep.ut)
+    return 2 * math.pi * f0_hz * n * capacitance * sweep.ut, n
+
+
 def nonlinearity_per_error(bias_ratio, points=201):
     """Worst deviation of e*sqrt(x^2 + 4*b^2)/2 from its least-squares line over |x| <= 1, per unit e."""
     x = np.linspace(-1.0, 1.0, points)
@@ -149,11 +157,7 @@ def size_splitter(channel, folder):
     state = sweep_pfet(*STATE_DEVICE, folder / "state")
     ut = state.ut
     capacitance = channel.cap_f + NODE_PARASITIC_F
-    n_state = state.n0
-    for _ in range(20):
-        io = 2 * math.pi * channel.f0_hz * n_state * capacitance * ut
-        n_state = state.n_at(io)
-    io = 2 * math.pi * channel.f0_hz * n_state * capacitance * ut
+    io, n_state = io_for(channel.f0_hz, state, capacitance)
 
     # CURRENTS
     io_top = IO_TOP * io

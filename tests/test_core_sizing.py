@@ -170,3 +170,23 @@ def test_bad_size_targets_give_one_line_and_write_nothing(tmp_path, arguments, s
     assert says in result.stderr
     assert len(result.stderr.strip().splitlines()) == 1
     assert not (ROOT / "build" / "f3k").exists()
+
+
+# IO FROM THE SLOPE
+class FlatSweep:
+    n0 = 1.30
+    ut = 0.025865
+
+    @staticmethod
+    def n_at(current):
+        return 1.30 + 0.05 * current / 2e-9
+
+
+def test_io_follows_the_slope_at_io_itself():
+    from kabis.sizing import io_for
+    io, n = io_for(2000.0, FlatSweep, 4.2e-12)
+    assert n == pytest.approx(FlatSweep.n_at(io), rel=1e-9)
+    # hand value: 2*pi*2 kHz*4.2 pF*25.865 mV = 1.3652 nA per unit n, so n = 1.30 + 0.05*0.6826*n
+    n_hand = 1.30 / (1 - 0.05 * 1.3652e-9 / 2e-9)
+    assert n == pytest.approx(n_hand, rel=1e-3)
+    assert io == pytest.approx(2 * math.pi * 2000.0 * n_hand * 4.2e-12 * 0.025865, rel=1e-3)
