@@ -66,11 +66,11 @@ def render(bench, preamble=(), **values):
     return template.render(bench=bench, preamble=list(preamble), **settings)
 
 
-def write(bench, folder, preamble=(), **values):
+def write(bench, folder, preamble=(), renderer=None, **values):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{bench}.sp"
-    path.write_text(render(bench, preamble, **values))
+    path.write_text((renderer or render)(bench, preamble, **values))
     return path
 
 
@@ -131,11 +131,7 @@ def render_core(bench, preamble=(), **values):
 
 
 def write_core(bench, folder, preamble=(), **values):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{bench}.sp"
-    path.write_text(render_core(bench, preamble, **values))
-    return path
+    return write(bench, folder, preamble, renderer=render_core, **values)
 
 
 THD_BENCH = "thd"

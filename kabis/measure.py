@@ -180,6 +180,13 @@ def magnitude_db(response):
     return 20.0 * np.log10(magnitude)
 
 
+def log_crossing(frequency, values, level, index):
+    """Frequency where values cross level between points index - 1 and index, linear in log frequency."""
+    fraction = (values[index - 1] - level) / (values[index - 1] - values[index])
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    return float(10.0 ** (low + fraction * (high - low)))
+
+
 def bandwidth_hz(frequency, response):
     """First frequency where the magnitude falls 3 dB below the first point's.
 
@@ -196,10 +203,7 @@ def bandwidth_hz(frequency, response):
     if below.size == 0:
         return float(frequency[-1]), False
 
-    i = below[0]
-    fraction = (level[i - 1] - target) / (level[i - 1] - level[i])
-    exponent = np.log10(frequency[i - 1]) + fraction * (np.log10(frequency[i]) - np.log10(frequency[i - 1]))
-    return float(10.0 ** exponent), True
+    return log_crossing(frequency, level, target, below[0]), True
 
 
 def peaking_db(frequency, response):
@@ -265,10 +269,7 @@ def phase_crossing_hz(frequency, response, level_deg=-90.0, min_points_per_decad
     if below.size == 0:
         return float(frequency[-1]), False
 
-    i = below[0]
-    fraction = (phase[i - 1] - level_deg) / (phase[i - 1] - phase[i])
-    exponent = np.log10(frequency[i - 1]) + fraction * (np.log10(frequency[i]) - np.log10(frequency[i - 1]))
-    return float(10.0 ** exponent), True
+    return log_crossing(frequency, phase, level_deg, below[0]), True
 
 
 # RESPONSE PEAK
