@@ -32,6 +32,13 @@ AREA_LIMIT_UM2 = 60000.0
 PLACEMENT_FACTOR = 3.0       # drawn area over bare gate and diffusion area, wells and rings included
 CAP_MARGIN_UM = 2.0          # capm enclosure and spacing around each MIM unit
 
+# MATCHING
+# Bias lines carry no signal, so their mirrors are sized for matching alone. The result mirrors are in the
+# signal path, so only their bottom pair grows, as far as the pole table allows.
+BIAS_SINK = Device(4.0, 16.0, 2)
+IQ_MIRROR = Device(4.0, 16.0, 2)
+RESULT_MIRROR = Device(3.36, 2.0, 8)
+
 
 @dataclass
 class Cap:
@@ -68,7 +75,11 @@ class CoreSizing:
     sink2: Device
     sink_cascode: Device
     sink_cascode2: Device
+    input_sink: Device
+    iq_sink: Device
+    iq_mirror: Device
     result: Device
+    result_cascode: Device
     mirror_p: Device
     clamp: Device
     clamp_diode: Device
@@ -125,11 +136,15 @@ def devices(translinear, cap_f):
         translinear=translinear,
         cascode=Device(10.0, 0.5, 2),
         feed=Device(0.42, 8.0, 1),
-        sink=Device(1.0, 4.0, 1),
-        sink2=Device(2.0, 4.0, 2),
+        sink=BIAS_SINK,
+        sink2=Device(2 * BIAS_SINK.w, BIAS_SINK.l, 2 * BIAS_SINK.fingers),
         sink_cascode=Device(1.0, 1.0, 1),
         sink_cascode2=Device(2.0, 1.0, 2),
-        result=Device(1.68, 1.0, 4),
+        input_sink=Device(1.0, 4.0, 1),
+        iq_sink=BIAS_SINK,
+        iq_mirror=IQ_MIRROR,
+        result=RESULT_MIRROR,
+        result_cascode=Device(1.68, 1.0, 4),
         mirror_p=Device(1.0, 4.0, 1),
         clamp=Device(0.42, 4.0, 1),
         clamp_diode=Device(2.0, 1.0, 1),
@@ -364,8 +379,9 @@ print {' '.join(f'i(v{k})' for k in range(samples))}
 # AREA
 
 def area_estimate(sizing):
-    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 4 + 7, "sink2": 2,
-             "sink_cascode": 2 * 4 + 7, "sink_cascode2": 2, "result": 2 * 8, "mirror_p": 2 + 4, "clamp": 4,
+    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
+             "sink_cascode": 2 * 4 + 7, "sink_cascode2": 2, "input_sink": 2 + 2, "iq_sink": 2, "iq_mirror": 1 + 2,
+             "result": 2 * 4, "result_cascode": 2 * 4, "mirror_p": 2, "clamp": 4,
              "clamp_diode": 1, "replica": 1, "rail_diode": 1, "rail_feed": 1, "cascode_diode": 1}
     devices_um2 = sum(number * getattr(sizing, name).w * (getattr(sizing, name).l + 1.0)
                       for name, number in count.items())
@@ -474,8 +490,9 @@ def report(sizing, splitter):
               "| Corner | Voltage |", "|---|---|"]
     lines += [f"| {corner} | {voltage:.3f} V |" for corner, voltage in s.input_voltage.items()]
     lines += ["", "## Devices", "", "| Device | W/L (um) | Fingers |", "|---|---|---|"]
-    for name in ("translinear", "cascode", "feed", "sink", "sink2", "sink_cascode", "sink_cascode2", "result",
-                 "mirror_p", "clamp", "clamp_diode", "replica", "rail_diode", "rail_feed", "cascode_diode"):
+    for name in ("translinear", "cascode", "feed", "sink", "sink2", "sink_cascode", "sink_cascode2", "input_sink",
+                 "iq_sink", "iq_mirror", "result", "result_cascode", "mirror_p", "clamp", "clamp_diode", "replica",
+                 "rail_diode", "rail_feed", "cascode_diode"):
         device = getattr(s, name)
         lines.append(f"| {name.replace('_', ' ')} | {device.w:g}/{device.l:g} | {device.fingers} |")
     return "\n".join(lines) + "\n"

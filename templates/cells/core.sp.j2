@@ -22,7 +22,7 @@
 {{ fet('XAF', 'sa', 'da', 'VDD', 'VDD', feed) }}
 {{ cap('XAM', 'da', 'sa', miller) }}
 {{ nfet('XAS', 'da', 'IUC', 'ja', sink_cascode) }}
-{{ nfet('XAS2', 'ja', 'IUB', 'VSS', sink) }}
+{{ nfet('XAS2', 'ja', 'IUB', 'VSS', input_sink) }}
 * A standing Io through the feed keeps its gate, and so the cascodes, in range when IU is small.
 {{ nfet('XAL', 'sa', 'IOC', 'jl', sink_cascode) }}
 {{ nfet('XAL2', 'jl', 'IOB', 'VSS', sink) }}
@@ -55,18 +55,18 @@
 
 * RESULT MIRRORS
 {{ nfet('XR1D', 'rb1', 'rb1', 'VSS', result) }}
-{{ nfet('XR1E', 'r1', 'r1', 'rb1', result) }}
+{{ nfet('XR1E', 'r1', 'r1', 'rb1', result_cascode) }}
 {{ nfet('XR1O', 'k1', 'rb1', 'VSS', result) }}
-{{ nfet('XR1C', 'G1', 'r1', 'k1', result) }}
+{{ nfet('XR1C', 'G1', 'r1', 'k1', result_cascode) }}
 {{ nfet('XR2D', 'rb2', 'rb2', 'VSS', result) }}
-{{ nfet('XR2E', 'r2', 'r2', 'rb2', result) }}
+{{ nfet('XR2E', 'r2', 'r2', 'rb2', result_cascode) }}
 {{ nfet('XR2O', 'k2', 'rb2', 'VSS', result) }}
-{{ nfet('XR2C', 'G2', 'r2', 'k2', result) }}
+{{ nfet('XR2C', 'G2', 'r2', 'k2', result_cascode) }}
 
 * INJECTED CURRENTS
 {{ fet('XX1', 'G1', 'G1O', 'VR', 'VR', translinear) }}
 {{ fet('XX2', 'G2', 'G2O', 'VR', 'VR', translinear) }}
-{{ fet('XQ', 'G2', 'VQ', 'VDD', 'VDD', mirror_p) }}
+{{ fet('XQ', 'G2', 'VQ', 'VDD', 'VDD', iq_mirror) }}
 
 * FLOOR CLAMPS
 {{ nfet('XK1', 'VDD', 'VCL', 'G1', clamp) }}
@@ -106,9 +106,9 @@
 {{ nfet('XVCS2', 'jv', 'iob', 'VSS', sink) }}
 
 * IQ REFERENCE
-{{ nfet('XIQ', 'IQ', 'IQ', 'VSS', sink) }}
-{{ nfet('XIQS', 'vq', 'IQ', 'VSS', sink) }}
-{{ fet('XIQP', 'vq', 'vq', 'VDD', 'VDD', mirror_p) }}
+{{ nfet('XIQ', 'IQ', 'IQ', 'VSS', iq_sink) }}
+{{ nfet('XIQS', 'vq', 'IQ', 'VSS', iq_sink) }}
+{{ fet('XIQP', 'vq', 'vq', 'VDD', 'VDD', iq_mirror) }}
 
 * CLAMP BIAS
 * gr sits where a state carries the replica's current density, 16 Io in an 80 um device. The clamp
@@ -124,9 +124,9 @@
 
 * INPUT DIODES
 {{ nfet('XIU', 'IU', 'IU', 'iub', sink_cascode) }}
-{{ nfet('XIUB', 'iub', 'iub', 'VSS', sink) }}
+{{ nfet('XIUB', 'iub', 'iub', 'VSS', input_sink) }}
 {{ nfet('XIL', 'IL', 'IL', 'ilb', sink_cascode) }}
-{{ nfet('XILB', 'ilb', 'ilb', 'VSS', sink) }}
+{{ nfet('XILB', 'ilb', 'ilb', 'VSS', input_sink) }}
 
 * HALVES
 XU VDD VSS VR g2b vc vq iob IO iub IU vcl g1u g2u g1l g2l BPU LPU {{ cell }}_half
