@@ -8,8 +8,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import spice
-from .sizing import AVT_PFET, IO_TOP, LOOP_LEAST_VSD, Device, io_for, pelgrom_pct, sweep_pfet, thermal_voltage
+from . import mismatch, spice
+from .sizing import AVT_PFET, IO_TOP, render_splitter, LOOP_LEAST_VSD, Device, io_for, pelgrom_pct, sweep_pfet, thermal_voltage
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
@@ -21,6 +21,11 @@ MIM_CA = 2e-15               # cap_mim_m3_1, F/um^2
 MIM_DW = 0.15                # cap_mim_m3_1 width growth at nominal, um
 STATE_CAP_UNITS = 4
 NODE_GUESS_F = 0.6e-12       # gates on a capacitor node, a first guess before the admittance run
+CLAMP_DAMPING = 2.0          # 1 + np/nn of the clamp followers
+SIGMA_IO_BUDGET = 0.05       # sigma of ln(io_ratio) that the Io DAC's range allows
+SIGMA_IQ_BUDGET = 0.06       # sigma of ln(iq_ratio) that the IQ DAC's range allows
+IO_TOLERANCE = 0.005         # Io and the node C are iterated until Io moves by less than this
+IO_STEPS = 6
 POLE_LIMIT = 40.0            # every loop pole at 40*w0 or above
 VOUT = 0.9                   # the benches hold the outputs here
 COPY_VSD = 0.5               # state copies sit about 0.5 V below the state rail
@@ -36,8 +41,9 @@ CAP_MARGIN_UM = 2.0          # capm enclosure and spacing around each MIM unit
 # Bias lines carry no signal, so their mirrors are sized for matching alone. The result mirrors are in the
 # signal path, so only their bottom pair grows, as far as the pole table allows.
 BIAS_SINK = Device(4.0, 16.0, 2)
-IQ_MIRROR = Device(4.0, 16.0, 2)
-RESULT_MIRROR = Device(3.36, 2.0, 8)
+IQ_MIRROR = Device(8.0, 16.0, 4)
+G2_UNITS = 4                 # translinear units in the diode that sets the Io of division A
+RESULT_MIRROR = Device(3.36, 2.0, 2)       # 1.68 um fingers, which match better than 0.42 um ones
 
 
 @dataclass
@@ -76,6 +82,9 @@ class CoreSizing:
     sink_cascode: Device
     sink_cascode2: Device
     input_sink: Device
+    g2_diode: Device
+    g2_cascode: Device
+    g2_sink: Device
     iq_sink: Device
     iq_mirror: Device
     result: Device
@@ -94,6 +103,15 @@ class CoreSizing:
     phase_d_deg: float = 0.0
     phase_self_deg: float = 0.0
     q_predicted: float = 0.0
+    q_poles: float = 0.0
+    f_natural_hz: float = 0.0
+    io_steps: int = 0
+    io_step_pct: float = 0.0
+    leak_g1: float = 0.0
+    leak_g2: float = 0.0
+    mismatch: list = field(default_factory=list)
+    sigma_io_ln: float = 0.0
+    sigma_iq_ln: float = 0.0
     headroom: list = field(default_factory=list)
     input_voltage: dict = field(default_factory=dict)
     area_um2: float = 0.0
@@ -140,13 +158,16 @@ def devices(translinear, cap_f):
         sink2=Device(2 * BIAS_SINK.w, BIAS_SINK.l, 2 * BIAS_SINK.fingers),
         sink_cascode=Device(1.0, 1.0, 1),
         sink_cascode2=Device(2.0, 1.0, 2),
-        input_sink=Device(1.0, 4.0, 1),
+        input_sink=Device(2.0, 4.0, 2),
+        g2_diode=Device(G2_UNITS * translinear.w, translinear.l, G2_UNITS * translinear.fingers),
+        g2_cascode=Device(G2_UNITS * 1.0, 1.0, G2_UNITS),
+        g2_sink=Device(G2_UNITS * BIAS_SINK.w, BIAS_SINK.l, G2_UNITS * BIAS_SINK.fingers),
         iq_sink=BIAS_SINK,
         iq_mirror=IQ_MIRROR,
         result=RESULT_MIRROR,
         result_cascode=Device(1.68, 1.0, 4),
         mirror_p=Device(1.0, 4.0, 1),
-        clamp=Device(0.42, 4.0, 1),
+        clamp=Device(0.42, 16.0, 1),
         clamp_diode=Device(2.0, 1.0, 1),
         replica=Device(translinear.w / translinear.fingers, TRANSLINEAR_L, 1),
         rail_diode=Device(0.42, 16.0, 1),
@@ -255,21 +276,33 @@ def half_nodes():
 
 
 def device_vector(instance, quantity):
-    kind = "nfet" if instance.startswith(("xr", "xas", "xbs", "xcs", "xk", "xal")) else "pfet"
-    return f"@m.xdut.xu.{instance}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+    """Device vector of an instance of the upper half, or of the top cell when the name starts with '/'."""
+    name = instance.lstrip("/")
+    kind = "nfet" if name.startswith(("xr", "xas", "xbs", "xcs", "xk", "xal", "xiu", "xil")) else "pfet"
+    path = name if instance.startswith("/") else f"xu.{name}"
+    return f"@m.xdut.{path}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+
+
+def input_nodes():
+    """Nodes of the upper input mirror, outside the loop; the splitter's copy adds its drain to iu."""
+    return [
+        ("iu", "input diode, cascode gate", [("/xiu", "g"), ("/xiu", "d"), ("xas", "g")], "input"),
+        ("iub", "input diode, mirror gate", [("/xiu", "s"), ("/xiub", "g"), ("/xiub", "d"), ("xas2", "g")], "input"),
+    ]
 
 
 TERMINAL_CAPS = {"g": ("cgg",), "s": ("cgs", "cbs"), "d": ("cgd", "cbd")}
 
 
 def pole_table(sizing, netlist, folder):
-    instances = sorted({instance for _, _, terms, _ in half_nodes() for instance, _ in terms})
+    nodes = half_nodes() + input_nodes()
+    instances = sorted({instance for _, _, terms, _ in nodes for instance, _ in terms})
     vectors = [device_vector(instance, quantity) for instance in instances
                for quantity in ("id", "cgg", "cgs", "cgd", "cbs", "cbd")]
     values = run_op(sizing, netlist, folder, "poles", vectors)
     w0 = 2 * math.pi * sizing.f0_hz
     rows = []
-    for node, what, terms, path in half_nodes():
+    for node, what, terms, path in nodes:
         capacitance = 0.0
         for instance, terminal in terms:
             for quantity in TERMINAL_CAPS[terminal]:
@@ -280,6 +313,8 @@ def pole_table(sizing, netlist, folder):
         current = sum(abs(values[device_vector(instance, "id")]) for instance in carriers)
         if node.startswith("r"):
             current = abs(values[device_vector("xr1d" if node.endswith("1") else "xr2d", "id")]) / 2
+        if node.startswith("iu"):
+            current = abs(values[device_vector("/xiu", "id")])
         pole_hz = current / (sizing.n_state * sizing.ut * capacitance) / (2 * math.pi)
         rows.append(dict(node=node, what=what, path=path, current_a=current, capacitance_f=capacitance,
                          pole_hz=pole_hz, ratio=2 * math.pi * pole_hz / w0))
@@ -290,15 +325,49 @@ def excess_phase(rows, f0_hz, path):
     return sum(math.degrees(math.atan(f0_hz / row["pole_hz"])) for row in rows if row["path"] == path)
 
 
-def predicted_q(q, phase_a_deg, phase_d_deg, phase_self_deg, io_over_w2=1.2):
-    """Q after the loop's excess phase, and the loss of damping from a lagging self term of integrator 2.
+def predicted_q(q, phase_a_deg, phase_d_deg, phase_self_deg, leak_over_io=0.0):
+    """Q after the loop's excess phase, the lagging self term of integrator 2 and the clamps' leak.
 
     The damping IQ is the difference of the division's self term (IQ + W2) and the injected copy W2, so a lag
-    of that self term takes (IQ + W2)*(1 - cos(phi)) off it.
+    of that self term takes (IQ + W2)*(1 - cos(phi)) off it, with W2 = Io at rest. A clamp is a follower whose
+    leak grows as W^(np/nn) with the state, so it damps its integrator by (1 + np/nn)*leak/Io, about twice
+    its leak over Io since both slopes are near 1.3.
     """
-    damping = 1 / q - io_over_w2 * (1 - math.cos(math.radians(phase_self_deg)))
+    damping = 1 / q - (1 + 1 / q) * (1 - math.cos(math.radians(phase_self_deg))) + CLAMP_DAMPING * leak_over_io
     loop = math.radians(phase_a_deg + phase_d_deg)
     return 1 / (damping - loop)
+
+
+def admittance_q(matrix, frequency_hz):
+    """Natural frequency and Q of the differential pole pair of the four capacitor nodes.
+
+    The nodes' admittance at f, Y = G + j*w*C, is taken as G + s*C near f, and the pole pair is the complex
+    pair of det(G + s*C) = 0 nearest to 2*pi*f. Every loop node's lag then counts through the admittance.
+    """
+    matrix = np.asarray(matrix, dtype=complex)
+    if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1] or not np.all(np.isfinite(matrix)):
+        raise ValueError("the admittance must be a finite square matrix")
+    if not frequency_hz > 0:
+        raise ValueError(f"frequency {frequency_hz!r} must be positive")
+    w = 2 * math.pi * frequency_hz
+    conductance, capacitance = matrix.real, matrix.imag / w
+    if np.linalg.cond(capacitance) > 1e12:
+        raise ValueError("the nodes' capacitance matrix is singular")
+    poles = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
+    pairs = [pole for pole in poles if pole.imag > 1e-6 * abs(pole)]
+    if not pairs:
+        raise ValueError("the capacitor nodes have no complex pole pair: Q is below 0.5 or the loop is open")
+    pole = min(pairs, key=lambda pole: abs(abs(pole) - w))
+    if pole.real >= 0:
+        raise ValueError(f"the pole pair at {abs(pole) / 2 / math.pi:.4g} Hz lies in the right half plane")
+    return abs(pole) / (2 * math.pi), abs(pole) / (-2 * pole.real)
+
+
+def clamp_leak(sizing, netlist, folder):
+    """Current of the floor clamps into G1 and G2 at rest."""
+    vectors = [device_vector(name, "id") for name in ("xk1", "xk2")]
+    values = run_op(sizing, netlist, folder, "clamps", vectors)
+    return abs(values[vectors[0]]), abs(values[vectors[1]])
 
 
 # HEADROOM
@@ -379,9 +448,10 @@ print {' '.join(f'i(v{k})' for k in range(samples))}
 # AREA
 
 def area_estimate(sizing):
-    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
+    count = {"translinear": 2 * 13 + 2, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
              "sink_cascode": 2 * 4 + 7, "sink_cascode2": 2, "input_sink": 2 + 2, "iq_sink": 2, "iq_mirror": 1 + 2,
-             "result": 2 * 4, "result_cascode": 2 * 4, "mirror_p": 2, "clamp": 4,
+             "result": 2 * 4, "result_cascode": 2 * 4, "mirror_p": 2, "clamp": 4, "g2_diode": 1, "g2_cascode": 1,
+             "g2_sink": 1,
              "clamp_diode": 1, "replica": 1, "rail_diode": 1, "rail_feed": 1, "cascode_diode": 1}
     devices_um2 = sum(number * getattr(sizing, name).w * (getattr(sizing, name).l + 1.0)
                       for name, number in count.items())
@@ -402,10 +472,15 @@ def size_core(channel, splitter, folder):
     node_g1 = node_g2 = node_f
     translinear = Device(80.0, TRANSLINEAR_L, 16)
     sizing = None
-    for step in range(2):
+    w0 = 2 * math.pi * channel.f0_hz
+    io_used = None
+    for step in range(IO_STEPS):
         sweep = sweep_pfet(translinear.w, translinear.l, folder / f"translinear_{step}", vsd=COPY_VSD)
-        node_f = math.sqrt(node_g1 * node_g2)
-        io, n_state = io_for(channel.f0_hz, sweep, node_f)
+        io, n_state = io_for(channel.f0_hz, sweep, math.sqrt(node_g1 * node_g2))
+        if io_used is not None and abs(io / io_used - 1) < IO_TOLERANCE:
+            sizing.io_step_pct = 100 * (io / io_used - 1)
+            break
+        io_used = io
         io_top = IO_TOP * io
         peak = STATE_PEAK * io_top
         translinear = translinear_for(peak, density_limit)
@@ -413,12 +488,14 @@ def size_core(channel, splitter, folder):
             cell=cell, f0_hz=channel.f0_hz, q=channel.q, cap_f=channel.cap_f, ut=ut, n_state=n_state,
             io=io, iq=io / channel.q, io_top=io_top, state_peak=peak, density_limit=density_limit,
             limiting_corner=splitter["limiting_corner"], node_g1_f=node_g1, node_g2_f=node_g2,
-            sigma_state_pct=0.0, sigma_state_kit_pct=0.0, **devices(translinear, channel.cap_f))
+            sigma_state_pct=0.0, sigma_state_kit_pct=0.0, io_steps=step + 1, **devices(translinear, channel.cap_f))
         netlist = render(sizing, probe=True)
         matrix, _ = admittance(sizing, netlist, folder / f"admittance_{step}", channel.f0_hz)
-        w0 = 2 * math.pi * channel.f0_hz
         node_g1, node_g2 = abs(matrix[0, 0].imag) / w0, abs(matrix[1, 1].imag) / w0
-    sizing.node_g1_f, sizing.node_g2_f = node_g1, node_g2
+    else:
+        raise spice.SimulationError(f"{cell}: Io still moved by {100 * (io / io_used - 1):+.2f} % after "
+                                    f"{IO_STEPS} admittance runs, more than {100 * IO_TOLERANCE:g} %")
+    io, n_state = sizing.io, sizing.n_state
     netlist = render(sizing, probe=True)
 
     # MISMATCH OF THE STATE DEVICES
@@ -431,7 +508,14 @@ def size_core(channel, splitter, folder):
     sizing.phase_a_deg = excess_phase(sizing.poles, channel.f0_hz, "a")
     sizing.phase_d_deg = excess_phase(sizing.poles, channel.f0_hz, "d")
     sizing.phase_self_deg = excess_phase(sizing.poles, channel.f0_hz, "self 2")
-    sizing.q_predicted = predicted_q(channel.q, sizing.phase_a_deg, sizing.phase_d_deg, sizing.phase_self_deg)
+    sizing.leak_g1, sizing.leak_g2 = clamp_leak(sizing, netlist, folder / "clamps")
+    sizing.q_poles = predicted_q(channel.q, sizing.phase_a_deg, sizing.phase_d_deg, sizing.phase_self_deg,
+                                 (sizing.leak_g1 + sizing.leak_g2) / sizing.io)
+    sizing.f_natural_hz, sizing.q_predicted = admittance_q(matrix, channel.f0_hz)
+    splitter_netlist = render_splitter(splitter)
+    sizing.mismatch, _ = mismatch.sensitivity_table(sizing, render(sizing), folder / "sensitivity",
+                                                    (splitter_netlist, splitter["cell"], splitter["ibias"]))
+    sizing.sigma_io_ln, sizing.sigma_iq_ln = mismatch.budget(sizing.mismatch)
     sizing.headroom = headroom(sizing, netlist, folder / "headroom")
     corners = (("tt", 27.0), ("ss", 70.0), ("ff", 0.0))
     voltages = parallel(lambda point: run_op(sizing, netlist, folder / "inputs", f"input_{point[0]}", ["v(iu)"],
@@ -451,7 +535,7 @@ def report(sizing, splitter):
         ("n at Io", f"{s.n_state:.3f}", f".dc sweep of pfet_01v8 {s.translinear.w:g}/{s.translinear.l:g} at VSD = {COPY_VSD} V, tt, 27 C"),
         ("C of G1, effective at f0", f"{s.node_g1_f * 1e12:.3f} pF", f"Im(Y)/w0 of the node at the operating point, others held; MIM {s.state_cap.farads * 1e12:.2f} pF plus gates"),
         ("C of G2, effective at f0", f"{s.node_g2_f * 1e12:.3f} pF", "as for G1"),
-        ("Io", f"{s.io * 1e9:.4f} nA", "2*pi*f0*n*C*UT, C the geometric mean of the two nodes"),
+        ("Io", f"{s.io * 1e9:.4f} nA", f"2*pi*f0*n*C*UT, C the geometric mean of the two C above; after {s.io_steps} admittance runs the next C moved Io by {s.io_step_pct:+.2f} %"),
         ("IQ", f"{s.iq * 1e9:.4f} nA", f"Io/Q, Q = {s.q:g}"),
         ("top of the Io range", f"{s.io_top * 1e9:.4f} nA", f"{IO_TOP} * Io"),
         ("largest state current", f"{s.state_peak * 1e9:.3f} nA", f"{STATE_PEAK} * top Io, m = 1"),
@@ -463,7 +547,11 @@ def report(sizing, splitter):
         ("excess phase, W1 to G2 (integrator 2)", f"{s.phase_a_deg:.3f} deg", "sum of atan(f0/fp) over the nodes of path a in the pole table"),
         ("excess phase, W2 to G1 (integrator 1)", f"{s.phase_d_deg:.3f} deg", "path d"),
         ("lag of the self term of integrator 2", f"{s.phase_self_deg:.3f} deg", "node sc"),
-        ("predicted Q", f"{s.q_predicted:.3f}", "1/(1/Q - 1.2*(1 - cos(self lag)) - (phase a + phase d))"),
+        ("clamp leak into G1, G2", f"{s.leak_g1 * 1e12:.2f} pA, {s.leak_g2 * 1e12:.2f} pA", "drain current of XK1, XK2 at rest"),
+        ("Q from the pole table", f"{s.q_poles:.3f}", f"1/(1/Q - (1 + 1/Q)*(1 - cos(self lag)) + {CLAMP_DAMPING:g}*(leak G1 + leak G2)/Io - (phase a + phase d)), phases in radians"),
+        ("predicted Q", f"{s.q_predicted:.3f}", f"pole pair of det(G + s*C) = 0, with G + j*w0*C the admittance of the four capacitor nodes at f0 from the last run above; natural frequency {s.f_natural_hz:.1f} Hz"),
+        ("sigma of ln(io_ratio), predicted", f"{s.sigma_io_ln:.4f}", f"Pelgrom over every device, through the trim (Mismatch below); budget {SIGMA_IO_BUDGET}"),
+        ("sigma of ln(iq_ratio), predicted", f"{s.sigma_iq_ln:.4f}", f"as above; budget {SIGMA_IQ_BUDGET}"),
         ("area estimate", f"{s.area_um2:,.0f} um^2", f"core alone; the area row allows {AREA_LIMIT_UM2:,.0f} um^2 for the whole block"),
     ]
     lines = [f"# Sizing of {s.cell}", "",
@@ -485,14 +573,50 @@ def report(sizing, splitter):
         verdict = "met" if row["slack_v"] >= HEADROOM_MARGIN else "under 150 mV"
         lines.append(f"| {row['corner']} | {row['temp_c']:g} C | {row['vdd']:g} V | {row['iin'] * 1e9:+.2f} | {row['group']} | "
                      f"{row['slack_v'] * 1e3:.0f} | {row.get('worst', '').upper()} | {verdict} |")
+    lines += mismatch_report(s)
     lines += ["", "## Input node voltage", "",
               "The core's inputs IU and IL are cascoded NMOS diodes; the splitter's copies see this voltage.", "",
               "| Corner | Voltage |", "|---|---|"]
     lines += [f"| {corner} | {voltage:.3f} V |" for corner, voltage in s.input_voltage.items()]
     lines += ["", "## Devices", "", "| Device | W/L (um) | Fingers |", "|---|---|---|"]
     for name in ("translinear", "cascode", "feed", "sink", "sink2", "sink_cascode", "sink_cascode2", "input_sink",
-                 "iq_sink", "iq_mirror", "result", "result_cascode", "mirror_p", "clamp", "clamp_diode", "replica",
+                 "g2_diode", "g2_cascode", "g2_sink", "iq_sink", "iq_mirror", "result", "result_cascode", "mirror_p", "clamp", "clamp_diode", "replica",
                  "rail_diode", "rail_feed", "cascode_diode"):
         device = getattr(s, name)
         lines.append(f"| {name.replace('_', ' ')} | {device.w:g}/{device.l:g} | {device.fingers} |")
     return "\n".join(lines) + "\n"
+
+
+MISMATCH_SHOWN = 16
+SIGNAL_MIRRORS = (("result mirror, bottom pair", "result", ("xu.xr1d", "xu.xr1o", "xu.xr2d", "xu.xr2o"), ("r1", "rb1", "r2", "rb2")),
+                  ("input mirror", "input_sink", ("xiub", "xilb", "xu.xas2"), ("iu", "iub")))
+
+
+def mismatch_report(s):
+    total_io = sum(row["count"] * row["io_part"] ** 2 for row in s.mismatch) or 1.0
+    total_iq = sum(row["count"] * row["iq_part"] ** 2 for row in s.mismatch) or 1.0
+    lines = ["", "## Mismatch", "",
+             f"Each device's threshold was moved by {mismatch.VT_STEP * 1e3:g} mV in one .ac run (tt, 27 C, ideal branch currents), "
+             "and the trim's own slopes (f0 and the BP peak over Io and IQ) give the shift of the trimmed Io and IQ that undoes it. "
+             "Times Pelgrom's sigma of the threshold, A_VT/sqrt(W*L) with A_VT of 5.86 mV*um (pfet_01v8) and 3.36 mV*um (nfet_01v8), "
+             "that is the device's part of the spread. A device of a half counts twice. The root sum gives the predicted sigma of "
+             f"ln(io_ratio), {s.sigma_io_ln:.4f} against {SIGMA_IO_BUDGET}, and of ln(iq_ratio), {s.sigma_iq_ln:.4f} against {SIGMA_IQ_BUDGET}. "
+             f"The {MISMATCH_SHOWN} largest parts are listed.", "",
+             "| Device | W/L (um) | sigma VT (mV) | d ln f0 / dVT (1/mV) | d ln peak / dVT (1/mV) | Io part | IQ part | Share of Io, IQ variance |",
+             "|---|---|---|---|---|---|---|---|"]
+    largest = sorted(s.mismatch, key=lambda row: -max(row["count"] * row["io_part"] ** 2 / total_io,
+                                                     row["count"] * row["iq_part"] ** 2 / total_iq))
+    for row in largest[:MISMATCH_SHOWN]:
+        lines.append(f"| {row['instance'].upper()} | {row['w']:g}/{row['l']:g} | {row['sigma_vt_mv']:.2f} | "
+                     f"{row['f0_per_mv']:+.4f} | {row['peak_per_mv']:+.4f} | {row['io_part']:.4f} | {row['iq_part']:.4f} | "
+                     f"{100 * row['count'] * row['io_part'] ** 2 / total_io:.0f} %, {100 * row['count'] * row['iq_part'] ** 2 / total_iq:.0f} % |")
+    lines += ["", "The mirrors in the signal path trade their matching against the poles of their nodes:", "",
+              "| Mirror | W/L (um) | sigma(dI/I) of a device | Nodes | Least pole / w0 |", "|---|---|---|---|---|"]
+    poles = {row["node"]: row["ratio"] for row in s.poles}
+    for label, name, instances, nodes in SIGNAL_MIRRORS:
+        device = getattr(s, name)
+        rows = [row for row in s.mismatch if row["instance"] in instances]
+        sigma = max(row["sigma_vt_mv"] for row in rows) * 1e-3 / (s.n_state * s.ut) if rows else float("nan")
+        least = min(poles[node] for node in nodes if node in poles) if any(node in poles for node in nodes) else float("nan")
+        lines.append(f"| {label} | {device.w:g}/{device.l:g} | {100 * sigma:.2f} % | {', '.join(nodes)} | {least:.0f} |")
+    return lines

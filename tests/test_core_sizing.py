@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kabis import channels, core, spice
@@ -43,8 +44,69 @@ def test_predicted_q_without_excess_phase_is_q():
 def test_predicted_q_against_hand_value():
     # 1/Q = 0.2 - 0.0349 (2 deg of loop phase) = 0.1651
     assert core.predicted_q(5.0, 1.0, 1.0, 0.0) == pytest.approx(1 / (0.2 - math.radians(2.0)), rel=1e-9)
-    # a 10 deg self lag takes 1.2*(1 - cos 10 deg) = 0.01823 off the damping
+    # a 10 deg self lag takes 1.2*(1 - cos 10 deg) = 0.01823 off the damping at Q = 5
     assert core.predicted_q(5.0, 0.0, 0.0, 10.0) == pytest.approx(1 / (0.2 - 1.2 * (1 - math.cos(math.radians(10)))), rel=1e-9)
+
+
+def test_self_lag_factor_follows_q():
+    # at Q = 10 the self term is 1.1 Io, so the same lag takes 1.1*(1 - cos 10 deg) = 0.01671 off 0.1
+    assert core.predicted_q(10.0, 0.0, 0.0, 10.0) == pytest.approx(1 / (0.1 - 1.1 * (1 - math.cos(math.radians(10)))), rel=1e-9)
+    assert core.predicted_q(1.0, 0.0, 0.0, 10.0) == pytest.approx(1 / (1.0 - 2.0 * (1 - math.cos(math.radians(10)))), rel=1e-9)
+
+
+def test_clamp_leak_damps():
+    # 1 % of Io leaking into the nodes adds twice that to 1/Q: 1/(0.2 + 0.02)
+    assert core.predicted_q(5.0, 0.0, 0.0, 0.0, 0.01) == pytest.approx(1 / 0.22, rel=1e-9)
+    assert core.predicted_q(5.0, 0.0, 0.0, 0.0, 0.01) < core.predicted_q(5.0, 0.0, 0.0, 0.0, 0.0)
+
+
+# Q FROM THE ADMITTANCE
+def loop_admittance(f0, q, frequency, cap=4e-12, lag_deg=0.0):
+    """Two integrators in a loop, the second damped, and two passive nodes; lag_deg delays the loop term."""
+    g = 2 * math.pi * f0 * cap
+    w = 2 * math.pi * frequency
+    lag = np.exp(-1j * math.radians(lag_deg) * frequency / f0)
+    conductance = np.array([[0, g * lag, 0, 0], [-g, g / q, 0, 0], [0, 0, g, 0], [0, 0, 0, 2 * g]], dtype=complex)
+    return conductance + 1j * w * np.eye(4) * cap
+
+
+@pytest.mark.parametrize("q", [0.7, 1.0, 5.0, 10.0])
+def test_admittance_q_of_a_known_loop(q):
+    frequency, found = core.admittance_q(loop_admittance(2000.0, q, 2000.0), 2000.0)
+    assert frequency == pytest.approx(2000.0, rel=1e-9)
+    assert found == pytest.approx(q, rel=1e-9)
+
+
+def test_admittance_q_counts_a_loop_lag():
+    # a lag phi of the loop term at f0 gives 1/Q = 1/5 - phi, as the pole table's sum does
+    _, found = core.admittance_q(loop_admittance(2000.0, 5.0, 2000.0, lag_deg=1.0), 2000.0)
+    assert found == pytest.approx(1 / (0.2 - math.radians(1.0)), rel=2e-3)
+
+
+def test_admittance_q_picks_the_pair_nearest_f():
+    matrix = loop_admittance(2000.0, 5.0, 2000.0)
+    # a second, faster resonance on the passive nodes
+    g = 2 * math.pi * 20e3 * 4e-12
+    matrix[2, 3], matrix[3, 2] = g, -g
+    matrix[2, 2] = matrix[3, 3] = g / 20 + 1j * 2 * math.pi * 2000.0 * 4e-12
+    frequency, found = core.admittance_q(matrix, 2000.0)
+    assert frequency == pytest.approx(2000.0, rel=1e-6) and found == pytest.approx(5.0, rel=1e-6)
+
+
+def test_admittance_q_fails_without_a_pair():
+    with pytest.raises(ValueError, match="no complex pole pair"):
+        core.admittance_q(loop_admittance(2000.0, 0.3, 2000.0), 2000.0)
+
+
+def test_admittance_q_fails_on_a_growing_pair():
+    with pytest.raises(ValueError, match="right half plane"):
+        core.admittance_q(loop_admittance(2000.0, -5.0, 2000.0), 2000.0)
+
+
+@pytest.mark.parametrize("matrix", [np.zeros((4, 3)), np.full((4, 4), np.nan), np.zeros((4, 4))])
+def test_admittance_q_fails_on_garbled_input(matrix):
+    with pytest.raises(ValueError):
+        core.admittance_q(matrix, 2000.0)
 
 
 def test_excess_phase_sums_only_its_path():

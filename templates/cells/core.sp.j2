@@ -98,9 +98,10 @@
 {{ fet('XRF', 'VR', 'xr', 'VDD', 'VDD', rail_feed) }}
 
 * LOOP BIASES
-{{ fet('XG2', 'g2b', 'g2b', 'VR', 'VR', translinear) }}
-{{ nfet('XG2S', 'g2b', 'IO', 'jg', sink_cascode) }}
-{{ nfet('XG2S2', 'jg', 'iob', 'VSS', sink) }}
+* G2B carries the Io of division A in both halves, so its diode is four translinear devices at 4 Io.
+{{ fet('XG2', 'g2b', 'g2b', 'VR', 'VR', g2_diode) }}
+{{ nfet('XG2S', 'g2b', 'IO', 'jg', g2_cascode) }}
+{{ nfet('XG2S2', 'jg', 'iob', 'VSS', g2_sink) }}
 {{ fet('XVC', 'vc', 'vc', 'VR', 'VR', cascode_diode) }}
 {{ nfet('XVCS', 'vc', 'IO', 'jv', sink_cascode) }}
 {{ nfet('XVCS2', 'jv', 'iob', 'VSS', sink) }}
@@ -111,8 +112,9 @@
 {{ fet('XIQP', 'vq', 'vq', 'VDD', 'VDD', iq_mirror) }}
 
 * CLAMP BIAS
-* gr sits where a state carries the replica's current density, 16 Io in an 80 um device. The clamp
-* diode's Io flows into gr too, so gr sinks 2 Io and the replica keeps Io whatever IQ is.
+* gr sits where a state carries the replica's current density, one finger's share of Io, so the clamps
+* start to conduct when a state exceeds Io times the finger count. The clamp diode's Io flows into gr too,
+* so gr sinks 2 Io and the replica keeps Io whatever IQ is.
 {{ fet('XIOP', 'vp', 'vp', 'VDD', 'VDD', mirror_p) }}
 {{ nfet('XIOPS', 'vp', 'IO', 'jp', sink_cascode) }}
 {{ nfet('XIOPS2', 'jp', 'iob', 'VSS', sink) }}

@@ -1,0 +1,180 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+# KIT MISMATCH, mV*um
+AVT_MV_UM = {"pfet": 5.86, "nfet": 3.36}
+
+VT_STEP = 1e-3               # V, the delvto given to one device at a time
+REFERENCE_STEP = 0.01        # relative step of IO and IQ for the trim's own slopes
+DEVICE_LINE = re.compile(r"^(X\w+) (?:\S+ ){4}sky130_fd_pr__(pfet|nfet)_01v8 w=(\S+) l=(\S+) m=(\d+)", re.M)
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def devices_of(text):
+    """Instance name, kind, total width and length of every MOS line of a netlist fragment."""
+    found = []
+    for name, kind, width, length, fingers in DEVICE_LINE.findall(text):
+        found.append((name.lower(), kind, float(width) * int(fingers), float(length)))
+    if not found:
+        raise MismatchError("no sky130 MOS lines in the netlist")
+    return found
+
+
+def sigma_vt_v(kind, width_um, length_um):
+    """Pelgrom's sigma of the threshold of one device."""
+    if width_um <= 0 or length_um <= 0:
+        raise MismatchError(f"{kind} {width_um:g}/{length_um:g}: size must be positive")
+    return AVT_MV_UM[kind] * 1e-3 / math.sqrt(width_um * length_um)
+
+
+def split_halves(netlist, cell):
+    """The cell's netlist with its half subcircuit written twice, so that the upper half's devices can be
+    moved alone; returns the netlist, the upper half's devices and the top cell's devices."""
+    half = re.search(rf"^\.subckt {cell}_half .*?^\.ends\n", netlist, re.S | re.M)
+    top = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist, re.S | re.M)
+    if not half or not top:
+        raise MismatchError(f"no subcircuits {cell}_half and {cell} in the netlist")
+    text = half.group(0)
+    netlist = netlist.replace(text, text.replace(f"{cell}_half", f"{cell}_upper") + text)
+    netlist, count = re.subn(rf"^(XU .*) {cell}_half$", rf"\1 {cell}_upper", netlist, flags=re.M)
+    if count != 1:
+        raise MismatchError(f"{count} instances XU of {cell}_half, expected 1")
+    return netlist, devices_of(text), devices_of(top.group(0))
+
+
+def sensitivity_deck(title, library, netlist, cell, sources, frequencies, moves):
+    """One ngspice run: a nominal .ac, then one per move, each printing f0 and the BP peak."""
+    blocks = []
+    for tag, change, undo in moves:
+        blocks.append(f"""{change}
+run
+let lp = i(vlpu) - i(vlpl)
+let bp = i(vbpu) - i(vbpl)
+let phase = cph(lp)
+meas ac f0_found when phase=-1.5707963 cross=1
+let peak = vecmax(mag(bp))
+echo "{tag} $&f0_found $&peak" >> sensitivity.txt
+{undo}
+""")
+    start, stop = frequencies
+    return f"""{title}
+.lib {library} tt
+.temp 27
+{netlist}
+{sources}
+Vlpu lpu 0 0.9
+Vlpl lpl 0 0.9
+Vbpu bpu 0 0.9
+Vbpl bpl 0 0.9
+xdut vdd 0 iu il io iq lpu lpl bpu bpl {cell}
+.ac dec 100 {start:g} {stop:g}
+.control
+set num_threads=1
+option gmin=1e-15 abstol=1e-16
+echo "" > sensitivity.txt
+{''.join(blocks)}
+.endc
+.end
+"""
+
+
+def read_sensitivity(path, tags):
+    rows = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MismatchError(f"{Path(path).name} line {number}: {len(fields)} fields, expected 3")
+        try:
+            f0, peak = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MismatchError(f"{Path(path).name} line {number}: not a number: {line.strip()!r}") from None
+        if not (f0 > 0 and peak > 0 and math.isfinite(f0) and math.isfinite(peak)):
+            raise MismatchError(f"{Path(path).name} line {number}: f0 and peak must be positive: {line.strip()!r}")
+        rows[fields[0]] = (f0, peak)
+    missing = [tag for tag in tags if tag not in rows]
+    if missing:
+        raise MismatchError(f"{Path(path).name}: no result for {', '.join(missing[:3])}")
+    return rows
+
+
+def trim_shifts(slopes, reference):
+    """Shift of ln Io and ln IQ that the trim makes to undo a move.
+
+    slopes is (d ln f0, d ln peak) of the move; reference is the 2x2 matrix of d ln f0 and d ln peak over
+    d ln Io (first column) and d ln IQ (second column). The trim sets f0 and the peak back, so the shifts
+    solve reference @ shifts = -slopes.
+    """
+    matrix = np.asarray(reference, dtype=float)
+    if matrix.shape != (2, 2) or not np.all(np.isfinite(matrix)):
+        raise MismatchError("the trim's slopes must be a finite 2x2 matrix")
+    if abs(np.linalg.det(matrix)) < 1e-6:
+        raise MismatchError("f0 and the peak do not move independently with Io and IQ")
+    return np.linalg.solve(matrix, -np.asarray(slopes, dtype=float))
+
+
+def budget(rows):
+    """Sigma of ln(io_ratio) and ln(iq_ratio): the root sum of every row's part."""
+    if not rows:
+        raise MismatchError("no devices")
+    io = math.sqrt(sum(row["count"] * row["io_part"] ** 2 for row in rows))
+    iq = math.sqrt(sum(row["count"] * row["iq_part"] ** 2 for row in rows))
+    return io, iq
+
+
+def sensitivity_table(sizing, netlist, folder, splitter=None):
+    """Each device's part of the spread of the trimmed Io and IQ, from one .ac per device with its
+    threshold moved by VT_STEP, and Pelgrom's sigma of that threshold.
+
+    The lower half mirrors the upper one, so each device of the half is moved once and counted twice.
+    splitter is (its netlist, its cell name, I_BIAS); without it the core is fed by ideal branch currents.
+    """
+    netlist, half, top = split_halves(netlist, sizing.cell)
+    devices = [(f"xu.{name}", kind, width, length, 2) for name, kind, width, length in half]
+    devices += [(name, kind, width, length, 1) for name, kind, width, length in top]
+    sources = f"Vdd vdd 0 1.8\nIio 0 io dc {sizing.io:.6g}\nIiq 0 iq dc {sizing.iq:.6g}\n"
+    if splitter:
+        splitter_netlist, splitter_cell, bias = splitter
+        netlist += "\n" + splitter_netlist
+        devices += [(f"xsplit.{name}", kind, width, length, 1) for name, kind, width, length in devices_of(splitter_netlist)]
+        sources += f"Ibias 0 ibias dc {bias:.6g}\nIin 0 iin dc 0 ac 1\nxsplit vdd 0 iin ibias iu il {splitter_cell}"
+    else:
+        bias = 0.25 * sizing.io_top
+        sources += f"Iu 0 iu dc {bias:.6g} ac 0.5\nIl 0 il dc {bias:.6g} ac -0.5"
+    moves = [("nominal", "", ""),
+             ("io", f"alter iio dc = {sizing.io * (1 + REFERENCE_STEP):.6g}", f"alter iio dc = {sizing.io:.6g}"),
+             ("iq", f"alter iiq dc = {sizing.iq * (1 + REFERENCE_STEP):.6g}", f"alter iiq dc = {sizing.iq:.6g}")]
+    for name, kind, _, _, _ in devices:
+        vector = f"@m.xdut.{name}.msky130_fd_pr__{kind}_01v8[delvto]".replace("xdut.xsplit.", "xsplit.")
+        moves.append((name, f"alter {vector} = {VT_STEP}", f"alter {vector} = 0"))
+    deck = sensitivity_deck(f"{sizing.cell} threshold sensitivities", spice.model_library(), netlist, sizing.cell,
+                            sources, (sizing.f0_hz / 10, sizing.f0_hz * 10), moves)
+    spice.run(deck, folder, "sensitivity")
+    results = read_sensitivity(Path(folder) / "sensitivity.txt", [tag for tag, _, _ in moves])
+
+    f0_nominal, peak_nominal = results["nominal"]
+
+    def slopes(tag, step):
+        f0, peak = results[tag]
+        return math.log(f0 / f0_nominal) / step, math.log(peak / peak_nominal) / step
+
+    step = math.log(1 + REFERENCE_STEP)
+    reference = np.column_stack([slopes("io", step), slopes("iq", step)])
+    rows = []
+    for name, kind, width, length, count in devices:
+        per_volt = slopes(name, VT_STEP)
+        shift_io, shift_iq = trim_shifts(per_volt, reference)
+        sigma = sigma_vt_v(kind, width, length)
+        rows.append(dict(instance=name, kind=kind, w=width, l=length, count=count, sigma_vt_mv=sigma * 1e3,
+                         f0_per_mv=per_volt[0] * 1e-3, peak_per_mv=per_volt[1] * 1e-3,
+                         io_part=abs(shift_io) * sigma, iq_part=abs(shift_iq) * sigma))
+    return rows, reference.tolist()

@@ -1,0 +1,110 @@
+import math
+
+import numpy as np
+import pytest
+
+from kabis import mismatch
+
+HALF = """.subckt core_x_half VDD VSS G1
+XA2 ya G1 sa sa sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16 mult=16
+XR1D rb1 rb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.0 m=2 mult=2
+.ends
+"""
+TOP = """.subckt core_x VDD VSS
+XIOB iob iob VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16.0 m=2 mult=2
+XU VDD VSS g1u core_x_half
+XL VDD VSS g1l core_x_half
+.ends
+"""
+
+
+# DEVICES
+def test_devices_of_reads_total_width():
+    assert mismatch.devices_of(HALF) == [("xa2", "pfet", 80.0, 0.5), ("xr1d", "nfet", 3.36, 2.0)]
+
+
+def test_devices_of_fails_without_devices():
+    with pytest.raises(mismatch.MismatchError, match="no sky130 MOS"):
+        mismatch.devices_of("R1 a b 1k\n")
+
+
+def test_sigma_vt_against_hand_value():
+    # 3.36 mV*um over sqrt(4 um * 16 um) = 0.42 mV; 5.86 over sqrt(40) = 0.927 mV
+    assert mismatch.sigma_vt_v("nfet", 4.0, 16.0) == pytest.approx(0.42e-3, rel=1e-9)
+    assert mismatch.sigma_vt_v("pfet", 80.0, 0.5) == pytest.approx(5.86e-3 / math.sqrt(40.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("size", [(0.0, 1.0), (1.0, -1.0)])
+def test_sigma_vt_fails_on_a_bad_size(size):
+    with pytest.raises(mismatch.MismatchError, match="positive"):
+        mismatch.sigma_vt_v("nfet", *size)
+
+
+# HALVES
+def test_split_halves_moves_only_the_upper_instance():
+    netlist, half, top = mismatch.split_halves(HALF + TOP, "core_x")
+    assert ".subckt core_x_upper VDD VSS G1" in netlist and ".subckt core_x_half VDD VSS G1" in netlist
+    assert "XU VDD VSS g1u core_x_upper" in netlist and "XL VDD VSS g1l core_x_half" in netlist
+    assert [name for name, *_ in half] == ["xa2", "xr1d"]
+    assert [name for name, *_ in top] == ["xiob"]
+
+
+def test_split_halves_fails_without_the_half():
+    with pytest.raises(mismatch.MismatchError, match="no subcircuits"):
+        mismatch.split_halves(TOP, "core_x")
+
+
+def test_split_halves_fails_without_one_upper_instance():
+    with pytest.raises(mismatch.MismatchError, match="0 instances XU"):
+        mismatch.split_halves(HALF + TOP.replace("XU VDD", "XQ VDD"), "core_x")
+
+
+# RESULTS OF THE RUN
+def test_read_sensitivity(tmp_path):
+    path = tmp_path / "sensitivity.txt"
+    path.write_text("\nnominal 1933.2 7.14\nxu.xa2 1935.0 7.20\n")
+    assert mismatch.read_sensitivity(path, ["nominal", "xu.xa2"]) == {"nominal": (1933.2, 7.14), "xu.xa2": (1935.0, 7.2)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("nominal 1933.2\n", "2 fields"),
+    ("nominal 1933.2 seven\n", "not a number"),
+    ("nominal 0 7.1\n", "positive"),
+    ("nominal 1933.2 7.1\n", "no result for xu.xa2"),
+])
+def test_read_sensitivity_fails_on_garbled_results(tmp_path, text, message):
+    path = tmp_path / "sensitivity.txt"
+    path.write_text(text)
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.read_sensitivity(path, ["nominal", "xu.xa2"])
+
+
+# TRIM
+def test_trim_shifts_against_hand_values():
+    # f0 goes as Io, the peak as Io/IQ. A move that raises f0 by 1 % and leaves the peak is undone by
+    # 1 % less Io and then 1 % less IQ, so that Io/IQ is back.
+    shifts = mismatch.trim_shifts([0.01, 0.0], [[1.0, 0.0], [1.0, -1.0]])
+    assert shifts == pytest.approx([-0.01, -0.01], abs=1e-12)
+    # a pure gain error of the BP output is undone by IQ alone
+    shifts = mismatch.trim_shifts([0.0, 0.02], [[1.0, 0.0], [1.0, -1.0]])
+    assert shifts == pytest.approx([0.0, 0.02], abs=1e-12)
+
+
+@pytest.mark.parametrize("reference", [[[1.0, 2.0], [0.5, 1.0]], [[1.0, np.nan], [1.0, -1.0]], [[1.0, 0.0]]])
+def test_trim_shifts_fail_on_a_bad_reference(reference):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.trim_shifts([0.01, 0.0], reference)
+
+
+# BUDGET
+def test_budget_is_the_root_sum_with_counts():
+    rows = [dict(count=2, io_part=0.03, iq_part=0.01), dict(count=1, io_part=0.04, iq_part=0.05)]
+    io, iq = mismatch.budget(rows)
+    assert io == pytest.approx(math.sqrt(2 * 0.03 ** 2 + 0.04 ** 2))
+    assert iq == pytest.approx(math.sqrt(2 * 0.01 ** 2 + 0.05 ** 2))
+    assert mismatch.budget(list(reversed(rows))) == pytest.approx((io, iq))
+
+
+def test_budget_fails_without_devices():
+    with pytest.raises(mismatch.MismatchError, match="no devices"):
+        mismatch.budget([])
