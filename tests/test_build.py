@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -152,3 +153,60 @@ def test_nonlinearity_per_error_hand_values():
     # large b: sqrt(x^2 + 4b^2)/2 ~ b + x^2/(8b), a parabola of height 1/(8b) against its mean
     assert sizing.nonlinearity_per_error(5.0) == pytest.approx((1 / 40) * (2 / 3), rel=0.02)
     assert sizing.nonlinearity_per_error(0.25) > sizing.nonlinearity_per_error(0.35)
+
+
+# SPLITTER NETLIST
+SPLITTER_DEVICES = 21
+DEVICE_LINE = re.compile(r"^(X\w+) (\S+ ){4}sky130_fd_pr__[np]fet_01v8 w=(\S+) l=(\S+) m=(\d+) mult=(\d+)$")
+
+
+def sized_splitter(tmp_path, monkeypatch):
+    channel = channels.load("f2k")
+    monkeypatch.setattr(sizing, "sweep_pfet", lambda w, l, folder, corner="tt", temp_c=27.0, vsd=0.9: synthetic_sweep(n_deep=1.4, knee=1e-10, w_um=w, l_um=l))
+    return sizing.size_splitter(channel, tmp_path)
+
+
+def splitter_devices(text):
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    devices = {}
+    for line in lines:
+        match = DEVICE_LINE.match(line)
+        assert match, f"unparsed device line: {line}"
+        devices[match[1]] = (float(match[3]), float(match[4]), int(match[5]), int(match[6]))
+    assert len(devices) == SPLITTER_DEVICES
+    return devices
+
+
+def test_splitter_mult_repeats_m(tmp_path, monkeypatch):
+    result = sized_splitter(tmp_path, monkeypatch)
+    text = sizing.render_splitter(result)
+    assert text.startswith(f"* {result.cell}: ")
+    devices = splitter_devices(text)
+    assert all(m == mult for _, _, m, mult in devices.values())
+    assert devices["XA"][2:] == (result.low.fingers, result.low.fingers)
+    assert devices["XNB"][2:] == (result.sink.fingers, result.sink.fingers)
+    assert devices["XA"][0] * devices["XA"][2] == pytest.approx(result.low.w)
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_splitter_mult_follows_each_device(tmp_path, monkeypatch, order):
+    result = sized_splitter(tmp_path, monkeypatch)
+    result.loop = sizing.Device(4.2 * order[0], 0.5, order[0])
+    result.copy = sizing.Device(4.2 * order[1], 0.5, order[1])
+    devices = splitter_devices(sizing.render_splitter(result))
+    assert devices["XU"][2:] == (order[0], order[0])
+    assert devices["XUC"][2:] == (order[1], order[1])
+    assert devices["XUC"][0] == pytest.approx(4.2)
+
+
+def test_splitter_device_without_mult_is_refused(tmp_path, monkeypatch):
+    text = sizing.render_splitter(sized_splitter(tmp_path, monkeypatch))
+    stripped = re.sub(r"(XLC .*) mult=\d+", r"\1", text)
+    with pytest.raises(AssertionError, match="unparsed device line: XLC"):
+        splitter_devices(stripped)
+
+
+def test_splitter_missing_device_is_refused(tmp_path, monkeypatch):
+    text = sizing.render_splitter(sized_splitter(tmp_path, monkeypatch))
+    with pytest.raises(AssertionError):
+        splitter_devices("\n".join(line for line in text.splitlines() if not line.startswith("XR ")))
