@@ -171,8 +171,8 @@ Before the core's sizing was fixed, a reviewer who had only the requirements, th
    * - B1
      - The kit draws a device's mismatch from w*l*mult and ignores m, so a translinear PMOS netlisted as 16 fingers with m = 16 gets one finger's mismatch on all of them. At tt_mm and the VSG of Io, 25 instances give sigma(dI/I) = 11.6% with m alone, 2.5% with mult = m, 2.4% with nf = 16 and 2.8% as 16 separate devices, against 2.75% by Pelgrom. The sizing's 8.5% was this artefact. In a model of the state equations an 8.5% device spread puts 7 of 40 samples over the 2% THD row, and 2.8% puts none.
      - high
-     - The core's template gives every multi-finger device mult equal to m, and the sizing's kit figure uses the same form. The splitter's netlist is unchanged in this change, because its LVS passes with m alone; its schematic Monte Carlo runs carry the same artefact.
-     - sizing report (kit and Pelgrom sigma); pending ``kabis:proof:f2k`` for the splitter
+     - The core's template gives every multi-finger device mult equal to m, and the sizing's kit figure uses the same form. The splitter's template now does the same. Its LVS takes the sizes from m alone and still matches, and its schematic Monte Carlo row gives an rms nonlinearity of 3.0% over 20 samples at tt, against 5.1% with m alone and 3.8% extracted.
+     - sizing report (kit and Pelgrom sigma); splitter note, Matching and THD
    * - B2
      - At the largest state current the sinks, result mirrors, copies and feeds go down to 130 mV of VDS - VDSAT, the loop devices to 70 mV and the division cascodes below zero at 1.62 V, against the plan's 150 mV. A division error that varies by 1% a decade of W moves the BP peak by 0.4 dB at Q = 5.
      - medium

@@ -50,7 +50,7 @@ The benches hold IUO and ILO at 0.9 V.
 
 The weak-inversion check uses the deep weak-inversion slope n0 (the least n between 0.03 and 1 pA per square, after the current at VSG = 0 is taken off), not the slope at the operating point. The operating-point n is kept for Io. The limit is lowest at 0 C and at low drain voltage, so it is read at 0.3 V, the least source-drain voltage in the loop (A, held by its follower), and the loop devices are sized there.
 
-Every device is netlisted as the fingers that are drawn (10 fingers of 4.2/0.5 um for a 42/0.5 device, 4 fingers of 1/4 um for a sink of B). The kit's models are binned by width, and a schematic with one 160 um device gave a law error of 45% where the drawn fingers give 11%.
+Every device is netlisted as the fingers that are drawn (10 fingers of 4.2/0.5 um for a 42/0.5 device, 4 fingers of 1/4 um for a sink of B). The kit's models are binned by width, and a schematic with one 160 um device gave a law error of 45% where the drawn fingers give 11%. Each device also carries mult equal to m, as in the core, because the kit draws a device's mismatch from w*l*mult and ignores m. The sign-off's LVS takes the sizes from m alone and matches the layout with mult in the schematic (`signoff run signoff/biquad.toml --only drc,lvs,pex -j 2`, where the 21 devices match after the fingers are merged).
 
 I_BIAS is a quarter of the top of the Io range. That is 0.35*Io at tt, 0.28*Io at ss_hot (where the trim raises Io by about 1.27) and 0.43*Io at ff_cold. It sits at the top of the plan's 0.1 to 0.25 window measured against the largest Io, because the loop poles scale with I_BIAS. By hand, a copy error of e = 2 (one copy PMOS at 3x W) at m = 1 and Q = 1 gives a THD at the lowpass output of 3.6% at I_BIAS = 0.35*Io, 4.0% at 0.28*Io and 3.2% at 0.43*Io, all above the 2% row. This is the output IIN + e*(IIN + sqrt(IIN^2 + 4*I_BIAS^2))/2 passed through the Q = 1 lowpass at f0, where the second harmonic is attenuated by 0.277. The THD bench sets Io at Q = 1, where it comes out higher than at Q = 5 (I_BIAS is then 0.32, 0.25 and 0.39 of it on the schematic), and there the same hand calculation gives 3.8%, 4.2% and 3.4%.
 
@@ -82,13 +82,15 @@ Extracted figures are from `signoff run signoff/biquad.toml` on this machine (th
 | bandwidth | 47.8 kHz | 43.0 kHz | 51.1 kHz | 80 kHz, unmet, out of reach |
 | settling | 3.0% | 3.3% | 3.0% | 5% |
 | peaking, largest of IIN = -top Io, 0 and +top Io | 6.3 dB | 6.6 dB | 6.0 dB | 1 dB, stretch |
-| nonlinearity over 20 samples at tt | 0.27% to 8.16%, 12 samples over 2% | | | 2.0%, unmet |
+| nonlinearity over 20 samples at tt | 0.25% to 8.27%, 12 samples over 2% | | | 2.0%, unmet |
 
 The peaking figures come from `signoff sim signoff/biquad.toml splitter_f2k_ac --corner tt,ss_hot,ff_cold` on the extracted netlist, after the bench gained its runs at IIN = -top Io and +top Io. The largest peak is at IIN = +top Io in every corner, near 50 kHz (45 kHz at ss_hot). At IIN = 0 it is 2.6 dB near 12 kHz, and at IIN = -top Io 1.0 dB to 1.1 dB. The schematic gives 7.0 dB, 7.5 dB and 6.6 dB near 120 kHz at +top Io.
 
 The block is 4,115 um^2 and carries 421 fF of extracted wiring capacitance. One run of each bench takes, on this machine, 13 s (dc at tt), 3 s (ac at tt), 10 s (step at tt) and 620 s (supply at ss_hot); the whole sign-off took 735 s in the fresh-clone CI run of the commit that restored 101 points a supply step.
 
-The Pelgrom estimate in the sizing report gives a copy error e with a sigma of 12.3%, and the nonlinearity is 0.188*|e| of the top Io, so the estimate predicts an rms nonlinearity of 2.3% over the samples. The 20 extracted samples give an rms of 3.7% (values 4.30, 8.16, 2.76, 3.68, 4.10, 3.82, 4.11, 0.66, 0.97, 2.01, 0.27, 3.83, 0.70, 4.94, 1.38, 0.69, 7.95, 2.12, 1.95 and 1.16%). The kit's mismatch model therefore gives about 1.6 times the current mismatch that the A_VT figures predict for these devices, and the Pelgrom figures in the sizing report are low by that factor.
+The Monte Carlo row was rerun with `signoff sim signoff/biquad.toml splitter_f2k_dc --corner tt --samples 20 -j 2` on the extracted splitter, after the netlist gained mult, with the outputs held at 0.80 V, the core's input voltage at tt, where the benches have held them since the commit that tied them to the core. The other figures of the table are from the earlier run at 0.9 V. The extracted netlist has each finger as its own device, so mult does not change it, and the earlier run gave 0.27% to 8.16% with the same 12 samples over 2%.
+
+The Pelgrom estimate in the sizing report gives a copy error e with a sigma of 12.3%, and the nonlinearity is 0.188*|e| of the top Io, so the estimate predicts an rms nonlinearity of 2.3% over the samples. The 20 extracted samples give an rms of 3.8% (values 4.38, 8.27, 2.78, 3.72, 4.17, 3.89, 4.17, 0.65, 0.99, 2.04, 0.25, 3.90, 0.72, 5.04, 1.40, 0.68, 8.06, 2.16, 1.99 and 1.16%). The kit's mismatch model therefore gives about 1.6 times the current mismatch that the A_VT figures predict for these devices, and the Pelgrom figures in the sizing report are low by that factor. The schematic with mult gives an rms of 3.0% in the same run with `--schematic` (1.3 times the estimate), with other draws for the same seeds. With 20 samples an rms is known to about 16%, so the two agree.
 
 The fault `splitter_copy_3x` (IU copy at 3x W, e = 2) gives 36 to 37% nonlinearity in the same run, against 0.188*e = 37.7% of the top Io by hand, the factor for a sweep to the top Io with I_BIAS = 0.25 times it. On the filter's THD row the same copy (fault `splitter_copy_3x_thd`) gives 3.10% at tt, 3.63% at ss_hot and 2.60% at ff_cold with the extracted splitter, in `signoff run signoff/biquad.toml --only faults`. That is 14% to 24% under the hand figures of the Sizing section (3.8%, 4.2% and 3.4%), which take Q as exactly 1 and the law as exact, and well over the 2% limit.
 
@@ -129,20 +131,23 @@ Matching needs the opposite. Every sample under 2% asks for a copy error sigma o
 
 ## Matching and THD
 
-We ran the THD bench of the filter (the biquad note, section THD at f0) over 20 Monte Carlo samples at tt with `signoff sim signoff/biquad.toml thd_f2k --corner tt --samples 20`, on four netlists:
+We ran the THD bench of the filter (the biquad note, section THD at f0) over 20 Monte Carlo samples at tt with `signoff sim signoff/biquad.toml thd_f2k --corner tt --samples 20 -j 2`, on these netlists:
 
 | Splitter | Core | THD of LP at m = 1 | Mean | Sigma | Samples over 2% |
 |---|---|---|---|---|---|
-| schematic (`--schematic`) | schematic | 0.55% to 3.57% | 1.50% | 0.82% | 4 |
 | extracted | schematic | 0.41% to 2.53% | 1.16% | 0.59% | 2 |
+| schematic (`--schematic`) | schematic | 0.51% to 3.65% | 1.34% | 0.74% | 3 |
+| schematic, m without mult | schematic | 0.55% to 3.57% | 1.50% | 0.82% | 4 |
 | extracted | schematic, no mismatch | 0.33% to 1.49% | 0.64% | 0.26% | 0 |
 | extracted, no mismatch | schematic | 0.39% to 2.90% | 1.08% | 0.64% | 1 |
 
-The nominal THD is 0.37% with both schematics and 0.49% with the extracted splitter. What the samples add is almost all second harmonic, so it comes from a mismatch between the two halves of the filter.
+The first two rows are runs of the core of commit f4e2b58 with the splitter that carries mult. The core's mirrors are being resized, so these samples must be taken again on the final core. The nominal THD is 0.37% with both schematics and 0.49% with the extracted splitter. What the samples add is almost all second harmonic, so it comes from a mismatch between the two halves of the filter.
 
-The splitter's netlist gives its fingers m without mult, and the kit draws a device's mismatch from w*l*mult and ignores m. On the schematic each splitter device therefore gets one finger's mismatch for all its fingers, a sigma about three times too large for the 10-finger loop and copy devices and six times for the 40-finger XA, and the first row overstates the splitter's part. The extracted splitter has each finger as its own device and draws the right mismatch, and the core's netlist repeats m as mult, so the second row is the realistic one and is what the sign-off's row core_f2k_thd_mc runs. The last two rows were scratch runs outside the repository: the sample decks of the second row, with the kit's pfet_01v8 and nfet_01v8 copied under a new name with MC_MM_SWITCH set to 0 and used for the devices of one cell.
+The kit draws a device's mismatch from w*l*mult and ignores m. The extracted splitter has each finger as its own device, and both schematics now repeat m as mult, so the first two rows draw the right mismatch and differ only in their draws and in the wiring. The first row is what the sign-off's row core_f2k_thd_mc runs, and it gives the same figures as before mult was added. The third row is the earlier schematic, whose devices had m alone and so took one finger's mismatch for all their fingers, a sigma about three times too large for the 10-finger loop and copy devices and six times for the 40-finger XA. The splitter's own Monte Carlo row shows the same artefact on the schematic. With `signoff sim signoff/biquad.toml splitter_f2k_dc --corner tt --samples 20 -j 2 --schematic`, the schematic with mult gives 0.08% to 7.00% (rms 2.97%, 10 samples over 2%), the earlier one 0.39% to 13.14% (rms 5.08%, 12 over) and the extracted netlist 0.25% to 8.27% (rms 3.76%, 12 over). The artefact is smaller there than on the loop devices alone, because by Pelgrom most of the copy error comes from the NMOS mirror, which has two fingers and so was overstated by only 1.4 times.
 
-We decided to leave the splitter's matching as it is. Its own mismatch keeps every sample under 1.5%, while the core's halves alone reach 2.9%. Better splitter copies would cost the bandwidth and settling rows (see above) and would still leave the spread that the core's halves cause. The splitter's Monte Carlo row stays unmet on its pending row, and the matching between the core's halves is the term that must be budgeted next. With the deck as committed, which runs m = 1 alone in a sample, the second row's 20 samples take 17 s to 26 s each (432 s in all) and give the same figures. The first row and the scratch rows were run with a first version of the deck that also ran m = 2, 4 and 8 in every sample.
+The runs of the first two rows took 252 s and 113 s on two cores. The third row and the last two rows were run earlier, with a first version of the deck that also ran m = 2, 4 and 8 in every sample. The last two were scratch runs outside the repository: the sample decks of the first row, with the kit's pfet_01v8 and nfet_01v8 copied under a new name with MC_MM_SWITCH set to 0 and used for the devices of one cell.
+
+We decided to leave the splitter's matching as it is. Its own mismatch keeps every sample under 1.5%, while the core's halves alone reach 2.9%. Better splitter copies would cost the bandwidth and settling rows (see above) and would still leave the spread that the core's halves cause. The splitter's Monte Carlo row stays unmet on its pending row, and the matching between the core's halves is the term that must be budgeted next.
 
 ## Layout
 
