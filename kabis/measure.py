@@ -130,6 +130,23 @@ def supply_steps(supply, signal, upper, lower, bias, ratio, full_scale):
     return steps
 
 
+def check_supply_levels(levels, top, bottom, step):
+    """Raise unless the levels are the supply steps from top down to bottom, each exactly once."""
+    _positive("VDD step", step)
+    if not np.isfinite(top) or not np.isfinite(bottom) or top < bottom:
+        raise MeasureError(f"supply sweep from {top} V down to {bottom} V is empty")
+    count = int(np.floor((top - bottom) / step + 1e-6)) + 1
+    expected = top - step * np.arange(count)
+    levels = _finite("VDD", np.asarray(levels, dtype=float))
+
+    missing = [level for level in expected if not np.any(np.abs(levels - level) < 5e-7)]
+    extra = [level for level in levels if not np.any(np.abs(expected - level) < 5e-7)]
+    if missing or extra or levels.size != count:
+        message = f"{levels.size} supply steps from {top:g} V down to {bottom:g} V in {step:g} V, expected {count}"
+        details = [f"missing {level:.4g} V" for level in missing[:3]] + [f"off the steps {level:.4g} V" for level in extra[:3]]
+        raise MeasureError(message + (": " + ", ".join(details) if details else ""))
+
+
 def lowest_vdd(steps, law_limit_pct, nonlinearity_limit_pct):
     """Lowest supply at which it and every supply above it meet both limits.
 

@@ -25,7 +25,7 @@ COLUMNS = {
 
 REQUIRED = {
     "splitter_dc": ("io", "ibias", "k"),
-    "splitter_supply": ("io", "ibias", "k", "vdd_min", "vdd_step"),
+    "splitter_supply": ("io", "ibias", "k", "vdd_top", "vdd_min", "vdd_step"),
     "splitter_ac": ("fstart", "fstop"),
     "splitter_step": ("step", "t_step", "t_settle", "k"),
     "core_ac": ("f0", "q", "q_predicted", "fstart", "fstop", "points_per_decade"),
@@ -127,11 +127,7 @@ def splitter_supply(folder, args):
     table, params, path = load("splitter_supply", folder)
     signal, (upper, lower, supply) = scale_and_vectors(table, path)
     steps = measure.supply_steps(supply, signal, upper, lower, params["ibias"], params["k"], params["io"])
-
-    top = steps[0].vdd
-    expected = int(round((top - params["vdd_min"]) / params["vdd_step"])) + 1
-    if len(steps) < expected:
-        raise MeasureError(f"{len(steps)} supply steps from {top:g} V to {params['vdd_min']:g} V, expected {expected}")
+    measure.check_supply_levels([step.vdd for step in steps], params["vdd_top"], params["vdd_min"], params["vdd_step"])
 
     figure, note = measure.lowest_vdd(steps, args.law_limit_pct, args.nonlinearity_limit_pct)
     return {"lowest_vdd": figure}, [f"lowest_vdd {note}"]

@@ -47,9 +47,18 @@ def test_dc_sweep_spans_io_in_101_points():
 
 
 def test_supply_sweep_steps_vdd_down_to_1v4_in_101_points():
-    line = next(line for line in benches.render("splitter_supply", **CELL).splitlines() if line.startswith(".dc"))
+    deck = benches.render("splitter_supply", **CELL).splitlines()
+    line = next(line for line in deck if line.startswith(".dc"))
     assert line.split()[5:] == ["Vdd", "{vdd}", "1.4", "-0.01"]
     assert float(line.split()[4]) == pytest.approx(2 * IO / 100, rel=1e-5)
+    assert ".csparam vdd_top = {vdd}" in deck
+    assert 'echo "vdd_top = $&vdd_top" >> splitter_supply.params' in deck
+
+
+def test_supply_deck_keeps_its_event_instance():
+    deck = benches.render("splitter_supply", **CELL).splitlines()
+    assert "Aevent event_in event_out event_inverter" in deck
+    assert ".model event_inverter d_inverter" in deck
 
 
 def test_ac_sweep_covers_10hz_to_10mhz():

@@ -252,6 +252,49 @@ def test_supply_steps_accept_rising_supply_order():
     assert steps[2].law_error_pct == pytest.approx(30.0, rel=1e-9)
 
 
+def test_supply_levels_pass_the_full_grid_in_any_order():
+    measure.check_supply_levels(supply_grid(), 1.8, 1.2, 0.01)
+    measure.check_supply_levels(supply_grid()[::-1], 1.8, 1.2, 0.01)
+    measure.check_supply_levels(supply_grid(top=1.805, bottom=1.205), 1.805, 1.2, 0.01)
+
+
+@pytest.mark.parametrize("offset, fails", [(4e-7, False), (-4e-7, False), (6e-7, True), (-6e-7, True)])
+def test_supply_levels_tolerance(offset, fails):
+    levels = [level + offset if level == 1.5 else level for level in supply_grid()]
+    if fails:
+        with pytest.raises(MeasureError, match="missing 1.5 V, off the steps 1.5 V"):
+            measure.check_supply_levels(levels, 1.8, 1.2, 0.01)
+    else:
+        measure.check_supply_levels(levels, 1.8, 1.2, 0.01)
+
+
+@pytest.mark.parametrize("drop, level", [(0, "1.8"), (30, "1.5"), (-1, "1.2")])
+def test_supply_levels_reject_a_missing_step(drop, level):
+    levels = supply_grid()
+    del levels[drop]
+    with pytest.raises(MeasureError, match=f"60 supply steps .* expected 61: missing {level} V$"):
+        measure.check_supply_levels(levels, 1.8, 1.2, 0.01)
+
+
+@pytest.mark.parametrize("extra", [1.505, 1.81, 1.19])
+def test_supply_levels_reject_a_step_off_the_grid(extra):
+    with pytest.raises(MeasureError, match=f"off the steps {extra:g} V"):
+        measure.check_supply_levels(supply_grid() + [extra], 1.8, 1.2, 0.01)
+
+
+@pytest.mark.parametrize("levels, top, bottom, step", [
+    (supply_grid() + [1.5], 1.8, 1.2, 0.01),
+    (supply_grid()[:-1] + [float("nan")], 1.8, 1.2, 0.01),
+    (supply_grid(), 1.2, 1.8, 0.01),
+    (supply_grid(), 1.8, 1.2, 0.0),
+    (supply_grid(), float("nan"), 1.2, 0.01),
+    ([], 1.8, 1.2, 0.01),
+])
+def test_supply_levels_reject_garbled_sweeps(levels, top, bottom, step):
+    with pytest.raises(MeasureError):
+        measure.check_supply_levels(levels, top, bottom, step)
+
+
 def test_supply_steps_reject_a_short_step():
     supply, signal, upper, lower = supply_data([1.8, 1.7])
     keep = np.ones(supply.size, dtype=bool)
@@ -454,13 +497,17 @@ def test_post_dc_fails_on_bad_files(tmp_path, capsys, broken):
     assert err.count("\n") == 1 and err.startswith("splitter_dc: ")
 
 
-SUPPLY_PARAMS = DC_PARAMS + "vdd_min = 1.2\nvdd_step = 0.01\n"
+SUPPLY_PARAMS = DC_PARAMS + "vdd_top = 1.8\nvdd_min = 1.2\nvdd_step = 0.01\n"
 
 
-def write_supply(folder, levels, scale_at=None, params=SUPPLY_PARAMS):
+def write_supply(folder, levels, scale_at=None, params=SUPPLY_PARAMS, scale="iin"):
     supply, signal, upper, lower = supply_data(levels, scale_at)
-    rows = [f" {x:.8e}  {u:.8e}  {x:.8e}  {l:.8e}  {x:.8e}  {v:.8e} "
-            for v, x, u, l in zip(supply, signal, upper, lower)]
+    if scale == "iin":
+        rows = [f" {x:.8e}  {u:.8e}  {x:.8e}  {l:.8e}  {x:.8e}  {v:.8e} "
+                for v, x, u, l in zip(supply, signal, upper, lower)]
+    else:
+        rows = [f" {v:.8e}  {u:.8e}  {v:.8e}  {l:.8e}  {v:.8e}  {x:.8e} "
+                for v, x, u, l in zip(supply, signal, upper, lower)]
     (folder / "splitter_supply.data").write_text("\n".join(rows) + "\n")
     (folder / "splitter_supply.params").write_text(params)
 
@@ -492,8 +539,41 @@ def test_post_supply_fails_on_missing_steps(tmp_path, capsys):
     assert "expected 61" in err
 
 
+def test_post_supply_fails_on_a_missing_top_step(tmp_path, capsys):
+    write_supply(tmp_path, supply_grid()[1:])
+    code, out, err = run_post(capsys, "splitter_supply", "--dir", str(tmp_path), *LIMITS)
+    assert code == 1 and out == ""
+    assert "missing 1.8 V" in err
+
+
+def test_post_supply_fails_without_the_top_supply(tmp_path, capsys):
+    write_supply(tmp_path, supply_grid(), params=SUPPLY_PARAMS.replace("vdd_top = 1.8\n", ""))
+    code, out, err = run_post(capsys, "splitter_supply", "--dir", str(tmp_path), *LIMITS)
+    assert code == 1 and out == ""
+    assert "missing vdd_top" in err
+
+
+@pytest.mark.parametrize("broken", ["VDD as the scale", "non-numeric line", "scale mismatch", "short step"])
+def test_post_supply_fails_on_garbled_data(tmp_path, capsys, broken):
+    write_supply(tmp_path, supply_grid(), scale="vdd" if broken == "VDD as the scale" else "iin")
+    data = tmp_path / "splitter_supply.data"
+    lines = data.read_text().splitlines()
+    if broken == "non-numeric line":
+        lines[40] = lines[40].replace("e-", "x-", 1)
+    elif broken == "scale mismatch":
+        fields = lines[40].split()
+        fields[2] = "1.23456789e+00"
+        lines[40] = " ".join(fields)
+    elif broken == "short step":
+        del lines[40]
+    data.write_text("\n".join(lines) + "\n")
+    code, out, err = run_post(capsys, "splitter_supply", "--dir", str(tmp_path), *LIMITS)
+    assert code == 1 and out == ""
+    assert err.count("\n") == 1 and err.startswith("splitter_supply: ")
+
+
 def test_post_supply_fails_on_missing_vdd_step_entry(tmp_path, capsys):
-    write_supply(tmp_path, supply_grid(), params=DC_PARAMS + "vdd_min = 1.2\n")
+    write_supply(tmp_path, supply_grid(), params=SUPPLY_PARAMS.replace("vdd_step = 0.01\n", ""))
     code, out, err = run_post(capsys, "splitter_supply", "--dir", str(tmp_path), *LIMITS)
     assert code == 1 and out == ""
     assert "missing vdd_step" in err

@@ -68,7 +68,18 @@ The limits of the first five rows were set from the plan's budgets before the la
 | settling | at most 5% of a 0.2 nA step, 50 us after it, at IIN = -top Io, 0 and +top Io | 50 us is a tenth of a period at f0, so the loop's own mode has died out well before the next cycle of a signal at f0. 5% at 50 us asks for a damping of about 0.3 in a mode near 30 kHz. |
 | peaking | at most 1 dB, stretch, the largest of three .ac runs at IIN = -top Io, 0 and +top Io | printed only |
 
-The sweeps run over |IIN| up to the top of the Io range (2.55 nA), so every corner's trimmed Io is covered, and nonlinearity is given in % of that current. The supply search steps VDD down from 1.8 V to 1.4 V in 10 mV with 101 input points a step, and reports 1.4 V when every step passes. Each point of the extracted netlist needs gmin stepping under the sign-off's simulator settings, so a search down to 1.2 V made the run too long.
+The sweeps run over |IIN| up to the top of the Io range (2.55 nA), so every corner's trimmed Io is covered, and nonlinearity is given in % of that current. The supply search steps VDD down from 1.8 V to 1.4 V in 10 mV with 101 input points a step, and reports 1.4 V when every step passes. The deck records the supply it starts from, and the post script fails unless every 10 mV step from there down to 1.4 V is present exactly once.
+
+Under the sign-off's simulator settings (ngbehavior=hsa), ngspice solves every .dc point as a new operating point from the junction guesses, not from the point before, and each of those needs gmin stepping on the extracted netlist. The 4,141 points of the search then took about 810 s a corner. Swapping the two sweeps or alternating their direction does not help, because no point starts from its neighbour. In ngspice runs of the sign-off's deck and .spiceinit at three input currents, 117 of 123 points still needed gmin stepping with VDD as the inner sweep, and so did every point of a VDD sweep in 10 uV steps. A coarse pass at the two end currents gives the law error of every step from 82 points, but the nonlinearity needs the full input sweep at every step above the first law failure. The law error meets its limit down to 1.4 V at every corner, so such a pass would save nothing here.
+
+When the circuit holds an event-driven (XSPICE) instance, ngspice instead starts each .dc point from the one before and falls back to a full operating point only if that fails. The deck therefore carries an idle digital inverter. Only the first point at each new VDD can then need gmin stepping (38 of the 41 at tt, all 41 at ss_hot), and the search still simulates all 4,141 points. The two ss_hot runs below are `signoff sim signoff/biquad.toml splitter_f2k_supply --corner ss_hot -j 1` on the extracted netlist on this machine, with the deck before and after the commit that adds this paragraph. The first run's figures come from the post script before that commit, applied to that run's data.
+
+| Deck | lowest supply | worst nonlinearity over the steps | worst law error over the steps | Run time |
+|---|---|---|---|---|
+| every point a new operating point | 1.40 V | 0.948% at 1.40 V | 13.3% | 818 s |
+| with the event-driven instance | 1.40 V | 0.948% at 1.40 V | 13.3% | 16 s |
+
+The output currents of the two runs differ by at most 2.2e-6 of their value (6.4e-6 at tt), well inside reltol = 1e-4. At tt, `signoff sim signoff/biquad.toml splitter_f2k_dc splitter_f2k_supply --corner tt --samples 0 -j 1` ran the supply search in 14 s of simulation against 30 s for the dc bench, whose 101 points each still need gmin stepping.
 
 ## Results
 
