@@ -3,6 +3,8 @@ from collections import namedtuple
 import numpy as np
 from scipy import interpolate, optimize
 
+from .responses import log_magnitude
+
 MIN_SWEEP_POINTS = 101
 MIN_POINTS_PER_DECADE = 20
 DROP_DB = 3.0
@@ -312,14 +314,11 @@ def peak_2p1z(q):
     |H|^2 is stationary where (f/f0)^2 = sqrt(1 + 2/Q^2) - 1/Q^2, which lies at DC
     for Q below 1/sqrt(1 + sqrt(2)).
     """
-    # curves imports build, which imports this module through benches
-    from kabis import curves
-
     _positive("Q", q)
     a = 1.0 / q**2
     squared = np.sqrt(1.0 + 2.0 * a) - a
     x = float(np.sqrt(squared)) if squared > 0 else 0.0
-    return x, float(np.exp(curves.log_magnitude("2p1z", 1, q, x)))
+    return x, float(np.exp(log_magnitude("2p1z", 1, q, x)))
 
 
 def least_2p1z_peak():

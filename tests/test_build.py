@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kabis import build, channels, sizing, spice
+from kabis import build, channels, files, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -88,7 +88,7 @@ def test_pdk_root_wrong_folder(monkeypatch, tmp_path):
 def test_atomic_write_leaves_no_half_file(tmp_path):
     target = tmp_path / "deck.sp"
     with pytest.raises(TypeError):
-        build.write_atomic(target, object())
+        files.write_atomic(target, object())
     assert list(tmp_path.iterdir()) == []
 
 

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from kabis import benches, build, channels, cli
+from kabis import benches, build, channels, cli, files
 from kabis.layout import assembly, check, splitter
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,7 +95,7 @@ def test_parse_number_rejects(text, says):
 def test_written_files_get_the_usual_mode(tmp_path, mask, mode):
     old = os.umask(mask)
     try:
-        path = build.write_atomic(tmp_path / "deck.sp", "* deck\n")
+        path = files.write_atomic(tmp_path / "deck.sp", "* deck\n")
     finally:
         os.umask(old)
     assert path.stat().st_mode & 0o777 == mode
@@ -145,7 +145,7 @@ def test_netlist_says_what_it_does_and_names_every_file(built, capsys, monkeypat
     def size(channel_name):
         folder = build.BUILD / channel_name
         for name in ("splitter_f2k.spice", "splitter_f2k_sizing.md", "splitter_f2k.json"):
-            build.write_atomic(folder / name, "x\n")
+            files.write_atomic(folder / name, "x\n")
         return SimpleNamespace(cell="splitter_f2k", io=1.825e-9, ibias=0.639e-9, loop=SimpleNamespace(w=42, l=0.5))
 
     monkeypatch.setattr(build, "size", size)

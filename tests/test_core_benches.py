@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kabis import benches, build, channels, curves, measure, post
+from kabis import benches, build, channels, curves, measure, post, responses
 from kabis.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,7 +34,7 @@ def sweep(f0=F0, per_decade=200):
 
 
 def response(kind, q, frequency, f0=F0):
-    return curves.transfer(kind, 1, q, 1j * frequency / f0, 1.0)
+    return responses.transfer(kind, 1, q, 1j * frequency / f0, 1.0)
 
 
 # PHASE CROSSING

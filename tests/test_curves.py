@@ -6,7 +6,7 @@ import pytest
 import sympy as sp
 from scipy import signal
 
-from kabis import cli, curves
+from kabis import cli, curves, responses
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -36,8 +36,8 @@ def test_dapgf_order_one_is_the_bandpass_biquad(q):
 
 @pytest.mark.parametrize("order, q", [(1, 0.7), (4, 1.0), (4, 10.0)])
 def test_ozgf_tail_at_dc_is_one_over_q(order, q):
-    assert math.exp(float(curves.log_magnitude("ozgf", order, q, 0.0))) == pytest.approx(1.0 / q, rel=1e-12)
-    assert math.exp(float(curves.log_magnitude("ozgf", order, q, 1e-6))) == pytest.approx(1.0 / q, rel=1e-6)
+    assert math.exp(float(responses.log_magnitude("ozgf", order, q, 0.0))) == pytest.approx(1.0 / q, rel=1e-12)
+    assert math.exp(float(responses.log_magnitude("ozgf", order, q, 1e-6))) == pytest.approx(1.0 / q, rel=1e-6)
 
 
 def test_dapgf_tail_is_first_order():
@@ -102,7 +102,7 @@ def test_against_freqs_on_the_expanded_polynomials(kind, order):
     gain_db = lambda frequencies: 20 * np.log10(np.abs(signal.freqs(numerator, denominator, worN=np.atleast_1d(frequencies))[1]))
 
     frequencies = np.geomspace(1e-2, 1e2, 301)
-    ours = curves.decibels(1.0) * curves.log_magnitude(kind, order, q, frequencies)
+    ours = curves.decibels(1.0) * responses.log_magnitude(kind, order, q, frequencies)
     assert np.max(np.abs(ours - gain_db(frequencies))) < 1e-9
 
     one = curves.row(kind, order, q)
@@ -119,10 +119,10 @@ def test_against_freqs_on_the_expanded_polynomials(kind, order):
 def test_numeric_magnitude_matches_sympy(kind, order):
     q = 2.5
     s = sp.Symbol("s")
-    expression = curves.transfer(kind, order, sp.Rational(5, 2), s, sp.Integer(1))
+    expression = responses.transfer(kind, order, sp.Rational(5, 2), s, sp.Integer(1))
     for frequency in (0.1, 0.9, 1.0, 1.3, 7.0):
         exact = abs(complex(expression.subs(s, sp.I * sp.Float(frequency, 30)).evalf(30)))
-        assert float(curves.log_magnitude(kind, order, q, frequency)) == pytest.approx(math.log(exact), abs=1e-12)
+        assert float(responses.log_magnitude(kind, order, q, frequency)) == pytest.approx(math.log(exact), abs=1e-12)
 
 
 # SYMPY IDENTITIES
@@ -290,7 +290,7 @@ def test_ozgf_family_table_and_csv(folder, capsys):
     assert len(text) == 1 + curves.CURVE_POINTS
     first = [float(value) for value in text[1].split(",")]
     assert first[0] == pytest.approx(0.01)
-    assert first[1:] == pytest.approx([curves.decibels(float(curves.log_magnitude("ozgf", 4, q, 0.01))) for q in range(1, 11)], abs=1e-6)
+    assert first[1:] == pytest.approx([curves.decibels(float(responses.log_magnitude("ozgf", 4, q, 0.01))) for q in range(1, 11)], abs=1e-6)
     assert (folder / "ozgf_order4.png").read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
 
 

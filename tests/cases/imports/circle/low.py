@@ -1,0 +1,4 @@
+def peak():
+    from kabis import high
+
+    return high.X
