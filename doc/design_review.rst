@@ -188,3 +188,43 @@ Before the core's sizing was fixed, a reviewer who had only the requirements, th
      - low
      - None yet. The THD bench and its Monte Carlo run come with the THD row.
      - pending ``kabis:proof:f2k``
+
+Review of the matching budget, DAC ranges and trim search
+---------------------------------------------------------
+
+The plan's circuit, sizing, trim and CI sections were changed once the first core had been measured over Monte Carlo samples and on targets other than f2k. One more reviewer, with only the requirements and the changed plan, worked cases through those sections by hand. A cover that is not built yet is named by its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - An ss_hot sample needs Io at 1.45 and IQ at 1.70 times their sized values (codes 29 and 29). The search predicted the IQ code from the run at the middle codes with the peak gain taken as IQ^-1.03 alone, which lands on code 16, and a check of one neighbour then stops 3.2 dB high. The corner centres are missed as well, by +1.9 dB at ss_hot and -2.4 dB at ff_cold.
+     - high
+     - The peak gain follows (Io/IQ)^1.03, so the IQ code is predicted at the Io code that was predicted first, and the search keeps stepping while a neighbouring code scores better.
+     - the trim bench over Monte Carlo samples at the three corners, not built (pending ``kabis:trim``)
+   * - M2
+     - One Io code moves Q by 1/(B + code), which is 3.7% (0.33 dB) at the bottom code and not the 1% that the plan assumed. With the IQ half step on top, a sample near the ff_cold centre ends 0.42 to 0.50 dB off although a pair of codes inside the window exists.
+     - medium
+     - The search ends with a 3 by 3 check of the neighbouring Io and IQ codes, each pair scored on both the f0 and the gain rows.
+     - the trim bench, not built (pending ``kabis:trim``)
+   * - M3
+     - At the weak-inversion density limit the pole that a gate puts on its node depends on L alone, about 97 kHz for one gate at L = 0.5 um. The 6 kHz channel needs 40*w0, 240 kHz, so running the translinear devices at a multiple of the state current costs area and leaves the pole where it was. Moving the budget into the trim range instead needs a range ratio of 3.3 and a half step of 3.7%.
+     - high
+     - L is chosen from the pole per square, the loop drains are balanced by cascodes, only the followers and the NMOS mirrors run at a multiple of the current, and the fallback to the trim range is removed from the plan.
+     - the pole table of the sizing report (f2k only, the 6 kHz channel is not built); the sizing range study, not built (pending ``kabis:size``)
+   * - M4
+     - 370 trim runs at 12 s of CPU take 37 minutes on 2 cores, and the benches measured so far add 3,100 s of CPU (26 minutes). That is 63 minutes against a budget of 60, before the build, the tests, DRC, LVS and extraction are counted.
+     - high
+     - The splitter's supply search is rewritten as sweeps, the trim run is timed on an extracted netlist as soon as one exists, every bench has a share of the budget in the README, and the MSB fault may fail its own row at ss_hot alone. After the sign-off, .ci/run prints the CPU time of every bench run, their sum and the time of the whole run on 2 cores.
+     - the printed bench times of .ci/run
+   * - M5
+     - A 6 kHz target with C = 1 pF. The pole budget forces L down to about 0.22 um, so a loop device has about 6.4 um^2 of gate and a sigma near 7%. The loop alone then gives a sigma of ln(Io ratio) near 0.07 against the budget of 0.05, and sizing would still write the netlist and exit 0.
+     - medium
+     - Sizing refuses a Pelgrom sigma over the budget and a DAC half step over 2%, and the range study backs its end points with a short Monte Carlo run.
+     - the pole table of the sizing report; the sizing range study and its refusal tests, not built (pending ``kabis:size``)
