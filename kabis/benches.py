@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import jinja2
@@ -34,6 +35,22 @@ def spice_number(value):
     return f"{float(value):.6g}"
 
 
+# CPU RECORD
+# ngspice replaces $$ by its own process id, so the deck copies ngspice's /proc stat line. The control language
+# takes quotes, braces and > for itself, which rules out awk and shell redirection here.
+CPU_RECORD = "cpu.stat"
+CPU_LINE = f"shell dd if=/proc/$$/stat of={CPU_RECORD} status=none"
+
+
+def with_cpu_record(deck):
+    """The deck with the copy of ngspice's CPU time placed before the end of its last control block."""
+    ends = list(re.finditer(r"^\.endc\b", deck, flags=re.MULTILINE | re.IGNORECASE))
+    if not ends:
+        raise ValueError("the deck has no .endc to place its CPU record before")
+    start = ends[-1].start()
+    return f"{deck[:start]}{CPU_LINE}\n{deck[start:]}"
+
+
 def environment():
     templates = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -63,7 +80,7 @@ def render(bench, preamble=(), **values):
     if settings["points_per_decade"] < 20:
         raise ValueError(f"{bench}: ac sweep needs at least 20 points a decade, not {settings['points_per_decade']}")
     template = environment().get_template(f"{bench}.sp.j2")
-    return template.render(bench=bench, preamble=list(preamble), **settings)
+    return with_cpu_record(template.render(bench=bench, preamble=list(preamble), **settings))
 
 
 def write(bench, folder, preamble=(), renderer=None, **values):
@@ -127,7 +144,7 @@ def render_core(bench, preamble=(), **values):
     if missing:
         raise ValueError(f"{bench}: no {', '.join(missing)} given; they come from the sizing")
     template = environment().get_template(f"{bench}.sp.j2")
-    return template.render(bench=bench, preamble=list(preamble), **core_settings(values))
+    return with_cpu_record(template.render(bench=bench, preamble=list(preamble), **core_settings(values)))
 
 
 def write_core(bench, folder, preamble=(), **values):
@@ -169,7 +186,7 @@ def render_thd(preamble=(), **values):
     if missing:
         raise ValueError(f"{THD_BENCH}: no {', '.join(missing)} given; they come from the sizing")
     template = environment().get_template(f"{THD_BENCH}.sp.j2")
-    return template.render(bench=THD_BENCH, preamble=list(preamble), **thd_settings(values))
+    return with_cpu_record(template.render(bench=THD_BENCH, preamble=list(preamble), **thd_settings(values)))
 
 
 def write_thd(folder, preamble=(), **values):
