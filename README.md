@@ -54,3 +54,31 @@ A channel is a file in `channels/` that gives f0_hz, q and cap_f, each a positiv
 The layout check exits with 0 when every file passes, 1 when it finds a layout fault, and 2 when a file cannot be read or holds no layout that it can check.
 
 Every package that the requirements name (numpy, scipy, sympy, jinja2, pytest, klayout) is served by PyPI and used as named. We add matplotlib for the plots of `kabis curves`.
+
+## CI time
+
+CI runs `.ci/run`, which must finish within 60 minutes on a machine that may have only 2 cores. Every bench deck copies the /proc stat line of its ngspice to `cpu.stat` at the end of its control block. After the sign-off, `.ci/run` runs `python3 -m kabis.runtimes`, which prints the CPU time (user and system) of every bench run, their sum and a 2-core projection of the whole CI run. It fails with one line when a run has no CPU record or a garbled one, or when there are no runs.
+
+The projection is the bench runs' ngspice CPU plus the time of their post scripts, divided by 2, plus the wall time of the steps that run on one core: the packages, the build, the tests and every sign-off check other than spec (DRC, LVS, extraction and the faults). The time of a post script is the wall time from its run's CPU record to its post log, which bounds its CPU from above.
+
+The table is from the sign-off run `signoff run signoff/biquad.toml -j 2` of branch infra with the bench decks of commit b00a3fe (signoff 1.6c, 2,083 s on a loaded 8-core machine, SIGNOFF OPEN). A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
+
+| Bench | Runs | ngspice CPU (s) | Post (s) | Share of 60 min on 2 cores |
+|---|---|---|---|---|
+| splitter_f2k_dc | 3 | 57.7 | 6.4 | 0.9 % |
+| splitter_f2k_dc, Monte Carlo samples | 20 | 395.3 | 33.6 | 6.0 % |
+| splitter_f2k_supply, before the rewrite of its search | 3 | 1,850.6 | 4.9 | 25.8 % |
+| splitter_f2k_ac | 3 | 4.6 | 4.8 | 0.1 % |
+| splitter_f2k_step | 3 | 42.2 | 3.9 | 0.6 % |
+| core_f2k_ac | 3 | 19.4 | 4.4 | 0.3 % |
+| core_f2k_step | 3 | 47.3 | 3.2 | 0.7 % |
+| core_f2k_supply | 3 | 8.1 | 3.0 | 0.2 % |
+| core_f2k_trim | 3 | 58.5 | 4.3 | 0.9 % |
+| thd_f2k | 3 | 139.1 | 8.3 | 2.0 % |
+| thd_f2k, Monte Carlo samples | 20 | 303.9 | 26.0 | 4.6 % |
+| all bench runs | 67 | 2,926.8 | 102.9 | 42.1 % |
+| faults check (4 builds of the project and 6 bench runs) | 6 | 195.9 | | 12.3 % (442 s of wall time on one core) |
+| trim runs to come, at the plan's first guess of 12 s a run | 370 | 4,440 | | 61.7 % |
+| trim runs to come, at the 19.5 s a run of core_f2k_trim above | 370 | 7,215 | | 100.2 % |
+
+The build (228 s) and the tests (89 s) were timed apart from that run, pinned to 2 cores, and the package step was not timed. With DRC (16 s), LVS (2 s), extraction (2 s) and the faults (442 s), the projection of CI as it stands is 2,294 s, 38 of the 60 minutes. The trim runs to come would add 37 minutes at 12 s a run and 60 minutes at 19.5 s, which puts CI at 75 to 98 minutes. A supply search 20 times faster takes about 15 minutes off, so the budget also needs a trim run of under 12 s of CPU.
