@@ -344,6 +344,87 @@ def q_from_peak(gain):
     return float(optimize.brentq(lambda q: peak_2p1z(q)[1] - gain, q_least, top, xtol=1e-12, rtol=1e-12))
 
 
+# BIQUAD WITH AN EXTRA REAL POLE
+
+FIT_BAND = (0.5, 2.0)      # fitted band around the -90 deg crossing, times its frequency
+MIN_FIT_POINTS = 20
+
+BiquadFit = namedtuple("BiquadFit", "f0_hz q gain pole_hz rms_pct")
+
+
+def biquad_pole_response(frequency, f0_hz, q, gain, pole_hz):
+    """K*w0^2/((s^2 + s*w0/Q + w0^2)*(1 + s/wp)); an infinite pole_hz gives the plain biquad."""
+    x = 1j * np.asarray(frequency, dtype=float) / f0_hz
+    return gain / (x * x + x / q + 1.0) / (1.0 + x * f0_hz / pole_hz)
+
+
+def _fit_start(x, response):
+    """w0, Q and the pole's time constant, all in units of the reference frequency, from a linear fit.
+
+    1/H is a cubic in s, so a least-squares fit of 1/H weighted by H (Levy's method) gives
+    its coefficients and their roots: one real root for the pole and a complex pair.
+    """
+    s = 1j * x
+    design = np.column_stack([s**k for k in range(4)]) * response[:, None]
+    coefficients, *_ = np.linalg.lstsq(np.vstack([design.real, design.imag]),
+                                       np.concatenate([np.ones_like(x), np.zeros_like(x)]), rcond=None)
+    roots = np.roots(coefficients[::-1])
+    pair = roots[np.argmax(np.abs(roots.imag))]
+    if pair.imag == 0 or pair.real >= 0:
+        raise MeasureError("the response has no stable complex pole pair in the fitted band")
+    real = roots[np.argmin(np.abs(roots.imag))]
+    tau = -1.0 / real.real if real.real < 0 else 0.0
+    return abs(pair), abs(pair) / (-2.0 * pair.real), tau
+
+
+def fit_biquad_pole(frequency, response, centre_hz, band=FIT_BAND, min_points=MIN_FIT_POINTS):
+    """Least-squares fit of K*w0^2/((s^2 + s*w0/Q + w0^2)*(1 + s/wp)) over band around centre_hz.
+
+    The residual is the relative complex error model/response - 1 at each point, and rms_pct
+    is its rms in percent. A fit that finds no lag (a time constant of zero or a lead) gives
+    pole_hz = inf.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    check_frequencies(frequency)
+    response = _finite("response", response)
+    _same_length(frequency=frequency, response=response)
+    _positive("centre frequency", centre_hz)
+    if np.any(response == 0):
+        raise MeasureError("response is zero at some frequency")
+    inside = (frequency >= band[0] * centre_hz * (1 - 1e-9)) & (frequency <= band[1] * centre_hz * (1 + 1e-9))
+    if np.count_nonzero(inside) < min_points:
+        raise MeasureError(f"{np.count_nonzero(inside)} points from {band[0] * centre_hz:.4g} Hz to "
+                           f"{band[1] * centre_hz:.4g} Hz, fewer than the {min_points} the fit needs")
+    x = frequency[inside] / centre_hz
+    measured = response[inside]
+
+    def model(p):
+        s = 1j * x
+        w0, q = np.exp(p[0]), np.exp(p[1])
+        return p[2] * w0 * w0 / (s * s + s * w0 / q + w0 * w0) / (1.0 + s * p[3])
+
+    def residual(p):
+        error = model(p) / measured - 1.0
+        return np.concatenate([error.real, error.imag])
+
+    w0, q, tau = _fit_start(x, measured)
+    s = 1j * x
+    gain = float(np.mean((measured * (s * s + s * w0 / q + w0 * w0) * (1.0 + s * tau)).real) / (w0 * w0))
+    best = None
+    for start_tau in (tau, 0.0):
+        found = optimize.least_squares(residual, [np.log(w0), np.log(q), gain, start_tau],
+                                       xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+        if best is None or found.cost < best.cost:
+            best = found
+    if not best.success or not np.all(np.isfinite(best.x)):
+        raise MeasureError(f"the biquad fit did not converge: {best.message}")
+    error = residual(best.x)
+    rms = 100.0 * float(np.sqrt(2.0 * np.mean(error**2)))
+    log_w0, log_q, gain, tau = (float(value) for value in best.x)
+    pole_hz = centre_hz / tau if tau > 0 else float("inf")
+    return BiquadFit(float(np.exp(log_w0) * centre_hz), float(np.exp(log_q)), gain, float(pole_hz), rms)
+
+
 # STEP SETTLING AND RINGING
 
 RINGING_FLOOR = 0.01  # lobes under 1 % of the step are not counted as ringing peaks

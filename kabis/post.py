@@ -215,11 +215,40 @@ def core_response(path, params):
     if not inside:
         notes.append(f"the BP magnitude is greatest at the sweep's edge, {peak_hz:g} Hz")
     notes.append(f"LP gain {abs(lowpass[0]):.4g} at {frequency[0]:g} Hz; BP peak {peak:.4g} at {peak_hz:.5g} Hz")
-    return f0, crossed, peak, notes
+    return f0, crossed, peak, notes, (frequency, lowpass)
+
+
+# the fit's pole means nothing when the model misses the response by more than this
+FIT_LIMIT_PCT = 10.0
+
+
+def input_pole(frequency, lowpass, centre_hz, suffix, top_hz):
+    """Figures of the LP fit to a biquad with one extra real pole, and notes.
+
+    A pole above the sweep's top, or no lag at all, is reported at the top with a note.
+    A fit that misses by more than FIT_LIMIT_PCT keeps only its error, so that the pole's
+    row fails as not measured.
+    """
+    fit = measure.fit_biquad_pole(frequency, lowpass, centre_hz)
+    band = f"{measure.FIT_BAND[0] * centre_hz:.5g} Hz to {measure.FIT_BAND[1] * centre_hz:.5g} Hz"
+    figures = {f"fit_rms_pct{suffix}": fit.rms_pct}
+    if not fit.rms_pct <= FIT_LIMIT_PCT:
+        return figures, [f"input_pole_khz{suffix} not measured: a biquad with one extra pole misses the LP "
+                         f"response by {fit.rms_pct:.3g} % rms from {band}, over {FIT_LIMIT_PCT:g} %"]
+    notes = [f"LP fit from {band}: f0 {fit.f0_hz:.5g} Hz, Q {fit.q:.4g}, gain {fit.gain:.4g}, "
+             f"extra pole {fit.pole_hz / 1e3:.4g} kHz, {fit.rms_pct:.3g} % rms"]
+    pole_hz = fit.pole_hz
+    if not pole_hz <= top_hz:
+        notes.append(f"input_pole_khz{suffix}: the fit finds no extra pole below the sweep's top; "
+                     f"reported there, {top_hz / 1e3:g} kHz")
+        pole_hz = top_hz
+    figures.update({f"input_pole_khz{suffix}": pole_hz / 1e3, f"fit_f0_hz{suffix}": fit.f0_hz,
+                    f"fit_q{suffix}": fit.q})
+    return figures, notes
 
 
 def core_ac(folder, args):
-    """Figures of the Q = 5 and Q = 1 runs.
+    """Figures of the Q = 5 and Q = 1 runs, with a fit of each LP response to a biquad with one extra pole.
 
     A BP peak that no 2-pole 1-zero response reaches leaves its Q figures out, with a
     note, so that their rows fail as not measured while the f0 rows keep their values.
@@ -233,13 +262,16 @@ def core_ac(folder, args):
 
     figures, notes = {}, []
     for suffix, label in (("", f"at Q = {params['q']:g}"), ("_q1", "at Q = 1")):
-        f0, crossed, peak, run_notes = core_response(folder / f"core_ac{suffix}.data", params)
-        notes += [f"{label}: {note}" for note in run_notes]
+        f0, crossed, peak, run_notes, (frequency, lowpass) = core_response(folder / f"core_ac{suffix}.data", params)
+        fit_figures, fit_notes = input_pole(frequency, lowpass, f0 if crossed else params["f0"], suffix,
+                                            params["fstop"])
+        notes += [f"{label}: {note}" for note in run_notes + fit_notes]
         figures[f"f0_hz{suffix}"] = f0
         if not suffix:
             figures["f0_error_pct"] = 100.0 * (f0 / params["f0"] - 1.0)
             figures["bp_peak_db"] = 20.0 * math.log10(peak)
         figures[f"f0_in_sweep{suffix}"] = float(crossed)
+        figures.update(fit_figures)
         try:
             q = measure.q_from_peak(peak)
         except MeasureError as error:

@@ -701,3 +701,144 @@ def test_behavioural_trim_against_the_hand_ratios(tmp_path, f0_hz, q_scale):
     iq_ratio = q_scale * io_ratio * (CELL["io"] / CELL["iq"]) / 5
     assert figures["io_ratio"] == pytest.approx(io_ratio, rel=1e-3)
     assert figures["iq_ratio"] == pytest.approx(iq_ratio, rel=2e-3)
+
+
+# INPUT POLE FIT
+
+def with_pole(f0, q, pole_hz, frequency=None):
+    frequency = sweep() if frequency is None else frequency
+    return frequency, measure.biquad_pole_response(frequency, f0, q, 1.0, pole_hz)
+
+
+@pytest.mark.parametrize("q", [5.3, 1.1])
+@pytest.mark.parametrize("pole_hz", [6e3, 10.5e3, 40e3, 150e3])
+def test_fit_gives_a_known_pole_back(q, pole_hz):
+    frequency, lowpass = with_pole(1950.0, q, pole_hz)
+    centre, _ = measure.phase_crossing_hz(frequency, lowpass, -90, 200)
+    fit = measure.fit_biquad_pole(frequency, lowpass, centre)
+    assert fit.pole_hz == pytest.approx(pole_hz, rel=1e-6)
+    assert fit.f0_hz == pytest.approx(1950.0, rel=1e-6) and fit.q == pytest.approx(q, rel=1e-6)
+    assert fit.gain == pytest.approx(1.0, rel=1e-6) and fit.rms_pct < 1e-6
+
+
+@pytest.mark.parametrize("q", [5.0, 1.0])
+def test_fit_of_a_plain_biquad_finds_no_pole_in_reach(q):
+    frequency = sweep()
+    fit = measure.fit_biquad_pole(frequency, response("lowpass", q, frequency, 2000.0), 2000.0)
+    assert fit.pole_hz > 1e3 * frequency[-1] and fit.rms_pct < 1e-6
+
+
+def test_fit_is_off_a_mismatched_response_by_its_rms():
+    # a right-half-plane zero lags like a pole but rises in magnitude, which the model cannot follow
+    frequency = sweep()
+    lowpass = response("lowpass", 5, frequency, 2000.0) * (1 - 1j * frequency / 10e3)
+    fit = measure.fit_biquad_pole(frequency, lowpass, 2000.0)
+    assert 0.1 < fit.rms_pct < 10 and 8e3 < fit.pole_hz < 12e3
+
+
+@pytest.mark.parametrize("broken, says", [
+    ("nan", "not a finite number"), ("short", "fewer than the 20"), ("outside", "fewer than the 20"),
+    ("lengths", "unequal length"), ("zero", "zero at some frequency"), ("sparse", "points a decade"),
+    ("falling", "positive and rising"), ("no pair", "no stable complex pole pair"),
+])
+def test_fit_fails_on_bad_input(broken, says):
+    frequency, lowpass = with_pole(2000.0, 5.0, 10e3)
+    centre = 2000.0
+    if broken == "nan":
+        lowpass[400] = np.nan
+    elif broken == "short":
+        # 30 points a decade leave 19 in the band of a factor of four
+        frequency = sweep(per_decade=30)
+        lowpass = measure.biquad_pole_response(frequency, 2000.0, 5.0, 1.0, 10e3)
+    elif broken == "outside":
+        centre = 1e6
+    elif broken == "lengths":
+        lowpass = lowpass[:-1]
+    elif broken == "zero":
+        lowpass[300] = 0
+    elif broken == "sparse":
+        frequency = sweep(per_decade=10)
+        lowpass = measure.biquad_pole_response(frequency, 2000.0, 5.0, 1.0, 10e3)
+    elif broken == "falling":
+        frequency = frequency[::-1]
+    else:
+        lowpass = 1 / (1 + 1j * frequency / 500.0) / (1 + 1j * frequency / 8000.0)
+    with pytest.raises(MeasureError, match=says):
+        measure.fit_biquad_pole(frequency, lowpass, centre)
+
+
+@pytest.mark.parametrize("kept, fits", [(19, False), (20, True)])
+def test_fit_needs_twenty_points_in_its_band(kept, fits):
+    frequency, lowpass = with_pole(2000.0, 1.1, 10e3)
+    inside = np.flatnonzero((frequency >= 1000) & (frequency <= 4000))
+    keep = np.ones(frequency.size, dtype=bool)
+    keep[inside[kept:]] = False
+    if fits:
+        fit = measure.fit_biquad_pole(frequency[keep], lowpass[keep], 2000.0)
+        assert fit.pole_hz == pytest.approx(10e3, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="19 points"):
+            measure.fit_biquad_pole(frequency[keep], lowpass[keep], 2000.0)
+
+
+def pole_files(folder, pole_hz, pole_q1_hz=None):
+    frequency = sweep()
+    for suffix, q, pole in (("", 5.5, pole_hz), ("_q1", 1.1, pole_q1_hz or pole_hz)):
+        lowpass = measure.biquad_pole_response(frequency, 1950.0, q, 1.0, pole)
+        bandpass = response("2p1z", q, frequency, 1950.0)
+        write_ac(folder, lowpass, bandpass, frequency, suffix)
+    (folder / "core_ac.params").write_text(
+        "f0 = 2000\nq = 5\nq_predicted = 5.5\nfstart = 20\nfstop = 200000\npoints_per_decade = 200\n")
+
+
+def test_ac_post_prints_the_fitted_pole(tmp_path, capsys):
+    pole_files(tmp_path, 10.5e3, 25e3)
+    code, figures, err = run_post("core_ac", tmp_path, capsys)
+    assert code == 0
+    assert figures["input_pole_khz"] == pytest.approx(10.5, rel=1e-5)
+    assert figures["input_pole_khz_q1"] == pytest.approx(25, rel=1e-5)
+    assert figures["fit_f0_hz"] == pytest.approx(1950, rel=1e-5) and figures["fit_q"] == pytest.approx(5.5, rel=1e-5)
+    assert figures["fit_q_q1"] == pytest.approx(1.1, rel=1e-5) and figures["fit_rms_pct"] < 1e-4
+    assert "extra pole 10.5 kHz" in err
+
+
+@pytest.mark.parametrize("pole_hz, reported", [(0.99 * 2e5, 198.0), (1.01 * 2e5, 200.0), (math.inf, 200.0)])
+def test_ac_post_reports_a_pole_above_the_sweep_at_its_top(tmp_path, capsys, pole_hz, reported):
+    pole_files(tmp_path, pole_hz)
+    code, figures, err = run_post("core_ac", tmp_path, capsys)
+    assert code == 0
+    assert figures["input_pole_khz"] == pytest.approx(reported, rel=1e-4)
+    assert ("no extra pole below the sweep's top" in err) == (reported == 200.0)
+
+
+@pytest.mark.parametrize("scale, measured", [(1.001, True), (0.999, False)])
+def test_ac_post_leaves_out_a_pole_just_past_the_fit_limit(tmp_path, capsys, monkeypatch, scale, measured):
+    frequency = sweep()
+    lowpass = response("lowpass", 5.5, frequency, 1950.0) * (1 - 1j * frequency / 10e3)
+    pole_files(tmp_path, 10e3)
+    write_ac(tmp_path, lowpass, response("2p1z", 5.5, frequency, 1950.0), frequency)
+    centre, _ = measure.phase_crossing_hz(frequency, lowpass, -90, 200)
+    rms = measure.fit_biquad_pole(frequency, lowpass, centre).rms_pct
+    monkeypatch.setattr(post, "FIT_LIMIT_PCT", scale * rms)
+    code, figures, err = run_post("core_ac", tmp_path, capsys)
+    assert code == 0 and figures["fit_rms_pct"] == pytest.approx(rms, rel=1e-5)
+    assert ("input_pole_khz" in figures) == measured and ("fit_q" in figures) == measured
+    assert ("input_pole_khz not measured" in err) != measured
+    assert "input_pole_khz_q1" in figures
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("pole_hz", [10.5e3, 40e3])
+def test_behavioural_splitter_pole_comes_back_from_the_fit(tmp_path, monkeypatch, pole_hz):
+    monkeypatch.setitem(SPLITTER_PARAMS, "split_pole_hz", pole_hz)
+    figures, note = simulate("core_ac", tmp_path, core_params(F0, q_scale=1.0))
+    assert figures["input_pole_khz"] == pytest.approx(pole_hz / 1e3, rel=1e-3)
+    assert figures["input_pole_khz_q1"] == pytest.approx(pole_hz / 1e3, rel=1e-3)
+    assert figures["fit_f0_hz"] == pytest.approx(F0, rel=1e-4) and figures["fit_q"] == pytest.approx(5, rel=1e-3)
+    assert figures["fit_rms_pct"] < 0.01
+
+
+@pytest.mark.ngspice
+def test_behavioural_core_without_an_input_pole_reports_the_sweep_top(tmp_path):
+    figures, note = simulate("core_ac", tmp_path, core_params(F0, q_scale=1.0))
+    assert figures["input_pole_khz"] == pytest.approx(200.0) and "no extra pole below" in note
