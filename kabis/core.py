@@ -241,7 +241,9 @@ def admittance(sizing, netlist, folder, frequency):
 def half_nodes():
     """Loop nodes of one half: (node, what it is, devices and terminals on it, path)."""
     return [
-        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xaf", "d"), ("xal", "d")], "self 1"),
+        # the other half's XNA sits on this half's S_A, and is the same as this half's
+        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xna", "s"), ("xaf", "d"), ("xal", "d")],
+         "self 1"),
         ("sb", "shared source of division B", [("xb1", "s"), ("xb2", "s"), ("xnb", "s"), ("xbf", "d")], "self 1"),
         ("sc", "shared source of division C", [("xc1", "s"), ("xc2", "s"), ("xnc", "s"), ("xcf", "d")], "self 2"),
         ("za", "cascode source, result of A", [("xa3", "d"), ("xac3", "s")], "input"),
@@ -379,7 +381,7 @@ print {' '.join(f'i(v{k})' for k in range(samples))}
 # AREA
 
 def area_estimate(sizing):
-    count = {"translinear": 2 * 13 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
+    count = {"translinear": 2 * 14 + 3, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
              "sink_cascode": 2 * 4 + 7, "sink_cascode2": 2, "input_sink": 2 + 2, "iq_sink": 2, "iq_mirror": 1 + 2,
              "result": 2 * 4, "result_cascode": 2 * 4, "mirror_p": 2, "clamp": 4,
              "clamp_diode": 1, "replica": 1, "rail_diode": 1, "rail_feed": 1, "cascode_diode": 1}

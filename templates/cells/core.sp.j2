@@ -12,7 +12,7 @@
 * {{ cell }}: pseudo-differential class-AB log-domain biquad core, C = {{ '%.4g' | format(cap_f) }} F a node
 * The kit draws a device's mismatch from its w*l*mult and ignores m, so mult repeats m; with m alone all
 * fingers of a device would share one finger's mismatch.
-.subckt {{ cell }}_half VDD VSS VR G2B VC VQ IOB IOC IUB IUC VCL G1 G2 G1O G2O BP LP
+.subckt {{ cell }}_half VDD VSS VR G2B VC VQ IOB IOC IUB IUC VCL G1 G2 G1O G2O BP LP SA SAO
 
 * DIVISION A: Io*IU/W1, drawn from G1
 {{ fet('XA2', 'ya', 'G1', 'sa', 'sa', translinear) }}
@@ -52,6 +52,10 @@
 * integrators and acts as excess phase. These carry no current and couple the opposite sign.
 {{ fet('XNB', 'sb', 'G2', 'sb', 'sb', translinear) }}
 {{ fet('XNC', 'sc', 'G1O', 'sc', 'sc', translinear) }}
+* S_A follows IU by n*UT*dIU/IU, and XA2's gate-to-well charge feeds that swing into G1 against division
+* A's result, a lag of about 4 deg at f0. XNA sits on the other half's S_A, which moves the other way
+* because IU*IL is fixed, and cancels it.
+{{ fet('XNA', 'SAO', 'G1', 'SAO', 'SAO', translinear) }}
 
 * RESULT MIRRORS
 {{ nfet('XR1D', 'rb1', 'rb1', 'VSS', result) }}
@@ -129,6 +133,6 @@
 {{ nfet('XILB', 'ilb', 'ilb', 'VSS', input_sink) }}
 
 * HALVES
-XU VDD VSS VR g2b vc vq iob IO iub IU vcl g1u g2u g1l g2l BPU LPU {{ cell }}_half
-XL VDD VSS VR g2b vc vq iob IO ilb IL vcl g1l g2l g1u g2u BPL LPL {{ cell }}_half
+XU VDD VSS VR g2b vc vq iob IO iub IU vcl g1u g2u g1l g2l BPU LPU sau sal {{ cell }}_half
+XL VDD VSS VR g2b vc vq iob IO ilb IL vcl g1l g2l g1u g2u BPL LPL sal sau {{ cell }}_half
 .ends
