@@ -198,6 +198,47 @@ The result mirrors were widened and division A given a standing current to recov
 
 The splitter's copies drive the core's input diodes, at 0.80 V at tt, 0.72 V at ss and 70 C, and 0.83 V at ff and 0 C in the sizing run. The splitter benches now hold IUO and ILO at the tt value, taken from the core's sizing. On the schematic the splitter's law error at tt is 15.4% there, against 11.3% at 0.9 V, and 18.7% at ss and 70 C at that corner's own 0.72 V, under the 20% row.
 
+## Input-path pole
+
+The lowpass carries a lag that no biquad takes up, and it sits in the input path, outside the integrator loops. Such a lag pulls the -90 deg crossing further as Q falls, which is why the Io found at Q = 1 lies above the one found at Q = 5 (see THD at f0). The plan holds the poles of the input path at 20*f0 or above.
+
+The post of core_f2k_ac fits each LP response to K*w0^2/((s^2 + s*w0/Q + w0^2)(1 + s/wp)) from half to twice the -90 deg crossing, on the relative complex error, and prints the extra pole (input_pole_khz, and input_pole_khz_q1 at Q = 1) with the fitted f0, Q and rms error. The stretch row core_f2k_input_pole holds the pole at Q = 5 against 40 kHz. A pole above the sweep's top is reported at the top. A fit that misses by more than 10% rms leaves the pole out. The fit lumps every lag that a biquad cannot take up, the loop's own parasitic poles included, so its pole lies below the one that the input path's phase alone gives (15.4 kHz against 22.8 kHz with ideal branch currents, after the fix below).
+
+### Where the lag arises
+
+We injected a small-signal current at G1, at the result mirror's input r1, at the drain of the input sink XAS and at IU, and took the ratio of the LP responses. The loop is common to all of them, so each ratio is the transfer of one stage of the input path. These were scratch decks outside the repository, on the schematic core of the commit that adds XNA and of its parent, at tt with Q = 5.
+
+| Stage | Lag at 2 kHz, before XNA | After XNA |
+|---|---|---|
+| splitter, IIN to IU (extracted) | 2.4 deg | 2.6 deg |
+| input mirror, IU to the drain of XAS | 1.5 deg | 1.5 deg |
+| division A, from XAS to its result and into G1 | 6.4 deg | 2.5 deg |
+| result mirror of G1 | 0.9 deg | 0.9 deg |
+| whole input path | 11.2 deg | 7.5 deg |
+
+The node is S_A, the shared source of division A. Its device XA2 carries IU = I_BIAS = 0.639 nA, the least current in the core, with its gate on G1, so S_A moves by iu/gm(XA2) with the input. At the operating point gm(XA2) = 18.9 nS (n = 1.31) and the capacitance of XA2's gate to its source and well is 77 fF, which gives IU/(n*UT*C) = 38.9 kHz. That charge reaches G1 against division A's result, which is Io/W1 = 0.87 times the input, so it acts as a right-half-plane zero at 33.9 kHz, 3.4 deg at 2 kHz by hand against 3.9 deg measured with G1 held. Its magnitude rises with frequency where a pole's would fall, which the pole model cannot follow. The other 2.2 deg of division A is the current of the follower's Miller capacitor XAM (34 fF from the feed's gate to S_A), which XA2 carries on top of IU: 2*pi*f*C*(1/gm(XA2) + 1.88/gm(XAF)) is 0.039 of the input at 2 kHz by hand, 2.2 deg, and 2.2 deg measured.
+
+### Neutraliser XNA
+
+Each half now carries XNA, a translinear PMOS with its gate on G1 and its drain, source and well on the other half's S_A. That node moves the opposite way, because IU*IL is fixed by the splitter, so XNA cancels the charge of XA2 at every input level. The record Core input pole, attempt 1 holds the runs. At tt the fitted pole rose from 7.9 kHz to 11.1 kHz at Q = 5 (6.8 to 9.5 kHz at ss_hot, 8.8 to 12.5 kHz at ff_cold), and from 7.0 kHz to 9.8 kHz at Q = 1. The gap between the Io of the trim and THD searches fell from 8.7% to 6.5%, the THD of LP at m = 1 from 0.50% to 0.36%, and the Q from the BP peak from 6.47 to 6.04, mostly because XNA adds about 155 fF to G1 in the differential mode (a plain 155 fF on G1 gives 6.16). These figures come from `signoff sim signoff/biquad.toml core_f2k_ac --corner tt,ss_hot,ff_cold`, `core_f2k_trim --corner tt` and `thd_f2k --corner tt --samples 0` on both commits.
+
+The row stays unmet. The 7.5 deg that remain are more than twice the 2.9 deg of one pole at 20*f0, and the splitter alone takes 2.6 deg of them. The next steps in the core are the Miller current of division A's follower and the input mirror.
+
+### Input mirror
+
+A larger input mirror (XIUB, XILB and XAS2) would match better, but its pole falls as its area grows, because gm is I/(n*UT) in weak inversion at any size. We swept its size on the core with XNA (scratch decks, tt). The pole is gm/C of the diode node iub from the operating point, and the lag is that of IU to the drain of XAS with ideal branch currents. Sigma is Pelgrom's (A_VT 3.36 mV*um) for the ratio of the two devices.
+
+| W/L (um) | Gate area | Sigma of the ratio | C of iub | Pole of iub | Lag at 2 kHz | Fitted input_pole_khz |
+|---|---|---|---|---|---|---|
+| 1/4 (now) | 4 um^2 | 6.0% | 27 fF | 96 kHz | 1.4 deg | 11.1 |
+| 2/4 | 8 um^2 | 4.3% | 50 fF | 52 kHz | 2.3 deg | 10.2 |
+| 1/8 | 8 um^2 | 4.1% | 55 fF | 46 kHz | 2.5 deg | 9.8 |
+| 2/8 | 16 um^2 | 3.0% | 105 fF | 25 kHz | 4.5 deg | 8.4 |
+| 4/8 | 32 um^2 | 2.2% | 197 fF | 13 kHz | 7.9 deg | 6.5 |
+| 4/16 | 64 um^2 | 1.5% | 419 fF | 6.2 kHz | 16.3 deg | 4.1 |
+
+The mirror's own pole stays above 20*f0 only up to about twice the present area. A larger mirror needs a larger current in its diode node, for example a helper follower that drives the gates from its own bias, and not a larger device alone.
+
 ## Findings while building
 
 - A first version without cascodes on the loop drains had divisions 8% to 15% high, and a DC Jacobian of the four nodes gave Q = 4.1 to 4.6 against 5.
