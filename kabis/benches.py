@@ -98,7 +98,7 @@ def write_splitter_benches(folder, preamble=(), **values):
 CORE_BENCHES = ("core_ac", "core_step", "core_supply", "core_trim")
 
 # CORE VALUES, FROM THE SIZINGS
-CORE_KEYS = ("cell", "splitter", "ibias", "io", "iq", "f0", "q", "q_predicted")
+CORE_KEYS = ("cell", "splitter", "ibias", "io", "iq", "f0", "q", "q_predicted", "state_gate_v")
 
 # CORE SWEEPS
 CORE_SWEEPS = {

@@ -71,7 +71,7 @@ def bench_decks(channel_name):
     return paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)]
 
 
-CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted")
+CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted", "state_gate_v")
 
 
 def core_bench_settings(channel_name):
@@ -86,6 +86,7 @@ def core_bench_settings(channel_name):
     settings = {
         "cell": values["cell"], "splitter": splitter["cell"], "ibias": splitter["ibias"], "io": values["io"],
         "iq": values["iq"], "f0": values["f0_hz"], "q": values["q"], "q_predicted": values["q_predicted"],
+        "state_gate_v": values["state_gate_v"],
     }
     return BUILD / "benches" / values["cell"], settings
 

@@ -106,6 +106,7 @@ class CoreSizing:
     q_poles: float = 0.0
     f_natural_hz: float = 0.0
     io_steps: int = 0
+    state_gate_v: float = 0.0
     io_step_pct: float = 0.0
     leak_g1: float = 0.0
     leak_g2: float = 0.0
@@ -262,7 +263,9 @@ def admittance(sizing, netlist, folder, frequency):
 def half_nodes():
     """Loop nodes of one half: (node, what it is, devices and terminals on it, path)."""
     return [
-        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xaf", "d"), ("xal", "d")], "self 1"),
+        # the other half's XNA sits on this half's S_A, and is the same as this half's
+        ("sa", "shared source of division A", [("xa2", "s"), ("xa3", "s"), ("xna", "s"), ("xaf", "d"), ("xal", "d")],
+         "self 1"),
         ("sb", "shared source of division B", [("xb1", "s"), ("xb2", "s"), ("xnb", "s"), ("xbf", "d")], "self 1"),
         ("sc", "shared source of division C", [("xc1", "s"), ("xc2", "s"), ("xnc", "s"), ("xcf", "d")], "self 2"),
         ("za", "cascode source, result of A", [("xa3", "d"), ("xac3", "s")], "input"),
@@ -448,7 +451,7 @@ print {' '.join(f'i(v{k})' for k in range(samples))}
 # AREA
 
 def area_estimate(sizing):
-    count = {"translinear": 2 * 13 + 2, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
+    count = {"translinear": 2 * 14 + 2, "cascode": 2 * 6, "feed": 6, "sink": 2 * 3 + 5, "sink2": 2,
              "sink_cascode": 2 * 4 + 7, "sink_cascode2": 2, "input_sink": 2 + 2, "iq_sink": 2, "iq_mirror": 1 + 2,
              "result": 2 * 4, "result_cascode": 2 * 4, "mirror_p": 2, "clamp": 4, "g2_diode": 1, "g2_cascode": 1,
              "g2_sink": 1,
@@ -490,7 +493,8 @@ def size_core(channel, splitter, folder):
             limiting_corner=splitter["limiting_corner"], node_g1_f=node_g1, node_g2_f=node_g2,
             sigma_state_pct=0.0, sigma_state_kit_pct=0.0, io_steps=step + 1, **devices(translinear, channel.cap_f))
         netlist = render(sizing, probe=True)
-        matrix, _ = admittance(sizing, netlist, folder / f"admittance_{step}", channel.f0_hz)
+        matrix, held = admittance(sizing, netlist, folder / f"admittance_{step}", channel.f0_hz)
+        sizing.state_gate_v = float(np.mean(list(held.values())))
         node_g1, node_g2 = abs(matrix[0, 0].imag) / w0, abs(matrix[1, 1].imag) / w0
     else:
         raise spice.SimulationError(f"{cell}: Io still moved by {100 * (io / io_used - 1):+.2f} % after "

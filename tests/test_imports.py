@@ -12,7 +12,7 @@ ORDER = (
     "files", "responses", "measure", "channels", "spice",
     "layout.rules", "layout.assembly", "layout.placement", "layout.router", "layout.devices", "layout.rings",
     "layout.splitter", "layout.testcell", "layout.check",
-    "sizing", "core", "benches", "post", "runtimes", "build", "curves", "cli",
+    "mismatch", "sizing", "core", "benches", "post", "runtimes", "build", "curves", "cli",
 )
 
 

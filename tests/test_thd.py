@@ -21,7 +21,7 @@ FOURIER = CASES / "thd_fourier.sp"
 IO = 1.8254e-9
 IBIAS = 6.389e-10
 CELL = {"cell": "core_f2k", "splitter": "splitter_f2k", "ibias": IBIAS, "io": IO, "iq": IO / 5,
-        "f0": 2000.0, "q": 5.0, "q_predicted": 5.5}
+        "f0": 2000.0, "q": 5.0, "q_predicted": 5.5, "state_gate_v": 0.95}
 F0 = 2000.0
 PERIOD = 1 / F0
 VDD = 1.8
@@ -210,7 +210,7 @@ def test_build_writes_the_thd_deck(tmp_path, monkeypatch):
     folder = tmp_path / "build" / "f2k"
     folder.mkdir(parents=True)
     (folder / "splitter_f2k.json").write_text(json.dumps({"cell": "splitter_f2k", "ibias": IBIAS}))
-    core = {"cell": "core_f2k", "f0_hz": 2000.0, "q": 5.0, "io": 1.9e-9, "iq": 3.8e-10, "q_predicted": 5.4}
+    core = {"cell": "core_f2k", "f0_hz": 2000.0, "q": 5.0, "io": 1.9e-9, "iq": 3.8e-10, "q_predicted": 5.4, "state_gate_v": 0.95}
     (folder / "core_f2k.json").write_text(json.dumps(core))
     path = build.thd_bench_deck("f2k")
     assert path == tmp_path / "build" / "benches" / "core_f2k" / "thd.sp"

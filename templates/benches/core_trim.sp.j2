@@ -19,6 +19,11 @@ Vbpl bpl 0 dc {{ vout | spice }}
 xsplit vdd 0 iin ibias iu il {{ splitter }}
 xdut vdd 0 iu il io iq lpu lpl bpu bpl {{ cell }}
 
+* START OF THE OPERATING POINT
+* In signoff's HSPICE mode one Monte Carlo sample at ss_hot found no operating point from the junction
+* guesses; starting the state nodes near their voltage at rest finds it.
+.nodeset v(xdut.g1u)={{ state_gate_v | spice }} v(xdut.g2u)={{ state_gate_v | spice }} v(xdut.g1l)={{ state_gate_v | spice }} v(xdut.g2l)={{ state_gate_v | spice }}
+
 .ac dec {{ trim_points_per_decade }} {{ fstart | spice }} {{ fstop | spice }}
 
 .control
