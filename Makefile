@@ -16,7 +16,7 @@ netlist: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json
 build/$(CHANNEL)/$(CELL).json: channels/$(CHANNEL).toml kabis/sizing.py kabis/spice.py kabis/layout/splitter.py templates/cells/splitter.sp.j2
 	$(KABIS) netlist --channel $(CHANNEL)
 
-build/$(CHANNEL)/$(CORE).json: build/$(CHANNEL)/$(CELL).json kabis/core.py kabis/sizing.py kabis/spice.py templates/cells/core.sp.j2
+build/$(CHANNEL)/$(CORE).json: build/$(CHANNEL)/$(CELL).json kabis/core.py kabis/mismatch.py kabis/sizing.py kabis/spice.py templates/cells/core.sp.j2 templates/cells/splitter.sp.j2
 	$(KABIS) core --channel $(CHANNEL)
 
 benches: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json

@@ -228,3 +228,48 @@ The plan's circuit, sizing, trim and CI sections were changed once the first cor
      - medium
      - Sizing refuses a Pelgrom sigma over the budget and a DAC half step over 2%, and the range study backs its end points with a short Monte Carlo run.
      - the pole table of the sizing report; the sizing range study and its refusal tests, not built (pending ``kabis:size``)
+
+Review of the core's matching budget
+------------------------------------
+
+The sizing of the core's matching changed the plan's Sizing steps 4 and 5 (doc/plan_changes.md, section Matching budget of the core). One fresh reviewer, with only the requirements, the plan and that section, worked cases through it by hand and with small ngspice decks of its own on the kit models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The splitter's NMOS mirror at 4/4 um puts a pole of the input path at 35 kHz at tt, 31 kHz at ss and 70 C and 38 kHz at ff and 0 C (15 to 19 times f0, a plain mirror with only its gates and junctions), under the plan's 20*f0. At f6k it is 14 to 16 times f0.
+     - medium
+     - The mirror is 2/4 um (8 um^2), near 30*f0 in the reviewer's model. Its part of the IQ spread rises from about 0.016 to about 0.023.
+     - the fitted input-path pole of the core's ac bench (stretch row ``core_f2k_input_pole``, unmet at 11 kHz against 40 kHz, doc/attempts); the splitter's bandwidth row
+   * - P2
+     - Pelgrom's A_VT/sqrt(W*L) does not hold for the kit's NMOS: over 300 instances at tt_mm the spread is 1.16 times Pelgrom at 1.68/2 um, 1.64 at 0.42/2 um, 1.07 at 2/4 um and 1.56 at 0.42/16 um, while the PMOS follow it. The prediction under-counts the result, input and bias mirrors by 7% to 16%.
+     - medium
+     - None in the prediction. The result mirror's bottom pair is drawn in 1.68 um fingers, and the predicted spread is compared with a 40-sample run at every corner.
+     - the 40-sample study in the core's note, section Matching
+   * - P3
+     - The sensitivity run is at tt only. gm/ID is 7% to 10% higher at ff and 0 C, so a tt root sum of 0.047 is about 0.051 at ff_cold. At ss and ff, delvto replaces the kit's own corner shift instead of adding to it.
+     - low
+     - None. The run stays at tt, where delvto adds exactly 1 mV, and the spread at the other corners is measured.
+     - the 40-sample study in the core's note, section Matching
+   * - P4
+     - The THD row has no matching budget. With the kit's sigmas for the splitter's copies and mirror and the core's input mirror, the even-order error gives about 0.4% of second harmonic at LP (1 sigma), and the worst of 40 samples about 1.3% to 1.45% at BP, before the core halves' own mismatch.
+     - medium
+     - None yet. The THD bench runs over 20 samples at tt as a stretch row; it does not run over samples at ss_hot.
+     - stretch row ``core_f2k_thd_mc``; pending ``kabis:proof:f2k``
+   * - P5
+     - The MSB fault is caught only while mismatch is large. With the MSB halved the Io top is 1.296 and its 3% window reaches 1.335, while ss_hot needs 1.29 without mismatch. At sigma 0.05, 9.8 of 40 ss_hot samples are untrimmable on average, at 0.03 5.1, at 0.02 1.7 (17% chance of none).
+     - medium
+     - The DAC's range is set in the DAC issue from the measured needs (io_ratio 1.24 to 1.39 at ss_hot, sigma 0.028); it must put the halved top and its window below the ss_hot need so that the fault does not rest on mismatch.
+     - pending ``kabis:fault:dac_msb_half`` and ``kabis:size``
+   * - P6
+     - The clamp's leak is given at one point. At a fixed gate-to-source bias the 0.42/16 um leak is 3.1 times higher at ss and 70 C and 8.8 times at ff and 70 C; untracked, it reaches about 18% of IQ at ff, 70 C, 1.62 V, which would need IQ below the IQ DAC's bottom.
+     - medium (conditional)
+     - The clamps' gate is biased from a replica of a state device on the state rail (VCL), which tracks the node, and their leak counts in the predicted Q. The leak at the crossings is not measured yet.
+     - pending ``kabis:crossings``

@@ -41,7 +41,8 @@ CAP_MARGIN_UM = 2.0          # capm enclosure and spacing around each MIM unit
 # Bias lines carry no signal, so their mirrors are sized for matching alone. The result mirrors are in the
 # signal path, so only their bottom pair grows, as far as the pole table allows.
 BIAS_SINK = Device(4.0, 16.0, 2)
-IQ_MIRROR = Device(8.0, 16.0, 4)
+IQ_MIRROR = Device(16.0, 16.0, 8)
+IQ_SINK = Device(8.0, 16.0, 4)
 G2_UNITS = 4                 # translinear units in the diode that sets the Io of division A
 RESULT_MIRROR = Device(3.36, 2.0, 2)       # 1.68 um fingers, which match better than 0.42 um ones
 
@@ -163,7 +164,7 @@ def devices(translinear, cap_f):
         g2_diode=Device(G2_UNITS * translinear.w, translinear.l, G2_UNITS * translinear.fingers),
         g2_cascode=Device(G2_UNITS * 1.0, 1.0, G2_UNITS),
         g2_sink=Device(G2_UNITS * BIAS_SINK.w, BIAS_SINK.l, G2_UNITS * BIAS_SINK.fingers),
-        iq_sink=BIAS_SINK,
+        iq_sink=IQ_SINK,
         iq_mirror=IQ_MIRROR,
         result=RESULT_MIRROR,
         result_cascode=Device(1.68, 1.0, 4),
@@ -600,7 +601,7 @@ def mismatch_report(s):
     total_io = sum(row["count"] * row["io_part"] ** 2 for row in s.mismatch) or 1.0
     total_iq = sum(row["count"] * row["iq_part"] ** 2 for row in s.mismatch) or 1.0
     lines = ["", "## Mismatch", "",
-             f"Each device's threshold was moved by {mismatch.VT_STEP * 1e3:g} mV in one .ac run (tt, 27 C, ideal branch currents), "
+             f"Each device's threshold was moved by {mismatch.VT_STEP * 1e3:g} mV in one .ac run (tt, 27 C, the core fed by the splitter's schematic), "
              "and the trim's own slopes (f0 and the BP peak over Io and IQ) give the shift of the trimmed Io and IQ that undoes it. "
              "Times Pelgrom's sigma of the threshold, A_VT/sqrt(W*L) with A_VT of 5.86 mV*um (pfet_01v8) and 3.36 mV*um (nfet_01v8), "
              "that is the device's part of the spread. A device of a half counts twice. The root sum gives the predicted sigma of "
