@@ -181,7 +181,7 @@ def size_splitter(channel, folder):
 
     # MISMATCH
     sigma_loop = pelgrom_pct(AVT_PFET, loop_sweep.n_at(ibias), ut, loop.w, loop.l)
-    mirror = Device(2.0, 4.0)
+    mirror = Device(2.0, 1.0)
     sigma_mirror = pelgrom_pct(AVT_NFET, 1.3, ut, mirror.w, mirror.l)
     sigma_copy_error = math.sqrt(2 * sigma_loop ** 2 * 2 + 2 * sigma_mirror ** 2)
 

@@ -33,7 +33,7 @@ The sign-off is the machine's `signoff` command, configured in `signoff/biquad.t
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
 
-While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take one run of 3 to 30 s each, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists.
+While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (doc/biquad.md, Matching).
 
 ## Commands
 
@@ -41,7 +41,7 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 |---|---|
 | `kabis curves --kind ozgf --order 4 --q 1:10` | the DAPGF, OZGF, lowpass or 2-pole 1-zero response for each Q, as a table, `build/curves/KIND_orderN.csv` and `.png`, with the 80 dB check for the DAPGF (doc/curves.md) |
 | `kabis layout --channel f2k` | `make layout` (sizing, netlist, bench decks and GDS), naming every file that it writes or finds up to date |
-| `kabis size --f0 2k --q 5 --cap 4p` | sizing of the splitter and the core for a target that its channel file must hold, their netlists, `build/f2k/sizing.md` and their JSON |
+| `kabis size --f0 2k --q 5 --cap 4p` | sizing of the splitter and the core for a target that its channel file must hold, their netlists, `build/f2k/sizing.md` (with the predicted Q, the pole, headroom and mismatch tables) and their JSON |
 | `kabis netlist --channel f2k` | sizing of the splitter, `build/f2k/splitter_f2k.spice`, its sizing report and its JSON |
 | `kabis core --channel f2k` | sizing of the core from the splitter's, `build/f2k/core_f2k.spice`, `build/f2k/sizing.md` and its JSON |
 | `kabis benches --channel f2k` | bench decks in `build/benches/splitter_f2k/` and `build/benches/core_f2k/` |
@@ -61,24 +61,25 @@ CI runs `.ci/run`, which must finish within 60 minutes on a machine that may hav
 
 The projection is the bench runs' ngspice CPU plus the time of their post scripts, divided by 2, plus the wall time of the steps that run on one core: the packages, the build, the tests and every sign-off check other than spec (DRC, LVS, extraction and the faults). The time of a post script is the wall time from its run's CPU record to its post log, which bounds its CPU from above.
 
-The table is from the sign-off run `signoff run signoff/biquad.toml -j 2` of branch infra with the bench decks of commit b00a3fe (signoff 1.6c, 2,083 s on a loaded 8-core machine, SIGNOFF OPEN). A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
+The table is from the sign-off run `signoff run signoff/biquad.toml` of the commit that closes the matching issue (signoff 1.6c, about 15 minutes on a loaded 8-core machine, SIGNOFF FAIL only on the core's two spread rows before their pending rows were written), as `python3 -m kabis.runtimes` printed it. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
 
 | Bench | Runs | ngspice CPU (s) | Post (s) | Share of 60 min on 2 cores |
 |---|---|---|---|---|
-| splitter_f2k_dc | 3 | 57.7 | 6.4 | 0.9 % |
-| splitter_f2k_dc, Monte Carlo samples | 20 | 395.3 | 33.6 | 6.0 % |
-| splitter_f2k_supply, before the rewrite of its search | 3 | 1,850.6 | 4.9 | 25.8 % |
-| splitter_f2k_ac | 3 | 4.6 | 4.8 | 0.1 % |
-| splitter_f2k_step | 3 | 42.2 | 3.9 | 0.6 % |
-| core_f2k_ac | 3 | 19.4 | 4.4 | 0.3 % |
-| core_f2k_step | 3 | 47.3 | 3.2 | 0.7 % |
-| core_f2k_supply | 3 | 8.1 | 3.0 | 0.2 % |
-| core_f2k_trim | 3 | 58.5 | 4.3 | 0.9 % |
-| thd_f2k | 3 | 139.1 | 8.3 | 2.0 % |
-| thd_f2k, Monte Carlo samples | 20 | 303.9 | 26.0 | 4.6 % |
-| all bench runs | 67 | 2,926.8 | 102.9 | 42.1 % |
-| faults check (4 builds of the project and 6 bench runs) | 6 | 195.9 | | 12.3 % (442 s of wall time on one core) |
-| trim runs to come, at the plan's first guess of 12 s a run | 370 | 4,440 | | 61.7 % |
-| trim runs to come, at the 19.5 s a run of core_f2k_trim above | 370 | 7,215 | | 100.2 % |
+| splitter_f2k_dc | 3 | 63.1 | 7.1 | 1.0 % |
+| splitter_f2k_dc, Monte Carlo samples | 20 | 395.0 | 47.1 | 6.1 % |
+| splitter_f2k_supply | 3 | 56.4 | 7.9 | 0.9 % |
+| splitter_f2k_ac | 3 | 4.1 | 8.5 | 0.2 % |
+| splitter_f2k_step | 3 | 54.6 | 6.7 | 0.9 % |
+| core_f2k_ac | 3 | 25.7 | 8.0 | 0.5 % |
+| core_f2k_step | 3 | 85.6 | 6.5 | 1.3 % |
+| core_f2k_supply | 3 | 7.3 | 5.3 | 0.2 % |
+| core_f2k_trim | 3 | 90.9 | 8.4 | 1.4 % |
+| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 559.4 | 48.1 | 8.4 % |
+| thd_f2k | 3 | 188.8 | 7.8 | 2.7 % |
+| thd_f2k, Monte Carlo samples | 20 | 435.6 | 45.5 | 6.7 % |
+| all bench runs | 87 | 1,966.4 | 207.0 | 30.2 % |
+| faults check (4 builds of the project and their bench runs) | | | | 11.1 % (400 s of wall time on one core) |
+| trim runs to come, at the plan's 12 s a run | 370 | 4,440 | | 61.7 % |
+| trim runs to come, at the 28 s a run of the core_f2k_trim samples above | 370 | 10,360 | | 143.9 % |
 
-The build (228 s) and the tests (89 s) were timed apart from that run, pinned to 2 cores, and the package step was not timed. With DRC (16 s), LVS (2 s), extraction (2 s) and the faults (442 s), the projection of CI as it stands is 2,294 s, 38 of the 60 minutes. The trim runs to come would add 37 minutes at 12 s a run and 60 minutes at 19.5 s, which puts CI at 75 to 98 minutes. A supply search 20 times faster takes about 15 minutes off, so the budget also needs a trim run of under 12 s of CPU.
+The supply search, rewritten as .dc sweeps, now takes 19 s a corner against 620 s to 1,000 s before. With the build, the tests and the package step at their times in the fresh-clone CI run below, and DRC (22 s), LVS (3 s) and extraction (2 s), the projection of CI as it stands is CI_PROJECTION. The trim runs to come would add 37 minutes at 12 s a run and 86 minutes at 28 s, so the trim search of the block must come down to about 12 s of CPU a run, or CI must run fewer of them; .ci/run prints the projection of every run.

@@ -27,7 +27,7 @@ The forced current is held by a cascoded NMOS sink, and S is held by a flipped v
 
 Both loop devices drain through PMOS cascodes with a common gate VC. Their drains then sit within a few tens of mV of each other, and the loop holds to about 1% over a decade of W. Without the cascodes the drains differed by 0.6 V, and the divisions were 8% to 15% high with an error that varied with W, which lowered Q from 5 to about 4.
 
-The results of A and B are summed into one self-biased cascode NMOS mirror that draws them from G1, and C's result is drawn from G2 in the same way. The cascode holds the output device at the drain voltage of the input diode, so the mirror gain is 1.000 over the whole range of the state. The mirror devices are 1.68/1 um, four times the least width, to lower the input stack by about 0.1 V for the PMOS cascodes above it at ss and 0 C. That costs about 0.4 deg of excess phase on each integrator, which the pole table carries.
+The results of A and B are summed into one self-biased cascode NMOS mirror that draws them from G1, and C's result is drawn from G2 in the same way. The cascode holds the output device at the drain voltage of the input diode, so the mirror gain is 1.000 over the whole range of the state. The cascode devices of the mirror are 1.68/1 um, four times the least width, to keep the input stack low for the PMOS cascodes above it at ss and 0 C. The bottom pair, whose match sets the gain of the mirror, is 3.36/2 um in two 1.68 um fingers, four times the area, for matching (see Matching). Its node then sits at about 55*w0, which costs about 0.7 deg of excess phase on each integrator.
 
 ## Neutralisers
 
@@ -38,7 +38,7 @@ XB2 and XC2 have their gates on a state node while their source S follows the ot
 | Node | Set by | Value at tt |
 |---|---|---|
 | VR | flipped follower XRF, XRS: VR = VBR + VSG(XRS at Io), VBR = VDD - VSG(XRD, 0.42/16 um at 2 Io) | 1.43 V |
-| G2B | translinear diode XG2 on VR carrying Io | VR - VSG(Io) |
+| G2B | XG2 on VR, four translinear devices in parallel carrying 4 Io, because G2B sets the Io of division A in both halves | VR - VSG(Io) |
 | VC | diode XVC (0.42/8 um) on VR carrying Io | 0.56 V |
 | VQ | PMOS diode XIQP carrying IQ, the gate of the IQ injectors XQ | about 1.08 V |
 | VCL | NMOS diode XCLD at Io on GR, GR = VR - VSG of a one-finger replica at Io | about 1.32 V |
@@ -47,7 +47,9 @@ VR sits 0.31 V to 0.42 V below VDD over the corners, because the loop's shared s
 
 ## Floor clamps
 
-At power-up the capacitor nodes start at 0 V, where every state is at its largest. XK1 and XK2 are NMOS followers on each node from VDD, biased by VCL so that they start to conduct when a state exceeds about 16 Io. In normal operation each leaks a few pA into its node. Start-up transients of the core alone, from VDD = 0 with a 100 us ramp and ideal branch currents, at tt 27 C and at ss and ff at 0 C and 70 C, all settle to W1 between 2.06 nA and 2.11 nA within 12 ms, with less than 15 pA of ripple left. These runs used scratch decks outside the repository on the netlist of this commit. No bench or row covers start-up yet.
+At power-up the capacitor nodes start at 0 V, where every state is at its largest. XK1 and XK2 are NMOS followers on each node from VDD, biased by VCL so that they start to conduct when a state exceeds Io times the translinear finger count (16 Io at f2k). In normal operation each leaks into its node, and that current damps its integrator as IQ does. The clamps are 0.42/16 um, which holds their leak at 4.0 pA into G1 and 3.3 pA into G2 at tt, about 2% of IQ. With 0.42/4 um clamps the leak was 9 pA to 12 pA, and removing the clamps raised the BP peak from 5.70 to 6.55. A follower's leak grows as W^(np/nn) with the state, so its damping is about twice its leak over Io, which the pole table's Q counts; the admittance's Q counts it directly.
+
+Start-up transients of the core alone, from VDD = 0 with a 100 us ramp and ideal branch currents, at tt 27 C and at ss and ff at 0 C and 70 C, all settled to W1 between 2.06 nA and 2.11 nA within 12 ms with the 0.42/4 um clamps of commit f4e2b58. Scratch runs with the 0.42/16 um clamps and the splitter in front are in section Start-up. No bench or row covers start-up yet.
 
 ## Ports
 
@@ -67,49 +69,54 @@ The benches hold the outputs at 0.9 V. The output copies are saturated down to a
 `kabis size --f0 2k --q 5 --cap 4p` sizes the splitter and then the core, and writes build/f2k/sizing.md. The steps are those of the plan's Sizing section:
 
 - n at Io from a .dc sweep of the translinear device at VSD = 0.5 V.
-- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. No wiring estimate is added, because the schematic has no wiring; the extracted value will take its place once the core is drawn. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes, iterated twice because the devices depend on Io.
+- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. No wiring estimate is added, because the schematic has no wiring; the extracted value will take its place once the core is drawn. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes. Io and C are iterated until the next C moves Io by less than 0.5% (at most six admittance runs), and the report gives the C that Io was computed from.
 - W/L of the translinear devices from the weak-inversion density limit (the same limit and rule as the splitter) at twice the top of the Io range, in whole 5 um fingers.
 - Pelgrom's sigma of a state device, compared with 20 instances drawn with the kit's mismatch.
-- The pole table of every loop node at its quiescent current, the excess phase of each integrator at f0, and the predicted Q.
+- The spread of the trimmed Io and IQ, predicted per device (see Matching).
+- The pole table of every loop node and of the input mirror at its quiescent current, and the excess phase of each integrator at f0.
+- The predicted Q, from the admittance of the four capacitor nodes of the last admittance run: the pole pair of det(G + s*C) = 0 with G + j*w0*C = Y(j*w0). It counts the lag and coupling of every node of the loops and the clamps' damping. The pole table's Q, 1/(1/Q - (1 + 1/Q)*(1 - cos(self lag)) + 2*(leak into G1 + leak into G2)/Io - (phase a + phase d)) with the phases in radians, is printed beside it as a breakdown. It runs 5% low at f2k, because it leaves out the coupling of the neutralisers and of the cross-term copies between the halves.
 - The headroom of every device group at the largest state current, and an area estimate.
 
 ## Results of the sizing run
 
-These figures come from `make all` of the commit that adds this note (build/f2k/sizing.md holds the run's own numbers).
+These figures come from `make all` of the commit that adds the Matching table (build/f2k/sizing.md holds the run's own numbers).
 
 | Quantity | Value |
 |---|---|
 | Io, IQ | 1.817 nA, 0.363 nA |
 | translinear PMOS | 80/0.5 um, 16 fingers |
-| effective C of G1, G2 at f0 | 4.14 pF, 4.21 pF |
-| excess phase of integrators 1 and 2 | 0.59 deg, 0.56 deg |
-| predicted Q | 5.56 |
-| sigma(dI/I) of a state device | 2.70% by Pelgrom, 2.13% from 20 instances with the kit's mismatch |
-| area estimate of the core | 14,200 um^2 |
-| core input voltage | 0.80 V at tt, 0.72 V at ss and 70 C, 0.83 V at ff and 0 C |
+| C of G1, G2 that Io was computed from | 4.22 pF, 4.19 pF, after 3 admittance runs |
+| excess phase of integrators 1 and 2 | 1.32 deg, 1.28 deg |
+| clamp leak into G1, G2 | 4.0 pA, 3.3 pA |
+| predicted Q (admittance), natural frequency | 6.45, 1944 Hz |
+| Q from the pole table | 6.14 |
+| predicted sigma of ln(io_ratio), ln(iq_ratio) | 0.034, 0.064 |
+| sigma(dI/I) of a state device | 2.69% by Pelgrom, 2.13% from 20 instances with the kit's mismatch |
+| area estimate of the core | 23,159 um^2 |
+| core input voltage | 0.77 V at tt, 0.69 V at ss and 70 C, 0.80 V at ff and 0 C |
 
-The effective C is below the 4 pF of the MIM capacitors plus about 0.5 pF of gates, because the lag of the self terms acts as a negative capacitance at f0.
+The predicted Q is well above 5 because the result mirrors' nodes sit at about 55*w0 and the neutralisers add capacitance between the halves. The IQ DAC's range must be centred on the IQ that the corners need (see Matching).
 
 Every multi-finger device is netlisted with mult equal to m. The kit draws a device's mismatch from w*l*mult and ignores m, so with m alone the 16 fingers of a translinear device shared one finger's mismatch, and the same 20 instances gave 8.5%.
 
 ### Pole table
 
-Each loop node's pole is I/(n*UT*C) at its quiescent current, with C the sum of the gate, source or drain and junction capacitances of the operating point in the sizing run. Path a carries W1 to the draw from G2 (integrator 2), path d carries the other half's W2 to the draw from G1 (integrator 1), and the self paths carry a node's own state through its follower. Every node is above the plan's 40*w0.
+Each node's pole is I/(n*UT*C) at its quiescent current, with C the sum of the gate, source or drain and junction capacitances of the operating point in the sizing run. Path a carries W1 to the draw from G2 (integrator 2), path d carries the other half's W2 to the draw from G1 (integrator 1), the self paths carry a node's own state through its follower, and the input nodes (the input mirror's iu and iub) lie outside the loops. Every loop node is above the plan's 40*w0 and every input node above 20*f0.
 
 | Node | What | Path | Current (nA) | C (fF) | Pole / w0 |
 |---|---|---|---|---|---|
-| sa | shared source of division A | self 1 | 1.19 | 22.2 | 124 |
-| sb | shared source of division B | self 1 | 3.35 | 51.8 | 150 |
-| sc | shared source of division C | self 2 | 3.97 | 54.3 | 170 |
-| za | cascode source, result of A | input | 0.56 | 2.3 | 559 |
-| zb | cascode source, result of B | d | 1.53 | 3.0 | 1190 |
-| zc | cascode source, result of C | a | 2.16 | 3.3 | 1530 |
+| sa | shared source of division A | self 1 | 1.19 | 41.9 | 66 |
+| sb | shared source of division B | self 1 | 3.35 | 51.6 | 150 |
+| sc | shared source of division C | self 2 | 3.97 | 54.4 | 169 |
+| za | cascode source, result of A | input | 0.55 | 2.3 | 557 |
+| zb | cascode source, result of B | d | 1.53 | 3.0 | 1189 |
+| zc | cascode source, result of C | a | 2.15 | 3.3 | 1525 |
 | r1 | result mirror of G1, upper diode | d | 1.04 | 9.3 | 259 |
-| rb1 | result mirror of G1, lower diode | d | 1.04 | 13.4 | 181 |
-| r2 | result mirror of G2, upper diode | a | 1.08 | 9.4 | 267 |
-| rb2 | result mirror of G2, lower diode | a | 1.08 | 13.4 | 186 |
-
-The excess phase at f0 is the sum of atan(f0/fp) over each path's nodes, 0.56 deg for integrator 2 and 0.59 deg for integrator 1. With the 0.34 deg lag of the self term of integrator 2 (node sc), the predicted Q is 1/(1/5 - 1.2*(1 - cos 0.34 deg) - (0.56 + 0.59) deg) = 5.56.
+| rb1 | result mirror of G1, lower diode | d | 1.04 | 44.3 | 55 |
+| r2 | result mirror of G2, upper diode | a | 1.08 | 9.4 | 266 |
+| rb2 | result mirror of G2, lower diode | a | 1.08 | 44.4 | 56 |
+| iu | input diode, cascode gate | input | 0.64 | 4.3 | 345 |
+| iub | input diode, mirror gate | input | 0.64 | 48.6 | 30 |
 
 ### Headroom table
 
@@ -117,33 +124,60 @@ Least VDS - VDSAT in mV of each device group at the largest state current (IIN a
 
 | Corner | Temperature | VDD | IIN | Feed | Translinear | Cascode | Sink | Result mirror | Copy |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | 0 C | 1.8 V | +5.09 nA | 264 | 133 (XC1) | 278 | 336 | 305 | 508 |
-| ff | 0 C | 1.8 V | -5.09 nA | 250 | 131 (XB2) | 170 | 276 | 348 | 508 |
-| ss | 0 C | 1.8 V | +5.09 nA | 216 | 101 (XC1) | 267 | 297 | 349 | 550 |
-| ss | 0 C | 1.8 V | -5.09 nA | 202 | 97 (XB2) | 180 | 315 | 372 | 550 |
-| ss | 0 C | 1.62 V | +5.09 nA | 215 | 101 (XC1) | 89 (XBC2) | 119 (XAS) | 196 | 370 |
-| ss | 0 C | 1.62 V | -5.09 nA | 202 | 95 (XB2) | 5 (XAC3) | 168 | 194 | 370 |
-| ff | 70 C | 1.62 V | +5.09 nA | 319 | 146 (XC1) | 40 (XBC1) | 297 | 197 | 252 |
-| ff | 70 C | 1.62 V | -5.09 nA | 301 | 130 (XA2) | -41 (XAC2) | 160 | 249 | 252 |
+| ff | 0 C | 1.8 V | +5.09 nA | 264 | 133 (XC1) | 279 | 362 | 316 | 508 |
+| ff | 0 C | 1.8 V | -5.09 nA | 250 | 131 (XB2) | 170 | 252 | 357 | 508 |
+| ss | 0 C | 1.8 V | +5.09 nA | 215 | 101 (XC1) | 279 | 323 | 352 | 550 |
+| ss | 0 C | 1.8 V | -5.09 nA | 203 | 97 (XB2) | 193 | 291 | 383 | 550 |
+| ss | 0 C | 1.62 V | +5.09 nA | 215 | 101 (XC1) | 100 (XBC2) | 145 (XAS) | 205 | 370 |
+| ss | 0 C | 1.62 V | -5.09 nA | 203 | 95 (XB2) | 17 (XAC3) | 188 | 205 | 370 |
+| ff | 70 C | 1.62 V | +5.09 nA | 318 | 145 (XC1) | 41 (XBC1) | 282 | 206 | 252 |
+| ff | 70 C | 1.62 V | -5.09 nA | 301 | 128 (XA2) | -41 (XAC2) | 130 (XAS2) | 256 | 252 |
+
+## Matching
+
+The trim DACs set one Io and one IQ for both halves, so what they must cover is the spread of the Io that puts f0 on 2 kHz and of the IQ that then puts the BP peak on its Q = 5 value (io_ratio and iq_ratio of the trim bench, over their sized values). The plan's DAC ranges hold for a sigma of ln(io_ratio) of at most 0.05 and of ln(iq_ratio) of at most 0.06 at every corner.
+
+The sizing predicts both spreads per device. One ngspice run at tt, with the core fed by the splitter's schematic, moves the threshold of each device by 1 mV in turn (delvto) and records f0 and the BP peak by .ac. Two more runs give the trim's own slopes, f0 and the peak over Io and IQ. The shift of the trimmed Io and IQ that undoes a device's move, times Pelgrom's sigma of its threshold (A_VT/sqrt(W*L)), is that device's part, and the root sum is the prediction. A device of a half counts twice. The largest parts and the trade of the signal-path mirrors against their poles are in the sizing report, section Mismatch.
+
+- f0 depends on the gain of both integrators: the result mirrors (about half of the Io variance), the translinear devices of divisions B and C, the Io reference XIOB and the Io sinks of B and C.
+- The peak-gain trim takes up every gain error between IIN and the BP output as well as the damping, so the splitter's copies and mirror, the core's input mirror, division A, the result mirror of G1 (which carries division A) and the output copies count in the IQ spread as much as the IQ mirrors do.
+- Bias lines carry no signal, so their mirrors are sized for matching alone: the Io reference and sinks 4/16 um in two fingers, the IQ reference 8/16 um (NMOS) and 16/16 um (PMOS), and G2B's diode four translinear devices at 4 Io.
+- The mirrors in the signal path are held by their poles: the result mirrors' bottom pair at 3.36/2 um (node at about 55*w0, against the loop's 40*w0) and the input mirror at 2/4 um (node at about 30*f0, against the input path's 20*f0). The splitter's NMOS mirror stays at 2/1 um: at 2/4 um it failed the splitter's settling row (record Core IQ spread, attempt 3). The kit's NMOS match about 25% better in 1.68 um fingers than in 0.42 um ones at the same area, so the result mirror is drawn in the wider fingers.
+
+The measured spreads come from `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40`, schematic core with the extracted splitter. The first run is of commit 80eb935 with the splitter's mult (splitter mirror 4/4 um, no XNA), the second of the commit that adds this table (`--out build/sim_study4`). The records Core IQ spread, attempts 1 to 3, hold these runs, a run with the splitter's mirror at 2/4 um, a run without XNA and the first one over 20 samples.
+
+| Corner | sigma of ln(io_ratio), first run | second run | sigma of ln(iq_ratio), first run | second run | io_ratio, mean (second) | iq_ratio, mean (second) |
+|---|---|---|---|---|---|---|
+| tt | 0.032 | 0.043 | 0.063 | 0.078 | 1.044 | 1.304 |
+| ss_hot | 0.028 (39 samples) | 0.037 | 0.058 (39 samples) | 0.070 | 1.308 | 1.635 |
+| ff_cold | 0.035 | 0.047 | 0.067 | 0.085 | 0.865 | 1.069 |
+| predicted at tt | 0.034 | 0.034 | 0.056 | 0.064 | | |
+| first core, 20 samples at tt | 0.081 | | 0.164 | | | |
+
+The Io spread meets its budget at every corner. The IQ spread misses 0.06 at every corner, by 17% to 42% in the second run, and the sizing's own prediction is 0.064. The first run's lower IQ spread needed a splitter mirror whose pole lies under the input path's 20*f0 (review P1), so it is not a design that can be kept. Close to nine tenths of the predicted IQ variance are gain errors of the signal path (the splitter alone 48%), whose devices are held by the pole rules above and by the splitter's bandwidth and settling rows, so the row is recorded as out of reach with three attempts (doc/attempts) and the IQ DAC's range must be set from the measured spread. The second run's wider Io spread is not predicted: the new devices changed the order in which the kit draws its mismatch, a sigma from 40 samples has a standard error of about 11%, and the kit's NMOS spread is 7% to 16% above Pelgrom's at these sizes (review P2).
+
+The Io that puts f0 on 2 kHz spans 0.77 to 1.40 times the sized Io over the 120 samples of the second run, and the IQ 0.89 to 1.91 times the sized IQ. The sign-off holds both spreads at tt over 20 samples (rows core_f2k_io_spread and core_f2k_iq_spread, sigma over mean). Over the first 20 samples of the second run at tt these are 0.038 and 0.083.
 
 ## Results of the benches
 
-The sign-off run of the commit that adds this section (`signoff run signoff/biquad.toml` on this machine, 17 minutes in all) held the schematic of core_f2k, driven by the extracted splitter, to its rows. The core has no layout yet, so each row is pending on the extracted netlist.
+The sign-off run of the commit that adds the Matching table (`signoff run signoff/biquad.toml` on this machine, 15 minutes in all) held the schematic of core_f2k, driven by the extracted splitter, to its rows. The core has no layout yet, so each row is pending on the extracted netlist.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| untrimmed f0 | 1935.9 Hz (-3.2%) | 1547.3 Hz (-22.6%) | 2331.5 Hz (+16.6%) | within 5% at tt, met |
-| Q from the BP peak, Io/IQ = 5 | 5.63 (+1.3% on the predicted 5.56) | 5.57 | 5.59 | within 10% at tt, met |
+| untrimmed f0 | 1916.8 Hz (-4.2%) | 1532.6 Hz (-23.4%) | 2306.9 Hz (+15.3%) | within 5% at tt, met |
+| Q from the BP peak, Io/IQ = 5 | 6.52 (+1.0% on the predicted 6.45) | 6.39 | 6.56 | within 10% at tt, met |
 | Q at Io/IQ = 1 | 1.08 | 1.11 | 1.06 | printed |
-| LP off its final value 20 periods after a 0.1 Io step | 0.0011% | 0.0075% | 0.0004% | at most 2%, met |
-| last over first ringing peak | 0.018 | 0.016 | 0.013 | below 1, met |
-| Io that puts f0 on 2 kHz, over the sized Io | 1.033 | 1.295 | 0.854 | 0.76 to 1.35, met |
-| IQ that then puts the BP peak on its Q = 5 value, over the sized IQ | 1.151 | 1.458 | 0.926 | printed |
-| supply current of core and splitter with IO, IQ and I_BIAS, Q = 1 | 0.065 uA | 0.065 uA | 0.064 uA | printed |
+| fitted extra pole of the input path, Q = 5 | 10.3 kHz | 8.9 kHz | 11.6 kHz | at least 40 kHz, stretch, unmet |
+| LP off its final value 20 periods after a 0.1 Io step | 0.0068% | 0.036% | 0.0015% | at most 2%, met |
+| last over first ringing peak | 0.015 | 0.013 | 0.013 | below 1, met |
+| Io that puts f0 on 2 kHz, over the sized Io | 1.043 | 1.307 | 0.864 | 0.76 to 1.35, met |
+| IQ that then puts the BP peak on its Q = 5 value, over the sized IQ | 1.281 | 1.608 | 1.049 | 0.76 to 1.35, stretch, unmet at ss_hot |
+| sigma over mean of io_ratio and iq_ratio, 20 samples at tt | 0.038, 0.083 | | | at most 0.05 and 0.06; the IQ row out of reach (Matching) |
+| supply current of core and splitter with IO, IQ and I_BIAS, Q = 1 | 0.070 uA | 0.070 uA | 0.070 uA | printed |
 
-The untrimmed f0 moves by -23% and +17% at the extreme corners, mostly through the capacitor corners (+11% and -11%) and UT. The Io that recovers 2 kHz stays inside the plan's Io DAC range of 0.76 to 1.35. The IQ needed at ss_hot is 1.46 times the sized value, so the IQ DAC's range must reach that far; its design is not done yet.
+The untrimmed f0 moves by -23% and +15% at the extreme corners, mostly through the capacitor corners (+11% and -11%) and UT. The Io that recovers 2 kHz stays inside the plan's Io DAC range of 0.76 to 1.35. The IQ needed at ss_hot is 1.61 times the sized value, so the IQ DAC's range must reach that far; its design is not done yet.
 
-One run of each bench with `signoff sim` takes 3 s (supply), 8 s (ac), 9 s (step) and 10 s (trim) on this machine.
+The CPU time of every run of that sign-off is printed by `python3 -m kabis.runtimes` (README, CI time). One run of each bench takes 2 s (supply), 9 s (ac), 29 s (step) and 30 s (trim) of ngspice CPU, and a Monte Carlo sample of the trim bench 28 s.
 
 ## THD at f0
 
@@ -157,31 +191,33 @@ Six periods are enough because the Q = 1 poles decay by exp(-pi) a period, so fo
 
 The harmonics are read from a DFT at exact multiples of f0, after a cubic spline onto 1024 points a period. On a behavioural test deck the THD agrees with ngspice's own fourier command on the same run within 0.5%, and the whole bench with the behavioural splitter and biquad agrees with the hand THD of a known copy error within 2%.
 
-One run of `signoff sim signoff/biquad.toml thd_f2k --corner C --schematic` at each corner gave:
+The sign-off run named under Results of the benches, with the extracted splitter, gave:
 
-| Corner | Io found over the sized Io | LP gain at f0 | THD of LP | THD of BP | Run time |
+| Corner | Io found over the sized Io | LP gain at f0 | THD of LP | THD of BP | ngspice CPU |
 |---|---|---|---|---|---|
-| tt | 1.109 | 1.052 | 0.37% | 0.81% | 28 s |
-| ss_hot | 1.409 | 1.066 | 0.50% | 1.04% | 31 s |
-| ff_cold | 0.907 | 1.037 | 0.30% | 0.67% | 29 s |
+| tt | 1.122 | 1.079 | 0.39% | 0.78% | 67 s |
+| ss_hot | 1.421 | 1.094 | 0.54% | 1.01% | 64 s |
+| ff_cold | 0.920 | 1.067 | 0.31% | 0.65% | 58 s |
 
-The third harmonic dominates (0.36% at tt against 0.09% for the second). With the extracted splitter, as in the sign-off run, the THD of LP is 0.49% at tt (second harmonic 0.26%), 0.69% at ss_hot and 0.37% at ff_cold, and a run takes 41 s to 49 s. A Monte Carlo sample takes 17 s to 26 s. The rows stay pending on the extracted netlist until the core is laid out.
+A Monte Carlo sample takes 16 s to 28 s. The rows stay pending on the extracted netlist until the core is laid out.
 
-The Io found at Q = 1 is 7% above the one that the trim bench finds at Q = 5 (1.109 against 1.033 times the sized Io at tt). With the extracted splitter at tt and the sized Io, the LP phase crosses -90 deg at 1806 Hz with IQ = Io and at 1936 Hz with IQ = Io/5 (the sign-off run above), so f0 moves with IQ. We have not traced the cause. The trim must therefore set Io at the Q in use.
+The Io found at Q = 1 is 7.5% above the one that the trim bench finds at Q = 5 (1.122 against 1.043 times the sized Io at tt). In the same run at tt and the sized Io, the LP phase crosses -90 deg at 1799 Hz with IQ = Io and at 1917 Hz with IQ = Io/5, so f0 moves with IQ. The cause is the lag of the input path (see Input-path pole). The trim must therefore set Io at the Q in use.
 
-Over 20 Monte Carlo samples at tt the THD spreads from 0.41% to 2.53% with the extracted splitter, and the mismatch between the core's two halves causes most of it. The runs and the decision about the splitter's matching are in the splitter note, section Matching and THD.
+Over 20 Monte Carlo samples at tt the THD spreads from 0.20% to 2.48% with the extracted splitter (stretch row core_f2k_thd_mc, one sample over 2%), and the mismatch between the core's two halves causes most of it. The runs and the decision about the splitter's matching are in the splitter note, section Matching and THD.
 
 ## Larger inputs
 
-The same runs print the THD of LP at m = 2, 4 and 8:
+The same runs print the THD of LP at m = 2, 4 and 8. The table is of the sign-off run, with the extracted splitter.
 
 | Corner | m = 2 | m = 4 | m = 8 |
 |---|---|---|---|
-| tt | 0.79% | 1.58% | not settled, drift 19.6% |
-| ss_hot | 0.89% | not settled, drift 26% | not settled, drift 3.2% |
-| ff_cold | 0.73% | 1.63% | not settled, drift 32% |
+| tt | 0.66% | 1.27% | 2.31% (drift 0.13%) |
+| ss_hot | 0.75% | 1.20% | not settled, drift 21% |
+| ff_cold | 0.62% | 1.29% | not settled, drift 0.64% |
 
-At m = 2 and 4 the output settles as fast as at m = 1 at tt and ff_cold, with a drift of 0.001% or less. At m = 8 it does not settle on the schematic at any corner, nor at m = 4 at ss_hot. In a 30-period run at tt the drift stays between 3% and 30% of the fundamental throughout, and LP carries broadband content from 70 kHz to 130 kHz. That waveform also depends on the time step: at T/1000 the LP fundamental is 9.5 nA against 11.8 nA at T/200, and LP gains a DC offset of 9 nA. A THD taken there is no measurement, so the post leaves thd_pct_m8 out and the stretch row core_f2k_thd_m8 stands as not measured. This failing case is listed under kabis:proof:f2k in signoff/pending. With the extracted splitter the output settles at m = 4 at every corner (1.70% at ss_hot) and at m = 8 at ff_cold (3.21%), drifts by 0.22% at m = 8 at tt, just over the post's limit, and does not settle at m = 8 at ss_hot (drift 11.8%).
+At m = 2 and 4 the output settles as fast as at m = 1, with a drift of 0.03% or less. At m = 8 it settles at tt only; at ff_cold its drift is 0.64%, over the post's limit of 0.2%, and at ss_hot 21%. A THD taken there is no measurement, so the post leaves thd_pct_m8 out at those corners. This failing case is listed under kabis:proof:f2k in signoff/pending.
+
+An earlier version of the core, on the schematic of the splitter, did not settle at m = 8 at any corner nor at m = 4 at ss_hot. In a 30-period run at tt the drift stayed between 3% and 30% of the fundamental, and LP carried broadband content from 70 kHz to 130 kHz. That waveform also depended on the time step: at T/1000 the LP fundamental was 9.5 nA against 11.8 nA at T/200, with a DC offset of 9 nA.
 
 The splitter alone on the schematic, with its outputs held at 0.80 V and a sine at IIN, follows 4 Io within 3%. At 6 Io its output spikes to about 90 nA, and at 8 Io to about 10 uA, once a period shortly after IIN turns negative, with the same size at T/200 and T/1000. These were scratch runs outside the repository, and we have not traced the cause. In the filter run at m = 8 the simulator's shortest steps fall at the same phase, so the filter's failure to settle most likely starts with this spike.
 
@@ -190,13 +226,13 @@ The splitter alone on the schematic, with its outputs held at 0.80 V and a sine 
 The plan asks for 150 mV of margin on every path at the largest state current. The sizing run gives the least VDS - VDSAT of each group and names its least device (Headroom table above, and build/f2k/sizing.md of each run).
 
 - At 1.8 V only the loop devices fall short, with 97 mV to 133 mV at ss and 0 C and at ff and 0 C. Their drains are set by the cascode gate VC, which is a fixed drop below VR, while their shared source moves by n*UT*ln(X/W) with the signal.
-- At 1.62 V the cascodes of divisions A and B fall to 5 mV at ss and 0 C and to -41 mV at ff and 70 C, where they leave saturation. At ss and 0 C the result-side cascode's drain is the NMOS mirror's two-VGS input, which is referenced to VSS, while its source follows VR and VDD. At ff and 70 C the forced side of division A is short when IU is small.
+- At 1.62 V the cascodes of divisions A and B fall to 17 mV at ss and 0 C and to -41 mV at ff and 70 C, where they leave saturation. At ss and 0 C the result-side cascode's drain is the NMOS mirror's two-VGS input, which is referenced to VSS, while its source follows VR and VDD. At ff and 70 C the forced side of division A is short when IU is small.
 
 The result mirrors were widened and division A given a standing current to recover what they could (see Divisions). What is still short stands on a pending row.
 
 ## Input node voltage
 
-The splitter's copies drive the core's input diodes, at 0.80 V at tt, 0.72 V at ss and 70 C, and 0.83 V at ff and 0 C in the sizing run. The splitter benches now hold IUO and ILO at the tt value, taken from the core's sizing. On the schematic the splitter's law error at tt is 15.4% there, against 11.3% at 0.9 V, and 18.7% at ss and 70 C at that corner's own 0.72 V, under the 20% row.
+The splitter's copies drive the core's input diodes, at 0.77 V at tt, 0.69 V at ss and 70 C, and 0.80 V at ff and 0 C in the sizing run (Results of the sizing run). The splitter benches hold IUO and ILO at the tt value, taken from the core's sizing. There the extracted splitter's law error is 17.0% at tt, 17.3% at ss_hot and 18.1% at ff_cold in the sign-off run named under Results of the benches, under the 20% row; at 0.9 V it was 11.5% to 12.4%. An earlier schematic run gave 18.7% at ss and 70 C at that corner's own input voltage.
 
 ## Input-path pole
 
@@ -222,6 +258,8 @@ The node is S_A, the shared source of division A. Its device XA2 carries IU = I_
 
 Each half now carries XNA, a translinear PMOS with its gate on G1 and its drain, source and well on the other half's S_A. That node moves the opposite way, because IU*IL is fixed by the splitter, so XNA cancels the charge of XA2 at every input level. The record Core input pole, attempt 1 holds the runs. At tt the fitted pole rose from 7.9 kHz to 11.1 kHz at Q = 5 (6.8 to 9.5 kHz at ss_hot, 8.8 to 12.5 kHz at ff_cold), and from 7.0 kHz to 9.8 kHz at Q = 1. The gap between the Io of the trim and THD searches fell from 8.7% to 6.5%, the THD of LP at m = 1 from 0.50% to 0.36%, and the Q from the BP peak from 6.47 to 6.04, mostly because XNA adds about 155 fF to G1 in the differential mode (a plain 155 fF on G1 gives 6.16). These figures come from `signoff sim signoff/biquad.toml core_f2k_ac --corner tt,ss_hot,ff_cold`, `core_f2k_trim --corner tt` and `thd_f2k --corner tt --samples 0` on both commits.
 
+The committed design (the splitter's mirror back at 2/1 um, see Matching) gives a fitted pole of 10.3 kHz, 8.9 kHz and 11.6 kHz at Q = 5 and 9.0 kHz, 7.9 kHz and 10.0 kHz at Q = 1 at tt, ss_hot and ff_cold, against 7.5, 6.5 and 8.3 kHz and 6.5, 5.8 and 7.2 kHz for the same design without XNA (the core_f2k_ac runs of the two studies named in the record Core IQ spread, attempt 3). With XNA the Q from the BP peak is 6.52 at tt, 1.0% over the predicted 6.45, and without it 7.00.
+
 The row stays unmet. The 7.5 deg that remain are more than twice the 2.9 deg of one pole at 20*f0, and the splitter alone takes 2.6 deg of them. The next steps in the core are the Miller current of division A's follower and the input mirror.
 
 ### Input mirror
@@ -230,14 +268,18 @@ A larger input mirror (XIUB, XILB and XAS2) would match better, but its pole fal
 
 | W/L (um) | Gate area | Sigma of the ratio | C of iub | Pole of iub | Lag at 2 kHz | Fitted input_pole_khz |
 |---|---|---|---|---|---|---|
-| 1/4 (now) | 4 um^2 | 6.0% | 27 fF | 96 kHz | 1.4 deg | 11.1 |
-| 2/4 | 8 um^2 | 4.3% | 50 fF | 52 kHz | 2.3 deg | 10.2 |
+| 1/4 (the first core) | 4 um^2 | 6.0% | 27 fF | 96 kHz | 1.4 deg | 11.1 |
+| 2/4 (now) | 8 um^2 | 4.3% | 50 fF | 52 kHz | 2.3 deg | 10.2 |
 | 1/8 | 8 um^2 | 4.1% | 55 fF | 46 kHz | 2.5 deg | 9.8 |
 | 2/8 | 16 um^2 | 3.0% | 105 fF | 25 kHz | 4.5 deg | 8.4 |
 | 4/8 | 32 um^2 | 2.2% | 197 fF | 13 kHz | 7.9 deg | 6.5 |
 | 4/16 | 64 um^2 | 1.5% | 419 fF | 6.2 kHz | 16.3 deg | 4.1 |
 
-The mirror's own pole stays above 20*f0 only up to about twice the present area. A larger mirror needs a larger current in its diode node, for example a helper follower that drives the gates from its own bias, and not a larger device alone.
+The mirror's own pole stays above 20*f0 only up to about twice the area of the first core, which is its size now. A larger mirror needs a larger current in its diode node, for example a helper follower that drives the gates from its own bias, and not a larger device alone.
+
+## Start-up
+
+No bench holds the start-up yet. Scratch decks outside the repository ramped VDD from 0 to 1.8 V in 100 us with IIN = 0 and the references on, on the schematics of the committed splitter and core, and ran 40 ms of .tran with a largest step of 5 us, from uic. With Gear integration LP rings at f0 after the ramp and comes within 0.1 pA of its rest value (-10 pA to -88 pA) by 20 ms at tt 27 C, ss 0 C, ss 70 C, ff 0 C and ff 70 C, and within 0.01 pA by 25 ms. With the trapezoidal rule, ngspice's default, LP keeps a ripple of 16 pA to 49 pA peak to peak that alternates sign at every time step (100 kHz at a 5 us step), with and without XNA. A ripple at the step's own rate is the trapezoidal rule's ringing on a stiff node, not a circuit's oscillation, and Gear integration removes it. An earlier scratch run with the trapezoidal rule, at ss 70 C with XNA, had shown a lasting swing of the state current W1 from 2.00 nA to 2.20 nA at 40 ms. Its deck was lost and its cause was not traced; the Gear runs with XNA settle at all five corners. The benches that run .tran (step and THD) start from the operating point, and the step bench's settling figure (at most 0.01% of the step) shows no such ripple.
 
 ## Findings while building
 

@@ -32,8 +32,8 @@ Sizing steps 4 and 5 of the plan are carried out as follows for the biquad core.
 
 - The spread that the trim DACs must cover is predicted per device. One ngspice run moves the threshold of each device of the upper half, of the core's top cell and of the splitter by 1 mV in turn (ngspice's delvto) and records f0 and the BP peak by .ac at tt. Two more runs give the trim's own slopes, f0 and the peak over Io and IQ. The shift of the trimmed Io and IQ that undoes each device's move, times Pelgrom's sigma of its threshold (A_VT/sqrt(W*L)), is that device's part of the spread of ln(io_ratio) and ln(iq_ratio). A device of a half counts twice. The root sum is held against the budgets of the DAC ranges, 0.05 and 0.06.
 - The peak-gain trim absorbs every gain error between IIN and the BP output, so the input and output paths count in the IQ budget as much as the IQ mirrors do: the splitter's copies and its NMOS mirror, the core's input mirror, division A and the output copies.
-- Bias lines carry no signal, so their mirrors are sized for matching alone: the Io reference and every Io sink are 4/16 um (two fingers), the IQ reference and injectors 4/16 um (NMOS) and 8/16 um (PMOS), and the diode that sets the Io of division A in both halves is four translinear devices at 4 Io.
-- Mirrors in the signal path trade matching against their node's pole. The bottom pair of each result mirror is 3.36/2 um in 1.68 um fingers (four times the area of the first core; 1.68 um fingers match about 25% better than 0.42 um ones on the kit's model), which puts its node at about 54*w0. The core's input mirror is 2/4 um (twice the area), at about 30*w0. The splitter's NMOS mirror is 4/4 um (eight times the area).
+- Bias lines carry no signal, so their mirrors are sized for matching alone: the Io reference and every Io sink are 4/16 um (two fingers), the IQ reference and injectors 8/16 um (NMOS) and 16/16 um (PMOS), and the diode that sets the Io of division A in both halves is four translinear devices at 4 Io.
+- Mirrors in the signal path trade matching against their node's pole. The bottom pair of each result mirror is 3.36/2 um in 1.68 um fingers (four times the area of the first core; 1.68 um fingers match about 25% better than 0.42 um ones on the kit's model), which puts its node at about 54*w0. The core's input mirror is 2/4 um (twice the area), at about 30*w0. The splitter's NMOS mirror stays at 2/1 um: at 4/4 um its pole fell under the input path's 20*f0 (review P1), and at 2/4 um the splitter failed its settling row.
 - The floor clamps are 0.42/16 um, four times longer, so their leak into each capacitor node falls to about 2% of IQ at Q = 5.
 - The predicted Q is the Q of the differential pole pair of det(G + s*C) = 0, where G + j*w0*C is the small-signal admittance of the four capacitor nodes at f0 from the sizing's last admittance run. It counts the lag of every node of the loops and the damping of the clamps. The pole table's sum (excess phase per integrator, the self term with a factor 1 + 1/Q, and twice the clamps' leak over Io) is kept as a breakdown.
 - Io and the nodes' C are iterated until Io moves by less than 0.5%, at most six admittance runs, and the report gives the C that Io was computed from.

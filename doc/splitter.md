@@ -30,7 +30,7 @@ The output copies XUC and XLC sit outside the loop. A gain error e between the t
 | IBIAS | input | I_BIAS, sunk by the block |
 | IUO, ILO | output | copies of IU and IL, sourced into nodes held by the next stage |
 
-The benches hold IUO and ILO at 0.9 V.
+The benches hold IUO and ILO at the voltage of the core's input diodes at tt, from the core's sizing (0.77 V in the sizing run of the commit that last changed this line), so the splitter is judged at the voltage that it drives.
 
 ## Sizing
 
@@ -83,25 +83,25 @@ The output currents of the two runs differ by at most 2.2e-6 of their value (6.4
 
 ## Results
 
-Extracted figures are from `signoff run signoff/biquad.toml` on this machine (the run of the commit that adds this note); the CI log holds the run that gates.
+Extracted figures are from `signoff run signoff/biquad.toml` on this machine, the run of the commit that last changed this table, with IUO and ILO at 0.77 V; the CI log holds the run that gates.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| law error | 11.5% | 12.4% | 11.9% | 20% |
-| nonlinearity | 0.18% | 0.50% | 0.09% | 2.0% |
+| law error | 17.0% | 17.3% | 18.1% | 20% |
+| nonlinearity | 0.19% | 0.52% | 0.05% | 2.0% |
 | lowest supply | 1.40 V or lower | 1.40 V or lower | 1.40 V or lower | 1.47 V |
-| bandwidth | 47.8 kHz | 43.0 kHz | 51.1 kHz | 80 kHz, unmet, out of reach |
-| settling | 3.0% | 3.3% | 3.0% | 5% |
+| bandwidth | 47.5 kHz | 42.8 kHz | 50.9 kHz | 80 kHz, unmet, out of reach |
+| settling | 3.1% | 3.4% | 3.1% | 5% |
 | peaking, largest of IIN = -top Io, 0 and +top Io | 6.3 dB | 6.6 dB | 6.0 dB | 1 dB, stretch |
-| nonlinearity over 20 samples at tt | 0.25% to 8.27%, 12 samples over 2% | | | 2.0%, unmet |
+| nonlinearity over 20 samples at tt | 0.24% to 8.31%, 12 samples over 2% | | | 2.0%, unmet |
 
-The peaking figures come from `signoff sim signoff/biquad.toml splitter_f2k_ac --corner tt,ss_hot,ff_cold` on the extracted netlist, after the bench gained its runs at IIN = -top Io and +top Io. The largest peak is at IIN = +top Io in every corner, near 50 kHz (45 kHz at ss_hot). At IIN = 0 it is 2.6 dB near 12 kHz, and at IIN = -top Io 1.0 dB to 1.1 dB. The schematic gives 7.0 dB, 7.5 dB and 6.6 dB near 120 kHz at +top Io.
+The bench gained its runs at IIN = -top Io and +top Io for the peaking figures; an earlier `signoff sim signoff/biquad.toml splitter_f2k_ac --corner tt,ss_hot,ff_cold` on the extracted netlist gave the details below. The largest peak is at IIN = +top Io in every corner, near 50 kHz (45 kHz at ss_hot). At IIN = 0 it is 2.6 dB near 12 kHz, and at IIN = -top Io 1.0 dB to 1.1 dB. The schematic gives 7.0 dB, 7.5 dB and 6.6 dB near 120 kHz at +top Io.
 
-The block is 4,115 um^2 and carries 421 fF of extracted wiring capacitance. One run of each bench takes, on this machine, 13 s (dc at tt), 3 s (ac at tt), 10 s (step at tt) and 620 s (supply at ss_hot); the whole sign-off took 735 s in the fresh-clone CI run of the commit that restored 101 points a supply step.
+The block is 4,115 um^2 and carries 421 fF of extracted wiring capacitance. In the same sign-off run one run of each bench took 21 s (dc), 1.4 s (ac), 18 s (step) and 19 s (supply) of ngspice CPU on average over the three corners. The supply search took 620 s a corner before its rewrite as .dc sweeps (section Rows and their limits).
 
-The Monte Carlo row was rerun with `signoff sim signoff/biquad.toml splitter_f2k_dc --corner tt --samples 20 -j 2` on the extracted splitter, after the netlist gained mult, with the outputs held at 0.80 V, the core's input voltage at tt, where the benches have held them since the commit that tied them to the core. The other figures of the table are from the earlier run at 0.9 V. The extracted netlist has each finger as its own device, so mult does not change it, and the earlier run gave 0.27% to 8.16% with the same 12 samples over 2%.
+The Monte Carlo row is from the same run, on the extracted splitter. The extracted netlist has each finger as its own device, so the schematic's mult does not change it; a run with the outputs at 0.9 V gave 0.27% to 8.16% with the same 12 samples over 2%.
 
-The Pelgrom estimate in the sizing report gives a copy error e with a sigma of 12.3%, and the nonlinearity is 0.188*|e| of the top Io, so the estimate predicts an rms nonlinearity of 2.3% over the samples. The 20 extracted samples give an rms of 3.8% (values 4.38, 8.27, 2.78, 3.72, 4.17, 3.89, 4.17, 0.65, 0.99, 2.04, 0.25, 3.90, 0.72, 5.04, 1.40, 0.68, 8.06, 2.16, 1.99 and 1.16%). The kit's mismatch model therefore gives about 1.6 times the current mismatch that the A_VT figures predict for these devices, and the Pelgrom figures in the sizing report are low by that factor. The schematic with mult gives an rms of 3.0% in the same run with `--schematic` (1.3 times the estimate), with other draws for the same seeds. With 20 samples an rms is known to about 16%, so the two agree.
+The Pelgrom estimate in the sizing report gives a copy error e with a sigma of 12.3%, and the nonlinearity is 0.188*|e| of the top Io, so the estimate predicts an rms nonlinearity of 2.3% over the samples. The 20 extracted samples give an rms of 3.8% (values 4.40, 8.31, 2.79, 3.73, 4.19, 3.91, 4.19, 0.65, 1.00, 2.06, 0.24, 3.92, 0.72, 5.07, 1.41, 0.69, 8.09, 2.17, 2.00 and 1.16%). The kit's mismatch model therefore gives about 1.6 times the current mismatch that the A_VT figures predict for these devices, and the Pelgrom figures in the sizing report are low by that factor. The schematic with mult gave an rms of 3.0% in a run of `signoff sim signoff/biquad.toml splitter_f2k_dc --corner tt --samples 20 --schematic` (1.3 times the estimate), with other draws for the same seeds. With 20 samples an rms is known to about 16%, so the two agree.
 
 The fault `splitter_copy_3x` (IU copy at 3x W, e = 2) gives 36 to 37% nonlinearity in the same run, against 0.188*e = 37.7% of the top Io by hand, the factor for a sweep to the top Io with I_BIAS = 0.25 times it. On the filter's THD row the same copy (fault `splitter_copy_3x_thd`) gives 3.10% at tt, 3.63% at ss_hot and 2.60% at ff_cold with the extracted splitter, in `signoff run signoff/biquad.toml --only faults`. That is 14% to 24% under the hand figures of the Sizing section (3.8%, 4.2% and 3.4%), which take Q as exactly 1 and the law as exact, and well over the 2% limit.
 
@@ -152,7 +152,7 @@ We ran the THD bench of the filter (the biquad note, section THD at f0) over 20 
 | extracted | schematic, no mismatch | 0.33% to 1.49% | 0.64% | 0.26% | 0 |
 | extracted, no mismatch | schematic | 0.39% to 2.90% | 1.08% | 0.64% | 1 |
 
-The first two rows are runs of the core of commit f4e2b58 with the splitter that carries mult. The core's mirrors are being resized, so these samples must be taken again on the final core. The nominal THD is 0.37% with both schematics and 0.49% with the extracted splitter. What the samples add is almost all second harmonic, so it comes from a mismatch between the two halves of the filter.
+The first two rows are runs of the core of commit f4e2b58 with the splitter that carries mult. On the core with the mirrors sized for matching (the commit that adds the core's Matching table), the sign-off run gives 0.20% to 2.48% in the first row's setting, one sample over 2% (stretch row core_f2k_thd_mc). The other rows were not run again on that core. The nominal THD is 0.37% with both schematics and 0.49% with the extracted splitter. What the samples add is almost all second harmonic, so it comes from a mismatch between the two halves of the filter.
 
 The kit draws a device's mismatch from w*l*mult and ignores m. The extracted splitter has each finger as its own device, and both schematics now repeat m as mult, so the first two rows draw the right mismatch and differ only in their draws and in the wiring. The first row is what the sign-off's row core_f2k_thd_mc runs, and it gives the same figures as before mult was added. The third row is the earlier schematic, whose devices had m alone and so took one finger's mismatch for all their fingers, a sigma about three times too large for the 10-finger loop and copy devices and six times for the 40-finger XA. The splitter's own Monte Carlo row shows the same artefact on the schematic. With `signoff sim signoff/biquad.toml splitter_f2k_dc --corner tt --samples 20 -j 2 --schematic`, the schematic with mult gives 0.08% to 7.00% (rms 2.97%, 10 samples over 2%), the earlier one 0.39% to 13.14% (rms 5.08%, 12 over) and the extracted netlist 0.25% to 8.27% (rms 3.76%, 12 over). The artefact is smaller there than on the loop devices alone, because by Pelgrom most of the copy error comes from the NMOS mirror, which has two fingers and so was overstated by only 1.4 times.
 

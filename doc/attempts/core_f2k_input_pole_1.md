@@ -24,3 +24,5 @@ The fitted pole rose from 6.8 to 9.5 kHz at ss_hot and from 8.8 to 12.5 kHz at f
 The BP peak fell by 0.58 dB. XNA sits between G1 of one half and S_A of the other, which follows the other half's G1, so it adds about 155 fF to G1 in the differential mode. A plain 155 fF on G1 alone lowers the measured Q from 6.48 to 6.16 in the same loop (scratch run, ideal branch currents). The admittance run of the sizing holds the other nodes and so counts only half of it.
 
 Why 40 kHz is out of reach here: at 2 kHz the input path still lags by 7.5 deg, against the 2.9 deg of one pole at 20*f0. The splitter takes 2.6 deg (its own pole near 45 kHz, see the splitter note, section Bandwidth against weak inversion and matching), the input mirror 1.5 deg, the follower of division A 2.5 deg and the result mirror of G1 0.9 deg. The splitter alone uses almost all of the budget.
+
+XNA stays in the committed design. With the splitter's mirror back at 2/1 um (record Core IQ spread, attempt 3) the fitted pole is 10.3 kHz at tt, 8.9 kHz at ss_hot and 11.6 kHz at ff_cold at Q = 5, against 7.5, 6.5 and 8.3 kHz for the same design without XNA (the core_f2k_ac runs of that record's second and third runs). Scratch start-up runs from a VDD ramp, with Gear integration, settle with XNA at tt, ss and ff at 0 C and 70 C (the core's note, section Start-up).

@@ -14,4 +14,4 @@ Result over 40 samples:
 
 One ss_hot sample (35) found no operating point in signoff's HSPICE mode, so that corner has 39 samples. The benches now start the state nodes near their voltage at rest (.nodeset), which finds that sample's operating point.
 
-A later review found that the 4/4 um splitter mirror puts a pole of the input path at 15 to 19 times f0, under the plan's 20*f0. It went back to 2/4 um in attempt 3.
+A later review found that the 4/4 um splitter mirror puts a pole of the input path at 15 to 19 times f0, under the plan's 20*f0 (review of the core's matching budget, P1). Attempt 3 took it to 2/4 um first and then back to the first core's 2/1 um.
