@@ -247,7 +247,7 @@ The sizing of the core's matching changed the plan's Sizing steps 4 and 5 (doc/p
      - The splitter's NMOS mirror at 4/4 um puts a pole of the input path at 35 kHz at tt, 31 kHz at ss and 70 C and 38 kHz at ff and 0 C (15 to 19 times f0, a plain mirror with only its gates and junctions), under the plan's 20*f0. At f6k it is 14 to 16 times f0.
      - medium
      - The mirror went to 2/4 um (8 um^2), near 30*f0 in the reviewer's model, and then back to the first core's 2/1 um, because at 2/4 um the splitter failed its settling row (12.9% to 25.5% against 5%). Its part of the predicted IQ spread is 0.036, 31% of the variance, and the IQ row is recorded as out of reach (record Core IQ spread, attempt 3).
-     - the fitted input-path pole of the core's ac bench (stretch row ``core_f2k_input_pole``, unmet at 8.9 kHz to 11.6 kHz against 40 kHz, doc/attempts); the splitter's bandwidth and settling rows
+     - the fitted input-path pole of the core's ac bench (stretch row ``core_f2k_input_pole``, unmet at 8.9 kHz to 11.6 kHz against 40 kHz, record Core input pole, attempt 1); the splitter's bandwidth and settling rows
    * - P2
      - Pelgrom's A_VT/sqrt(W*L) does not hold for the kit's NMOS: over 300 instances at tt_mm the spread is 1.16 times Pelgrom at 1.68/2 um, 1.64 at 0.42/2 um, 1.07 at 2/4 um and 1.56 at 0.42/16 um, while the PMOS follow it. The prediction under-counts the result, input and bias mirrors by 7% to 16%.
      - medium

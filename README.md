@@ -33,7 +33,7 @@ The sign-off is the machine's `signoff` command, configured in `signoff/biquad.t
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
 
-While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (doc/biquad.md, Matching).
+While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (the core's note, section Matching).
 
 ## Commands
 
@@ -61,25 +61,25 @@ CI runs `.ci/run`, which must finish within 60 minutes on a machine that may hav
 
 The projection is the bench runs' ngspice CPU plus the time of their post scripts, divided by 2, plus the wall time of the steps that run on one core: the packages, the build, the tests and every sign-off check other than spec (DRC, LVS, extraction and the faults). The time of a post script is the wall time from its run's CPU record to its post log, which bounds its CPU from above.
 
-The table is from the sign-off run `signoff run signoff/biquad.toml` of the commit that closes the matching issue (signoff 1.6c, about 15 minutes on a loaded 8-core machine, SIGNOFF FAIL only on the core's two spread rows before their pending rows were written), as `python3 -m kabis.runtimes` printed it. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
+The table is from the fresh-clone run of `.ci/run` (empty HOME, signoff 1.6c, 8-core machine, 1,040 s in all, SIGNOFF OPEN) of commit 1057069, the design that closes the matching issue, as `python3 -m kabis.runtimes` printed it. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
 
 | Bench | Runs | ngspice CPU (s) | Post (s) | Share of 60 min on 2 cores |
 |---|---|---|---|---|
-| splitter_f2k_dc | 3 | 63.1 | 7.1 | 1.0 % |
-| splitter_f2k_dc, Monte Carlo samples | 20 | 395.0 | 47.1 | 6.1 % |
-| splitter_f2k_supply | 3 | 56.4 | 7.9 | 0.9 % |
-| splitter_f2k_ac | 3 | 4.1 | 8.5 | 0.2 % |
-| splitter_f2k_step | 3 | 54.6 | 6.7 | 0.9 % |
-| core_f2k_ac | 3 | 25.7 | 8.0 | 0.5 % |
-| core_f2k_step | 3 | 85.6 | 6.5 | 1.3 % |
-| core_f2k_supply | 3 | 7.3 | 5.3 | 0.2 % |
-| core_f2k_trim | 3 | 90.9 | 8.4 | 1.4 % |
-| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 559.4 | 48.1 | 8.4 % |
-| thd_f2k | 3 | 188.8 | 7.8 | 2.7 % |
-| thd_f2k, Monte Carlo samples | 20 | 435.6 | 45.5 | 6.7 % |
-| all bench runs | 87 | 1,966.4 | 207.0 | 30.2 % |
-| faults check (4 builds of the project and their bench runs) | | | | 11.1 % (400 s of wall time on one core) |
+| splitter_f2k_dc | 3 | 52.3 | 4.2 | 0.8 % |
+| splitter_f2k_dc, Monte Carlo samples | 20 | 342.9 | 26.2 | 5.1 % |
+| splitter_f2k_supply | 3 | 38.7 | 4.2 | 0.6 % |
+| splitter_f2k_ac | 3 | 3.9 | 3.4 | 0.1 % |
+| splitter_f2k_step | 3 | 37.7 | 3.6 | 0.6 % |
+| core_f2k_ac | 3 | 19.2 | 4.1 | 0.3 % |
+| core_f2k_step | 3 | 67.8 | 4.1 | 1.0 % |
+| core_f2k_supply | 3 | 7.6 | 3.8 | 0.2 % |
+| core_f2k_trim | 3 | 64.9 | 3.4 | 0.9 % |
+| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 435.1 | 30.6 | 6.5 % |
+| thd_f2k | 3 | 139.1 | 4.5 | 2.0 % |
+| thd_f2k, Monte Carlo samples | 20 | 412.7 | 30.1 | 6.2 % |
+| all bench runs | 87 | 1,621.9 | 122.2 | 24.2 % |
+| faults check (4 builds of the project and their bench runs) | | | | 11.7 % (422 s of wall time on one core) |
 | trim runs to come, at the plan's 12 s a run | 370 | 4,440 | | 61.7 % |
-| trim runs to come, at the 28 s a run of the core_f2k_trim samples above | 370 | 10,360 | | 143.9 % |
+| trim runs to come, at the 21.8 s a run of the core_f2k_trim samples above | 370 | 8,066 | | 112.0 % |
 
-The supply search, rewritten as .dc sweeps, now takes 19 s a corner against 620 s to 1,000 s before. With the build, the tests and the package step at their times in the fresh-clone CI run below, and DRC (22 s), LVS (3 s) and extraction (2 s), the projection of CI as it stands is CI_PROJECTION. The trim runs to come would add 37 minutes at 12 s a run and 86 minutes at 28 s, so the trim search of the block must come down to about 12 s of CPU a run, or CI must run fewer of them; .ci/run prints the projection of every run.
+The supply search, rewritten as .dc sweeps, takes 13 s of CPU a corner, against 620 s to 1,000 s before. With the package step (11 s), the build (275 s), the tests (98 s), DRC (9 s), LVS (2 s) and extraction (2 s) at their wall times in the same run, the projection of CI as it stands is 1,691 s, 28 of the 60 minutes. The trim runs to come would add 37 minutes at 12 s a run and 67 minutes at 21.8 s, which puts CI at 65 to 95 minutes, so the block's trim run must come down to under about 10 s of CPU, or CI must run fewer of them. .ci/run prints the projection of every run.

@@ -154,7 +154,7 @@ The measured spreads come from `signoff sim signoff/biquad.toml core_f2k_trim co
 | predicted at tt | 0.034 | 0.034 | 0.056 | 0.064 | | |
 | first core, 20 samples at tt | 0.081 | | 0.164 | | | |
 
-The Io spread meets its budget at every corner. The IQ spread misses 0.06 at every corner, by 17% to 42% in the second run, and the sizing's own prediction is 0.064. The first run's lower IQ spread needed a splitter mirror whose pole lies under the input path's 20*f0 (review P1), so it is not a design that can be kept. Close to nine tenths of the predicted IQ variance are gain errors of the signal path (the splitter alone 48%), whose devices are held by the pole rules above and by the splitter's bandwidth and settling rows, so the row is recorded as out of reach with three attempts (doc/attempts) and the IQ DAC's range must be set from the measured spread. The second run's wider Io spread is not predicted: the new devices changed the order in which the kit draws its mismatch, a sigma from 40 samples has a standard error of about 11%, and the kit's NMOS spread is 7% to 16% above Pelgrom's at these sizes (review P2).
+The Io spread meets its budget at every corner. The IQ spread misses 0.06 at every corner, by 17% to 42% in the second run, and the sizing's own prediction is 0.064. The first run's lower IQ spread needed a splitter mirror whose pole lies under the input path's 20*f0 (review P1), so it is not a design that can be kept. Close to nine tenths of the predicted IQ variance are gain errors of the signal path (the splitter alone 48%), whose devices are held by the pole rules above and by the splitter's bandwidth and settling rows, so the row is recorded as out of reach with three attempts (records Core IQ spread, attempts 1 to 3) and the IQ DAC's range must be set from the measured spread. The second run's wider Io spread is not predicted: the new devices changed the order in which the kit draws its mismatch, a sigma from 40 samples has a standard error of about 11%, and the kit's NMOS spread is 7% to 16% above Pelgrom's at these sizes (review P2).
 
 The Io that puts f0 on 2 kHz spans 0.77 to 1.40 times the sized Io over the 120 samples of the second run, and the IQ 0.89 to 1.91 times the sized IQ. The sign-off holds both spreads at tt over 20 samples (rows core_f2k_io_spread and core_f2k_iq_spread, sigma over mean). Over the first 20 samples of the second run at tt these are 0.038 and 0.083.
 

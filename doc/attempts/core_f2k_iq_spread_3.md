@@ -1,6 +1,6 @@
 # Core IQ spread, attempt 3
 
-Starting from attempt 2, the IQ reference went to 8/16 um (NMOS) and 16/16 um (PMOS), and each half gained the neutraliser XNA of the input path (doc/attempts, core input pole, attempt 1). The splitter's NMOS mirror went first to 2/4 um, which keeps its pole near 30*f0.
+Starting from attempt 2, the IQ reference went to 8/16 um (NMOS) and 16/16 um (PMOS), and each half gained the neutraliser XNA of the input path (record Core input pole, attempt 1). The splitter's NMOS mirror went first to 2/4 um, which keeps its pole near 30*f0.
 
 First run: `make all CHANNEL=f2k` of commit c71ebb8 with the IQ sizes of commit 1858179, then `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 7`, schematic core with the extracted splitter. The sizing predicted 0.034 for the Io spread and 0.056 for the IQ spread.
 
@@ -24,4 +24,4 @@ Every sample found its operating point. The Io spread meets its budget of 0.05 a
 
 A third run without XNA (same netlists otherwise, the sizing rerun without it) gave 0.032, 0.028 and 0.035 for the Io spread and 0.077, 0.070 and 0.083 for the IQ spread at tt, ss_hot and ff_cold. XNA therefore does not set the IQ spread.
 
-Why the IQ budget is out of reach under the plan. The peak-gain trim takes up every gain error between IIN and the BP output, and in the sizing's sensitivity run of the committed design those errors make up close to nine tenths of the predicted IQ variance: the splitter's loop devices, copies and NMOS mirror (48%, of which the mirror 31%), the result mirror of G1, which also carries division A (16%), the core's input mirror (10%), division A's two translinear devices (9%) and the output copies (5%). Each of these sits in the signal path, and its area is held by a pole rule or a row: the splitter's loop devices by its bandwidth, already under its row at 43 to 51 kHz (doc/attempts, splitter bandwidth); the splitter's mirror by its settling row (first run above); the result mirror's node at 55*w0 against the 40*w0 of the loop rule; the input mirror's node at 30*w0 against the 20*f0 of the input path; the translinear devices by the pole per square (review M3). Halving the variance of all of them together would need twice their area, which no pole rule allows. The IQ mirrors themselves are already sized for matching (they make up 6%).
+Why the IQ budget is out of reach under the plan. The peak-gain trim takes up every gain error between IIN and the BP output, and in the sizing's sensitivity run of the committed design those errors make up close to nine tenths of the predicted IQ variance: the splitter's loop devices, copies and NMOS mirror (48%, of which the mirror 31%), the result mirror of G1, which also carries division A (16%), the core's input mirror (10%), division A's two translinear devices (9%) and the output copies (5%). Each of these sits in the signal path, and its area is held by a pole rule or a row: the splitter's loop devices by its bandwidth, already under its row at 43 to 51 kHz (records Splitter bandwidth, attempts 1 to 5); the splitter's mirror by its settling row (first run above); the result mirror's node at 55*w0 against the 40*w0 of the loop rule; the input mirror's node at 30*w0 against the 20*f0 of the input path; the translinear devices by the pole per square (review M3). Halving the variance of all of them together would need twice their area, which no pole rule allows. The IQ mirrors themselves are already sized for matching (they make up 6%).
