@@ -613,3 +613,82 @@ def drift_pct(time, values, frequency, fundamental):
     grid = start + period + period * np.arange(GRID_PER_PERIOD) / GRID_PER_PERIOD
     spline = interpolate.CubicSpline(time, values)
     return 100.0 * float(np.max(np.abs(spline(grid) - spline(grid - period)))) / fundamental
+
+
+# TRIM DAC
+
+DAC_CODES = 32
+DAC_CHECKED_CODES = (0, 15, 16, 31)
+CODE_TOLERANCE = 1e-6
+
+
+def _dac_units(unit, fixed):
+    _positive("iu", unit)
+    if not np.isfinite(fixed) or fixed <= 0 or not float(fixed).is_integer():
+        raise MeasureError(f"b must be a positive whole number, not {fixed}")
+
+
+def _dac_sweep(codes, currents, name):
+    """Currents in code order, after checking that the codes are 0..31 each exactly once."""
+    codes = _finite("code", np.asarray(codes, dtype=float))
+    currents = _finite(name, np.asarray(currents, dtype=float))
+    _same_length(code=codes, **{name: currents})
+    whole = np.round(codes)
+    off = np.flatnonzero(np.abs(codes - whole) > CODE_TOLERANCE)
+    if off.size:
+        raise MeasureError(f"code {codes[off[0]]:.9g} at point {off[0]} is not a whole number")
+    present = whole.astype(int)
+    expected = np.arange(DAC_CODES)
+    missing = np.setdiff1d(expected, present)
+    counts = np.bincount(present[(present >= 0) & (present < DAC_CODES)], minlength=DAC_CODES)
+    repeated = np.flatnonzero(counts > 1)
+    outside = present[(present < 0) | (present >= DAC_CODES)]
+    if missing.size or repeated.size or outside.size:
+        details = ([f"missing {code}" for code in missing[:3]] + [f"repeated {code}" for code in repeated[:3]] +
+                   [f"outside 0..{DAC_CODES - 1}: {code}" for code in outside[:3]])
+        raise MeasureError(f"{codes.size} codes, expected 0..{DAC_CODES - 1} each once: " + ", ".join(details))
+    order = np.argsort(present)
+    currents = currents[order]
+    low = np.flatnonzero(currents <= 0)
+    if low.size:
+        raise MeasureError(f"{name} is {currents[low[0]]:.4g} A at code {low[0]}, not positive: "
+                           f"check the bench's polarity")
+    return currents
+
+
+def dac_code_errors_pct(codes, currents, unit, fixed):
+    """Error of I(code) against iu*(b + code) in percent, at each of DAC_CHECKED_CODES."""
+    _dac_units(unit, fixed)
+    currents = _dac_sweep(codes, currents, "output")
+    return {code: 100.0 * float(currents[code] / (unit * (fixed + code)) - 1.0) for code in DAC_CHECKED_CODES}
+
+
+def dac_code_error_pct(codes, currents, unit, fixed):
+    """Signed error of largest magnitude at the checked codes, and its code."""
+    errors = dac_code_errors_pct(codes, currents, unit, fixed)
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    return errors[worst], worst
+
+
+def dac_half_step_pct(codes, currents, unit, fixed):
+    """Largest 50*(I(c+1) - I(c))/I(c) over neighbouring codes, and the lower code of that step."""
+    _dac_units(unit, fixed)
+    currents = _dac_sweep(codes, currents, "output")
+    half = 50.0 * np.diff(currents) / currents[:-1]
+    worst = int(np.argmax(half))
+    return float(half[worst]), worst
+
+
+def dac_monotonic(codes, currents, unit, fixed):
+    """1.0 when I(c+1) > I(c) at every code, else 0.0; also the first c where it fails, or None."""
+    _dac_units(unit, fixed)
+    currents = _dac_sweep(codes, currents, "output")
+    failing = np.flatnonzero(np.diff(currents) <= 0)
+    if failing.size:
+        return 0.0, int(failing[0])
+    return 1.0, None
+
+
+def dac_idd_ua(codes, supply):
+    """Supply current at the top code, in uA."""
+    return 1e6 * float(_dac_sweep(codes, supply, "supply")[DAC_CODES - 1])

@@ -21,6 +21,7 @@ COLUMNS = {
     "thd": 4,
     "thd_search": 2,
     "thd_runs": 3,
+    "dac": 4,
 }
 
 REQUIRED = {
@@ -34,6 +35,7 @@ REQUIRED = {
     "core_trim": ("io", "iq", "f0", "peak_db", "trim_runs", "f0_tolerance", "peak_tolerance_db"),
     "thd": ("io", "f0", "trim_runs", "f0_tolerance", "periods", "measure_periods", "harmonics", "t_max",
             "drift_limit_pct", "multiples", "mismatch"),
+    "dac": ("iu", "b", "codes"),
 }
 
 
@@ -431,6 +433,28 @@ def thd(folder, args):
     return figures, notes
 
 
+# TRIM DAC
+
+def dac(folder, args):
+    table, params, path = load("dac", folder)
+    if params["codes"] != measure.DAC_CODES:
+        raise MeasureError(f"dac.params: codes = {params['codes']:g}, expected {measure.DAC_CODES}")
+    codes, (output, supply) = scale_and_vectors(table, path)
+    unit, fixed = params["iu"], params["b"]
+    errors = measure.dac_code_errors_pct(codes, output, unit, fixed)
+    error, error_code = measure.dac_code_error_pct(codes, output, unit, fixed)
+    half, half_code = measure.dac_half_step_pct(codes, output, unit, fixed)
+    rising, failing = measure.dac_monotonic(codes, output, unit, fixed)
+    figures = {"code_error_pct": error, "half_step_pct": half, "monotonic": rising,
+               "idd_ua": measure.dac_idd_ua(codes, supply)}
+
+    order = "rising at every code" if rising else f"not rising from code {failing} to {failing + 1}"
+    notes = [f"code_error_pct {error:+.3g} % at code {error_code} (" +
+             ", ".join(f"{code} {value:+.3g} %" for code, value in errors.items()) +
+             f"); half_step_pct {half:.4g} % from code {half_code} to {half_code + 1}; {order}"]
+    return figures, notes
+
+
 POSTS = {
     "splitter_dc": splitter_dc,
     "splitter_supply": splitter_supply,
@@ -441,6 +465,7 @@ POSTS = {
     "core_supply": core_supply,
     "core_trim": core_trim,
     "thd": thd,
+    "dac": dac,
 }
 
 
