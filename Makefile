@@ -3,6 +3,7 @@ PYTHON ?= python3
 KABIS = $(PYTHON) -m kabis.cli
 CELL = splitter_$(CHANNEL)
 CORE = core_$(CHANNEL)
+DAC = dac_$(CHANNEL)
 
 .PHONY: all layout netlist benches gds test clean
 .DELETE_ON_ERROR:
@@ -11,7 +12,7 @@ all: layout
 
 layout: gds benches
 
-netlist: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json
+netlist: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json build/$(CHANNEL)/$(DAC).json
 
 build/$(CHANNEL)/$(CELL).json: channels/$(CHANNEL).toml kabis/sizing.py kabis/spice.py kabis/layout/splitter.py templates/cells/splitter.sp.j2
 	$(KABIS) netlist --channel $(CHANNEL)
@@ -19,7 +20,10 @@ build/$(CHANNEL)/$(CELL).json: channels/$(CHANNEL).toml kabis/sizing.py kabis/sp
 build/$(CHANNEL)/$(CORE).json: build/$(CHANNEL)/$(CELL).json kabis/core.py kabis/mismatch.py kabis/sizing.py kabis/spice.py templates/cells/core.sp.j2 templates/cells/splitter.sp.j2
 	$(KABIS) core --channel $(CHANNEL)
 
-benches: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json
+build/$(CHANNEL)/$(DAC).json: build/$(CHANNEL)/$(CORE).json studies/$(CHANNEL).toml kabis/dac.py templates/cells/dac.sp.j2
+	$(KABIS) dac --channel $(CHANNEL)
+
+benches: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json build/$(CHANNEL)/$(DAC).json
 	$(KABIS) benches --channel $(CHANNEL)
 
 gds: build/gds/$(CELL).gds

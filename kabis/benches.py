@@ -195,3 +195,16 @@ def write_thd(folder, preamble=(), **values):
     path = folder / f"{THD_BENCH}.sp"
     path.write_text(render_thd(preamble, **values))
     return path
+
+
+DAC_BENCH = "dac"
+DAC_KEYS = ("cell", "vout", "iref", "unit", "fixed")
+
+
+def render_dac(preamble=(), **values):
+    """Deck text of a trim DAC's bench: one .dc sweep over the 32 codes, the output held at the core's node."""
+    missing = [key for key in DAC_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{DAC_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    template = environment().get_template(f"{DAC_BENCH}.sp.j2")
+    return with_cpu_record(template.render(bench=DAC_BENCH, preamble=list(preamble), **values))

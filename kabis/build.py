@@ -2,7 +2,7 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
-from . import benches, channels, core, sizing, spice
+from . import benches, channels, core, dac, sizing, spice
 from .files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,6 +40,24 @@ def size_core(channel, splitter_values):
     return result, [write_atomic(path, text) for path, text in texts.items()]
 
 
+def dac_sizing_path(channel_name):
+    return BUILD / channel_name / f"dac_{channel_name}.json"
+
+
+def size_dacs(channel_name):
+    """Size both trim DACs from the core's sizing and the matching study; write their netlists, report and JSON."""
+    path = core_sizing_path(channel_name)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the core step first")
+    core_values = json.loads(path.read_text())
+    folder = BUILD / channel_name
+    results = dac.size_dacs(channel_name, core_values, folder / "sizing_runs" / "dac")
+    texts = {folder / f"{result.cell}.spice": dac.render(result) for result in results}
+    texts[folder / f"dac_{channel_name}_sizing.md"] = dac.report(results, core_values, load_sizing(channel_name))
+    texts[dac_sizing_path(channel_name)] = json.dumps([asdict(result) for result in results], indent=2)
+    return results, [write_atomic(path, text) for path, text in texts.items()]
+
+
 def load_sizing(channel_name):
     path = sizing_path(channel_name)
     if not path.is_file():
@@ -68,7 +86,7 @@ def bench_decks(channel_name):
     paths = []
     for bench in benches.SPLITTER_BENCHES:
         paths.append(write_atomic(folder / f"{bench}.sp", benches.render(bench, **settings)))
-    return paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)]
+    return paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)] + dac_bench_decks(channel_name)
 
 
 CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted", "state_gate_v")
@@ -99,3 +117,16 @@ def core_bench_decks(channel_name):
 def thd_bench_deck(channel_name):
     folder, settings = core_bench_settings(channel_name)
     return write_atomic(folder / f"{benches.THD_BENCH}.sp", benches.render_thd(**settings))
+
+
+def dac_bench_decks(channel_name):
+    path = dac_sizing_path(channel_name)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the DAC step first")
+    paths = []
+    for values in json.loads(path.read_text()):
+        settings = {"cell": values["cell"], "vout": values["output_voltage"], "iref": values["iref_a"],
+                    "unit": values["unit_a"], "fixed": values["fixed"]}
+        folder = BUILD / "benches" / values["cell"]
+        paths.append(write_atomic(folder / f"{benches.DAC_BENCH}.sp", benches.render_dac(**settings)))
+    return paths

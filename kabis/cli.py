@@ -42,6 +42,9 @@ def layout_outputs(channel_name):
     paths += [folder / f"core_{channel_name}.spice", folder / "sizing.md", build.core_sizing_path(channel_name)]
     paths += [build.BUILD / "benches" / cell / f"{bench}.sp" for bench in benches.SPLITTER_BENCHES]
     paths += [build.BUILD / "benches" / f"core_{channel_name}" / f"{bench}.sp" for bench in benches.CORE_BENCHES]
+    dacs = [f"dac_{channel_name}_{current}" for current in ("io", "iq")]
+    paths += [folder / f"{name}.spice" for name in dacs] + [folder / f"dac_{channel_name}_sizing.md", build.dac_sizing_path(channel_name)]
+    paths += [build.BUILD / "benches" / name / f"{benches.DAC_BENCH}.sp" for name in dacs]
     return paths + [build.BUILD / "gds" / f"{cell}.gds"]
 
 
@@ -111,6 +114,22 @@ def size_core(channel):
     wrote(paths)
 
 
+def size_dacs(channel):
+    results, paths = build.size_dacs(channel.name)
+    for result in results:
+        print(f"{result.cell}: B {result.fixed}, M {result.reference_units}, k {result.scale}, Iu {result.unit_a * 1e12:.2f} pA, "
+              f"range {result.range_low:.3f} to {result.range_high:.3f} of {result.current.upper()}, half step "
+              f"{result.half_step_pct:.2f} %, unit over leakage {result.leak_ratio:.0f}")
+    wrote(paths)
+
+
+def command_dac(args):
+    check_environment(args.channel)
+    print(f"sizing the trim DACs of {args.channel} from the core's sizing and its matching study", flush=True)
+    size_dacs(channels.load(args.channel))
+    return 0
+
+
 def command_core(args):
     check_environment(args.channel)
     print(f"sizing the core of {args.channel} from ngspice runs of the kit's models, a few minutes", flush=True)
@@ -125,11 +144,12 @@ def command_size(args):
                               channels.parse_number(args.cap, "--cap"))
     channel = channels.matching(target)
     print(f"sizing channel {channel.name} (f0 {channel.f0_hz:g} Hz, Q {channel.q:g}, C {channel.cap_f:g} F): "
-          "the splitter, then the core, from ngspice runs of the kit's models, a few minutes", flush=True)
+          "the splitter, the core and the DACs, from ngspice runs of the kit's models, a few minutes", flush=True)
     splitter = build.size(channel.name)
     folder = build.BUILD / channel.name
     wrote([folder / f"{splitter.cell}.spice", folder / f"{splitter.cell}_sizing.md", build.sizing_path(channel.name)])
     size_core(channel)
+    size_dacs(channel)
     return 0
 
 
@@ -184,6 +204,8 @@ def main(argv=None):
         ("netlist", command_netlist, "size the splitter and write its netlist, sizing report and JSON to build/CHANNEL/"),
         ("core", command_core, "size the biquad core from the splitter's sizing and write its netlist, "
                                "build/CHANNEL/sizing.md and its JSON"),
+        ("dac", command_dac, "size the two trim DACs from the core's sizing and the matching study in studies/, "
+                             "and write their netlists, report and JSON to build/CHANNEL/"),
         ("benches", command_benches, "write the bench decks from the sizing to build/benches/"),
         ("gds", command_gds, "draw the layout from the sizing into build/gds/"),
     ):
@@ -191,7 +213,7 @@ def main(argv=None):
         command.add_argument("--channel", required=True, help=channel_help)
         command.set_defaults(function=function)
 
-    text = ("size the splitter and the biquad core for a target and write their netlists, sizing reports and "
+    text = ("size the splitter, the biquad core and the trim DACs for a target and write their netlists, sizing reports and "
             "JSON to build/CHANNEL/; the target must match a channel file")
     command = commands.add_parser("size", help=text, description=text)
     command.add_argument("--f0", required=True, help="centre frequency in Hz (2k, 2000 or 2e3)")

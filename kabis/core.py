@@ -116,6 +116,7 @@ class CoreSizing:
     sigma_iq_ln: float = 0.0
     headroom: list = field(default_factory=list)
     input_voltage: dict = field(default_factory=dict)
+    reference_voltage: dict = field(default_factory=dict)
     area_um2: float = 0.0
 
 
@@ -523,9 +524,12 @@ def size_core(channel, splitter, folder):
     sizing.sigma_io_ln, sizing.sigma_iq_ln = mismatch.budget(sizing.mismatch)
     sizing.headroom = headroom(sizing, netlist, folder / "headroom")
     corners = (("tt", 27.0), ("ss", 70.0), ("ff", 0.0))
-    voltages = parallel(lambda point: run_op(sizing, netlist, folder / "inputs", f"input_{point[0]}", ["v(iu)"],
-                                             corner=point[0], temp_c=point[1], ibias=splitter["ibias"])["v(iu)"], corners)
-    sizing.input_voltage = {f"{corner} {temp_c:g} C": voltage for (corner, temp_c), voltage in zip(corners, voltages)}
+    nodes = ["v(iu)", "v(io)", "v(iq)"]
+    voltages = parallel(lambda point: run_op(sizing, netlist, folder / "inputs", f"input_{point[0]}", nodes,
+                                             corner=point[0], temp_c=point[1], ibias=splitter["ibias"]), corners)
+    sizing.input_voltage = {f"{corner} {temp_c:g} C": values["v(iu)"] for (corner, temp_c), values in zip(corners, voltages)}
+    sizing.reference_voltage = {f"{corner} {temp_c:g} C": {"io": values["v(io)"], "iq": values["v(iq)"]}
+                                for (corner, temp_c), values in zip(corners, voltages)}
     sizing.area_um2 = area_estimate(sizing)
     return sizing
 
@@ -583,6 +587,10 @@ def report(sizing, splitter):
               "The core's inputs IU and IL are cascoded NMOS diodes; the splitter's copies see this voltage.", "",
               "| Corner | Voltage |", "|---|---|"]
     lines += [f"| {corner} | {voltage:.3f} V |" for corner, voltage in s.input_voltage.items()]
+    lines += ["", "## Reference node voltage", "",
+              "IO and IQ are NMOS diodes; the trim DACs' outputs see these voltages.", "",
+              "| Corner | IO | IQ |", "|---|---|---|"]
+    lines += [f"| {corner} | {values['io']:.3f} V | {values['iq']:.3f} V |" for corner, values in s.reference_voltage.items()]
     lines += ["", "## Devices", "", "| Device | W/L (um) | Fingers |", "|---|---|---|"]
     for name in ("translinear", "cascode", "feed", "sink", "sink2", "sink_cascode", "sink_cascode2", "input_sink",
                  "g2_diode", "g2_cascode", "g2_sink", "iq_sink", "iq_mirror", "result", "result_cascode", "mirror_p", "clamp", "clamp_diode", "replica",

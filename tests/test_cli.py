@@ -115,6 +115,7 @@ def built(tmp_path, monkeypatch):
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(sizing))
     build.core_sizing_path("f2k").write_text((CASES / "core_sizing.json").read_text())
+    build.dac_sizing_path("f2k").write_text((CASES / "dac_sizing.json").read_text())
     return tmp_path / "build"
 
 
@@ -129,6 +130,7 @@ def test_benches_and_gds_name_every_file(built, capsys):
     decks = [f"wrote build/benches/splitter_f2k/{bench}.sp" for bench in benches.SPLITTER_BENCHES]
     decks += [f"wrote build/benches/core_f2k/{bench}.sp" for bench in benches.CORE_BENCHES]
     decks += [f"wrote build/benches/core_f2k/{benches.THD_BENCH}.sp"]
+    decks += [f"wrote build/benches/dac_f2k_{current}/{benches.DAC_BENCH}.sp" for current in ("io", "iq")]
     assert lines == decks + ["drawing the layout of f2k from its sizing", "wrote build/gds/splitter_f2k.gds"]
     for line in decks + ["wrote build/gds/splitter_f2k.gds"]:
         assert (built.parent / line.split()[1]).stat().st_mode & 0o777 == 0o644
@@ -139,6 +141,13 @@ def test_benches_without_the_core_sizing_fail_with_one_line(built, capsys):
     assert cli.main(["benches", "--channel", "f2k"]) == 2
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "core_f2k.json is missing" in error[0]
+
+
+def test_benches_without_the_dac_sizing_fail_with_one_line(built, capsys):
+    build.dac_sizing_path("f2k").unlink()
+    assert cli.main(["benches", "--channel", "f2k"]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "dac_f2k.json is missing" in error[0]
 
 
 def test_netlist_says_what_it_does_and_names_every_file(built, capsys, monkeypatch):

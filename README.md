@@ -2,7 +2,7 @@
 
 kabis (Kit for Adaptive Biquad Sizing) turns a filter target into a sized, trimmable and laid-out log-domain biquad on the SkyWater sky130 PDK, for analog front ends in hearing research. The first release is one pseudo-differential class-AB biquad with its geometric-mean splitter and two 5-bit trim DACs, for two channels (f0 = 2 kHz and 6 kHz, Q = 5, C = 4 pF).
 
-The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the 2 kHz channel's splitter (`splitter_f2k`, doc/splitter.md, laid out) and its biquad core (`core_f2k`, doc/biquad.md, schematic only), and the reference responses of `kabis curves` (doc/curves.md). The rows and cells that are not built or not met stand in `signoff/pending`.
+The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the 2 kHz channel's splitter (`splitter_f2k`, doc/splitter.md, laid out), its biquad core (`core_f2k`, doc/biquad.md, schematic only) and its two trim DACs (`dac_f2k_io` and `dac_f2k_iq`, doc/dac.md, schematic only), and the reference responses of `kabis curves` (doc/curves.md). The rows and cells that are not built or not met stand in `signoff/pending`.
 
 ## Fresh machine
 
@@ -33,7 +33,7 @@ The sign-off is the machine's `signoff` command, configured in `signoff/biquad.t
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
 
-While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (the core's note, section Matching).
+While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (the core's note, section Matching). With `--out FOLDER`, `python3 -m kabis.study FOLDER > studies/f2k.toml` then writes the trim range that the DACs are sized from (the trim DACs' note, section Sizing). The DAC benches `dac_f2k_io` and `dac_f2k_iq` need `--schematic` until the DACs are laid out.
 
 ## Commands
 
@@ -41,10 +41,11 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 |---|---|
 | `kabis curves --kind ozgf --order 4 --q 1:10` | the DAPGF, OZGF, lowpass or 2-pole 1-zero response for each Q, as a table, `build/curves/KIND_orderN.csv` and `.png`, with the 80 dB check for the DAPGF (doc/curves.md) |
 | `kabis layout --channel f2k` | `make layout` (sizing, netlist, bench decks and GDS), naming every file that it writes or finds up to date |
-| `kabis size --f0 2k --q 5 --cap 4p` | sizing of the splitter and the core for a target that its channel file must hold, their netlists, `build/f2k/sizing.md` (with the predicted Q, the pole, headroom and mismatch tables) and their JSON |
+| `kabis size --f0 2k --q 5 --cap 4p` | sizing of the splitter, the core and both trim DACs for a target that its channel file must hold, their netlists, `build/f2k/sizing.md` (with the predicted Q, the pole, headroom and mismatch tables), `build/f2k/dac_f2k_sizing.md` and their JSON |
 | `kabis netlist --channel f2k` | sizing of the splitter, `build/f2k/splitter_f2k.spice`, its sizing report and its JSON |
 | `kabis core --channel f2k` | sizing of the core from the splitter's, `build/f2k/core_f2k.spice`, `build/f2k/sizing.md` and its JSON |
-| `kabis benches --channel f2k` | bench decks in `build/benches/splitter_f2k/` and `build/benches/core_f2k/` |
+| `kabis dac --channel f2k` | sizing of the two trim DACs from the core's sizing and the measured trim range in `studies/f2k.toml`, their netlists, `build/f2k/dac_f2k_sizing.md` and `build/f2k/dac_f2k.json` |
+| `kabis benches --channel f2k` | bench decks in `build/benches/splitter_f2k/`, `build/benches/core_f2k/`, `build/benches/dac_f2k_io/` and `build/benches/dac_f2k_iq/` |
 | `kabis gds --channel f2k` | `build/gds/splitter_f2k.gds` |
 | `kabis signoff` | builds everything and runs `signoff run signoff/biquad.toml` |
 | `python3 -m kabis.layout.check GDS` | our own layout check: every device row in its own closed p+ guard ring, with a dummy at each end |
