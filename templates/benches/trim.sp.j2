@@ -1,0 +1,182 @@
+{% macro set_codes() %}
+{% for name, code in (('vdo', 'io_code'), ('vdq', 'iq_code')) %}
+{% for bit in range(5) %}
+let level = {{ logic_v | spice }} * (floor({{ code }} / {{ 2 ** bit }} + 0.01) - 2 * floor({{ code }} / {{ 2 ** (bit + 1) }} + 0.01))
+alter {{ name }}{{ bit }} dc = level
+{% endfor %}
+{% endfor %}
+{% endmacro %}
+{% macro evaluate(tag) %}
+{{ set_codes() }}
+ac lin {{ fine_points }} {{ fine_start | spice }} {{ fine_stop | spice }}
+let lp_re = real(i(vlpu) - i(vlpl))
+let f0_found = 0
+meas ac f0_found when lp_re=0 cross=1
+let f0_value = f0_found
+let peak_value = vecmax(db(i(vbpu) - i(vbpl)))
+{{ score() }}
+let runs = runs + 1
+echo "{{ tag }} $&io_code $&iq_code $&f0_value $&peak_value $&score" >> {{ bench }}.data
+{% endmacro %}
+{% macro score() %}
+* the worse of the two rows, 1 at either edge of its window; no crossing scores far outside
+let score = 1000
+if f0_value > 0
+  let score = abs(f0_value / target_f0 - 1) / {{ f0_window | spice }}
+  let gain_score = abs(peak_value - target_db) / {{ gain_window_db | spice }}
+  if gain_score > score
+    let score = gain_score
+  end
+end
+{% endmacro %}
+{{ cell }} trim search: Io and IQ codes that put f0 on {{ f0 | spice }} Hz and the BP peak on {{ "%.4f" | format(target_db) }} dB
+{% for line in preamble %}
+{{ line }}
+{% endfor %}
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 dc {vdd}
+Ibias 0 ibias dc {{ ibias | spice }}
+Irefo 0 irefo dc {{ irefo | spice }}
+Irefq 0 irefq dc {{ irefq | spice }}
+
+* INPUT AND HELD OUTPUTS
+Iin 0 iin dc 0 ac 1
+Vlpu lpu 0 dc {{ vout | spice }}
+Vlpl lpl 0 dc {{ vout | spice }}
+Vbpu bpu 0 dc {{ vout | spice }}
+Vbpl bpl 0 dc {{ vout | spice }}
+
+* CODES
+{% for bit in range(5) %}
+Vdo{{ bit }} do{{ bit }} 0 dc 0
+Vdq{{ bit }} dq{{ bit }} 0 dc 0
+{% endfor %}
+
+xdut vdd 0 iin ibias irefo irefq do4 do3 do2 do1 do0 dq4 dq3 dq2 dq1 dq0 lpu lpl bpu bpl {{ cell }}
+{% if state_nodes %}
+
+* START OF THE OPERATING POINT
+.nodeset {% for node in state_nodes %}v({{ node }})={{ state_gate_v | spice }} {% endfor %}
+
+{% endif %}
+
+.control
+set num_threads=1
+option gmin=1e-15 abstol=1e-16
+* ngspice falls back to a transient operating point by default; a zero step turns it off, so that an
+* operating point that does not converge fails the run
+optran 1 1 1 0 2n 0
+
+* SEARCH STATE
+* These vectors are made before the first run, in the const plot, so that every later run sees them.
+let target_f0 = {{ f0 | spice }}
+let target_db = {{ "%.6f" | format(target_db) }}
+let io_code = {{ middle_code }}
+let iq_code = {{ middle_code }}
+let runs = 0
+let level = 0
+let f0_value = 0
+let peak_value = 0
+let score = 0
+let gain_score = 0
+let f0_middle = 0
+let peak_middle = 0
+let io_ratio = 1
+let iq_ratio = 1
+let best_io = io_code
+let best_iq = iq_code
+let best_score = 0
+let centre_io = io_code
+let centre_iq = iq_code
+let moved = 0
+let steps = 0
+echo "" > {{ bench }}.data
+
+* UNTRIMMED, MIDDLE CODES
+* The wide sweep gives f0 and the peak even far from the target, where the fine sweep holds neither.
+{{ set_codes() }}
+ac dec {{ wide_points_per_decade }} {{ wide_start | spice }} {{ wide_stop | spice }}
+let lp_re = real(i(vlpu) - i(vlpl))
+let f0_found = 0
+meas ac f0_found when lp_re=0 cross=1
+let f0_value = f0_found
+let peak_value = vecmax(db(i(vbpu) - i(vbpl)))
+{{ score() }}
+let runs = runs + 1
+echo "0 $&io_code $&iq_code $&f0_value $&peak_value $&score" >> {{ bench }}.data
+let f0_middle = f0_value
+let peak_middle = peak_value
+
+* PREDICTED CODES
+* f0 goes as Io^{{ f0_exponent }} and the peak as (Io/IQ)^{{ peak_exponent }}, so the IQ code is predicted at the
+* predicted Io.
+if f0_middle > 0
+  let io_ratio = exp(ln(target_f0 / f0_middle) / {{ f0_exponent }})
+  let io_code = floor(io_ratio * {{ io_fixed + middle_code }} - {{ io_fixed }} + 0.5)
+  let iq_ratio = io_ratio * exp(ln(10) * (peak_middle - target_db) / (20 * {{ peak_exponent }}))
+  let iq_code = floor(iq_ratio * {{ iq_fixed + middle_code }} - {{ iq_fixed }} + 0.5)
+end
+if io_code < 0
+  let io_code = 0
+end
+if io_code > 31
+  let io_code = 31
+end
+if iq_code < 0
+  let iq_code = 0
+end
+if iq_code > 31
+  let iq_code = 31
+end
+{{ evaluate(1) }}
+let best_io = io_code
+let best_iq = iq_code
+let best_score = score
+
+* NEIGHBOURS
+* The 3 by 3 check of the neighbouring codes steps on while a neighbour scores better.
+let steps = 0
+repeat {{ trim_steps }}
+  let centre_io = best_io
+  let centre_iq = best_iq
+  let moved = 0
+{% for io_step, iq_step in neighbours %}
+  let io_code = centre_io + {{ io_step }}
+  let iq_code = centre_iq + {{ iq_step }}
+  if io_code >= 0
+    if io_code <= 31
+      if iq_code >= 0
+        if iq_code <= 31
+{{ evaluate(2) | indent(10, true) }}
+          if score < best_score
+            let best_io = io_code
+            let best_iq = iq_code
+            let best_score = score
+            let moved = 1
+          end
+        end
+      end
+    end
+  end
+{% endfor %}
+  let steps = steps + 1
+  if moved = 0
+    break
+  end
+end
+
+* TRIMMED CODES
+let io_code = best_io
+let iq_code = best_iq
+{{ evaluate(3) }}
+
+echo "f0 = {{ f0 | spice }}" > {{ bench }}.params
+echo "target_db = {{ "%.6f" | format(target_db) }}" >> {{ bench }}.params
+echo "f0_window = {{ f0_window | spice }}" >> {{ bench }}.params
+echo "gain_window_db = {{ gain_window_db | spice }}" >> {{ bench }}.params
+echo "trim_steps = {{ trim_steps }}" >> {{ bench }}.params
+echo "steps = $&steps" >> {{ bench }}.params
+.endc
+
+.end

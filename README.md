@@ -78,9 +78,11 @@ The table is from the fresh-clone run of `.ci/run` (empty HOME, signoff 1.6c, 8-
 | core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 435.1 | 30.6 | 6.5 % |
 | thd_f2k | 3 | 139.1 | 4.5 | 2.0 % |
 | thd_f2k, Monte Carlo samples | 20 | 412.7 | 30.1 | 6.2 % |
-| all bench runs | 87 | 1,621.9 | 122.2 | 24.2 % |
+| dac_f2k_io and dac_f2k_iq, from the local sign-off run of the DAC commit | 6 | 9.7 | 9.8 | 0.3 % |
+| dac_f2k_io and dac_f2k_iq, Monte Carlo samples, same run | 40 | 61.3 | 64.1 | 1.7 % |
+| all bench runs of the CI run above | 87 | 1,621.9 | 122.2 | 24.2 % |
 | faults check (4 builds of the project and their bench runs) | | | | 11.7 % (422 s of wall time on one core) |
 | trim runs to come, at the plan's 12 s a run | 370 | 4,440 | | 61.7 % |
 | trim runs to come, at the 21.8 s a run of the core_f2k_trim samples above | 370 | 8,066 | | 112.0 % |
 
-The supply search, rewritten as .dc sweeps, takes 13 s of CPU a corner, against 620 s to 1,000 s before. With the package step (11 s), the build (275 s), the tests (98 s), DRC (9 s), LVS (2 s) and extraction (2 s) at their wall times in the same run, the projection of CI as it stands is 1,691 s, 28 of the 60 minutes. The trim runs to come would add 37 minutes at 12 s a run and 67 minutes at 21.8 s, which puts CI at 65 to 95 minutes, so the block's trim run must come down to under about 10 s of CPU, or CI must run fewer of them. .ci/run prints the projection of every run.
+The two DAC benches add 46 runs of about 1.5 s of CPU each, 2% of the budget. The supply search, rewritten as .dc sweeps, takes 13 s of CPU a corner, against 620 s to 1,000 s before. With the package step (11 s), the build (275 s), the tests (98 s), DRC (9 s), LVS (2 s) and extraction (2 s) at their wall times in the same run, the projection of CI as it stands is 1,691 s, 28 of the 60 minutes. The trim runs to come would add 37 minutes at 12 s a run and 67 minutes at 21.8 s, which puts CI at 65 to 95 minutes, so the block's trim run must come down to under about 10 s of CPU, or CI must run fewer of them. .ci/run prints the projection of every run.
