@@ -87,9 +87,17 @@ let iq_ratio = 1
 let best_io = io_code
 let best_iq = iq_code
 let best_score = 0
-let centre_io = io_code
-let centre_iq = iq_code
-let moved = 0
+let found = 0
+let next_score = 0
+let next_io = 0
+let next_iq = 0
+let io_try = 0
+let iq_try = 0
+let f0_per_io = 0
+let peak_per_io = 0
+let peak_per_iq = 0
+let best_f0 = 0
+let best_peak = 0
 let steps = 0
 echo "" > {{ bench }}.data
 
@@ -133,43 +141,60 @@ end
 let best_io = io_code
 let best_iq = iq_code
 let best_score = score
+let best_f0 = f0_value
+let best_peak = peak_value
 
 * NEIGHBOURS
-* The 3 by 3 check of the neighbouring codes steps on while a neighbour scores better.
-let steps = 0
+* The 3 by 3 check scores the eight neighbouring codes on both rows from the DAC's own steps: f0 goes as
+* Io^{{ f0_exponent }} and the peak as (Io/IQ)^{{ peak_exponent }}. The neighbour that scores best, if it beats the
+* centre, is simulated, and the search steps on to it while the simulated score falls. Each .ac run needs its
+* own operating point, about 2 s of CPU, which rules out simulating all eight at every step.
 repeat {{ trim_steps }}
-  let centre_io = best_io
-  let centre_iq = best_iq
-  let moved = 0
+  let found = 0
+  let next_score = best_score
+  let f0_per_io = {{ f0_exponent }} * best_f0 / ({{ io_fixed }} + best_io)
+  let peak_per_io = 20 * {{ peak_exponent }} / (ln(10) * ({{ io_fixed }} + best_io))
+  let peak_per_iq = -20 * {{ peak_exponent }} / (ln(10) * ({{ iq_fixed }} + best_iq))
 {% for io_step, iq_step in neighbours %}
-  let io_code = centre_io + {{ io_step }}
-  let iq_code = centre_iq + {{ iq_step }}
-  if io_code >= 0
-    if io_code <= 31
-      if iq_code >= 0
-        if iq_code <= 31
-{{ evaluate(2) | indent(10, true) }}
-          if score < best_score
-            let best_io = io_code
-            let best_iq = iq_code
-            let best_score = score
-            let moved = 1
+  let io_try = best_io + {{ io_step }}
+  let iq_try = best_iq + {{ iq_step }}
+  if io_try >= 0
+    if io_try <= 31
+      if iq_try >= 0
+        if iq_try <= 31
+          let f0_value = best_f0 + {{ io_step }} * f0_per_io
+          let peak_value = best_peak + {{ io_step }} * peak_per_io + {{ iq_step }} * peak_per_iq
+{{ score() | indent(10, true) }}
+          if score < next_score
+            let next_score = score
+            let next_io = io_try
+            let next_iq = iq_try
+            let found = 1
           end
         end
       end
     end
   end
 {% endfor %}
-  let steps = steps + 1
-  if moved = 0
+  if found = 0
     break
   end
+  let io_code = next_io
+  let iq_code = next_iq
+{{ evaluate(2) | indent(2, true) }}
+  if score >= best_score
+    break
+  end
+  let best_io = io_code
+  let best_iq = iq_code
+  let best_score = score
+  let best_f0 = f0_value
+  let best_peak = peak_value
+  let steps = steps + 1
 end
 
 * TRIMMED CODES
-let io_code = best_io
-let iq_code = best_iq
-{{ evaluate(3) }}
+echo "3 $&best_io $&best_iq $&best_f0 $&best_peak $&best_score" >> {{ bench }}.data
 
 echo "f0 = {{ f0 | spice }}" > {{ bench }}.params
 echo "target_db = {{ "%.6f" | format(target_db) }}" >> {{ bench }}.params
