@@ -692,3 +692,88 @@ def dac_monotonic(codes, currents, unit, fixed):
 def dac_idd_ua(codes, supply):
     """Supply current at the top code, in uA."""
     return 1e6 * float(_dac_sweep(codes, supply, "supply")[DAC_CODES - 1])
+
+
+# TRIM SEARCH
+
+TRIM_CODES = 32
+TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL = 0, 1, 2, 3
+
+TrimRun = namedtuple("TrimRun", "tag io_code iq_code f0_hz peak_db score")
+
+
+def _whole(value):
+    return abs(value - round(value)) <= CODE_TOLERANCE
+
+
+def trim_runs(rows):
+    """Lines of a trim search as TrimRun, after checking the tag, both codes and f0 of each."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != len(TrimRun._fields):
+        raise MeasureError(f"trim lines of shape {rows.shape}, expected {len(TrimRun._fields)} columns")
+    if rows.shape[0] == 0:
+        raise MeasureError("no trim runs")
+    runs = []
+    for number, row in enumerate(rows, 1):
+        if not np.all(np.isfinite(row)):
+            raise MeasureError(f"run {number}: not finite: {row.tolist()}")
+        tag, io_code, iq_code, f0, peak, score = (float(value) for value in row)
+        if not _whole(tag) or round(tag) not in (TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL):
+            raise MeasureError(f"run {number}: tag {tag:.9g} is not 0, 1, 2 or 3")
+        for name, code in (("Io code", io_code), ("IQ code", iq_code)):
+            if not _whole(code) or not 0 <= round(code) < TRIM_CODES:
+                raise MeasureError(f"run {number}: {name} {code:.9g} is not a whole number in 0..{TRIM_CODES - 1}")
+        if f0 < 0:
+            raise MeasureError(f"run {number}: f0 = {f0:.6g} Hz is negative")
+        runs.append(TrimRun(round(tag), round(io_code), round(iq_code), f0, peak, score))
+    return runs
+
+
+def _same_run(first, second):
+    return (first.io_code, first.iq_code) == (second.io_code, second.iq_code) and all(
+        np.isclose(a, b, rtol=1e-9, atol=0) for a, b in zip(first[3:], second[3:]))
+
+
+def trim_ends(runs, trim_steps, steps):
+    """Untrimmed and final runs of a search, after checking its order and its counts of steps.
+
+    The runs must be tagged 0, 1, any number of 2 and 3, in that order. Each step that
+    was taken is one run tagged 2, and the last run tagged 2 may be a rejected step, so
+    there are steps or steps + 1 of them and no more than trim_steps. The final run must
+    repeat a simulated run and have an f0.
+    """
+    for name, value in (("trim_steps", trim_steps), ("steps", steps)):
+        if not np.isfinite(value) or value < 0 or not float(value).is_integer():
+            raise MeasureError(f"{name} must be a whole number of at least 0, not {value}")
+    tags = [run.tag for run in runs]
+    middle = tags[2:-1]
+    if len(tags) < 3 or tags[:2] != [TRIM_UNTRIMMED, TRIM_PREDICTED] or tags[-1] != TRIM_FINAL or \
+            any(tag != TRIM_STEP for tag in middle):
+        raise MeasureError(f"tags {' '.join(map(str, tags))} are not 0, 1, any 2 and 3, in that order")
+    if not steps <= len(middle) <= min(steps + 1, trim_steps):
+        raise MeasureError(f"{len(middle)} step runs after {steps:g} steps taken, of {trim_steps:g} at most")
+
+    untrimmed, final = runs[0], runs[-1]
+    if not any(_same_run(run, final) for run in runs[:-1]):
+        raise MeasureError(f"final codes ({final.io_code}, {final.iq_code}) with f0 {final.f0_hz:.6g} Hz, peak "
+                           f"{final.peak_db:.6g} dB and score {final.score:.6g} repeat no simulated run")
+    if final.f0_hz == 0:
+        raise MeasureError(f"the LP phase does not cross -90 deg inside the sweep at the final codes "
+                           f"({final.io_code}, {final.iq_code})")
+    return untrimmed, final
+
+
+def trim_f0_error_pct(f0_hz, target_hz):
+    _positive("f0", f0_hz)
+    _positive("target f0", target_hz)
+    return 100.0 * (f0_hz / target_hz - 1.0)
+
+
+def trim_inside(f0_hz, peak_db, target_hz, target_db, f0_window, gain_window_db):
+    """1.0 when f0 lies within f0_window (a fraction) of target_hz and the peak within gain_window_db, else 0.0."""
+    _positive("f0 window", f0_window)
+    _positive("gain window", gain_window_db)
+    if not np.isfinite(peak_db) or not np.isfinite(target_db):
+        raise MeasureError(f"peak {peak_db} dB or target {target_db} dB is not finite")
+    f0_error = abs(trim_f0_error_pct(f0_hz, target_hz)) / 100.0
+    return float(f0_error <= f0_window and abs(peak_db - target_db) <= gain_window_db)

@@ -22,6 +22,7 @@ COLUMNS = {
     "thd_search": 2,
     "thd_runs": 3,
     "dac": 4,
+    "trim": 6,
 }
 
 REQUIRED = {
@@ -36,6 +37,7 @@ REQUIRED = {
     "thd": ("io", "f0", "trim_runs", "f0_tolerance", "periods", "measure_periods", "harmonics", "t_max",
             "drift_limit_pct", "multiples", "mismatch"),
     "dac": ("iu", "b", "codes"),
+    "trim": ("f0", "target_db", "f0_window", "gain_window_db", "trim_steps", "steps"),
 }
 
 
@@ -455,6 +457,34 @@ def dac(folder, args):
     return figures, notes
 
 
+# TRIM SEARCH OF THE BLOCK
+
+def trim(folder, args):
+    table, params, _ = load("trim", folder)
+    runs = measure.trim_runs(table)
+    untrimmed, final = measure.trim_ends(runs, params["trim_steps"], params["steps"])
+    target_hz, target_db = params["f0"], params["target_db"]
+
+    figures = {
+        "f0_error_pct": measure.trim_f0_error_pct(final.f0_hz, target_hz),
+        "bp_peak_db": final.peak_db,
+        "io_code": float(final.io_code),
+        "iq_code": float(final.iq_code),
+    }
+    notes = [f"codes ({final.io_code}, {final.iq_code}) after {params['steps']:g} steps: f0 {final.f0_hz:.6g} Hz, "
+             f"BP peak {final.peak_db:.6g} dB ({final.peak_db - target_db:+.3g} dB), score {final.score:.4g}"]
+    if untrimmed.f0_hz > 0:
+        figures["untrimmed_f0_hz"] = untrimmed.f0_hz
+        figures["untrimmed_f0_error_pct"] = measure.trim_f0_error_pct(untrimmed.f0_hz, target_hz)
+    else:
+        notes.append(f"untrimmed_f0_hz and untrimmed_f0_error_pct not measured: the LP phase does not cross -90 deg inside the wide sweep "
+                     f"at codes ({untrimmed.io_code}, {untrimmed.iq_code})")
+    figures["trimmable"] = measure.trim_inside(final.f0_hz, final.peak_db, target_hz, target_db,
+                                               params["f0_window"], params["gain_window_db"])
+    figures["trim_runs"] = float(len(runs) - 1)
+    return figures, notes
+
+
 POSTS = {
     "splitter_dc": splitter_dc,
     "splitter_supply": splitter_supply,
@@ -466,6 +496,7 @@ POSTS = {
     "core_trim": core_trim,
     "thd": thd,
     "dac": dac,
+    "trim": trim,
 }
 
 
