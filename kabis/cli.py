@@ -4,7 +4,7 @@ import signal
 import subprocess
 import sys
 
-from . import benches, build, channels, spice
+from . import benches, build, channels, spice, trim
 from .build import ROOT
 
 
@@ -174,6 +174,30 @@ def command_signoff(args):
     return subprocess.run(["signoff", "run", "signoff/biquad.toml"], cwd=ROOT).returncode
 
 
+# TRIM
+def command_trim(args):
+    channel = channels.load(args.channel)
+    corners = trim.parse_corners(args.corners)
+    samples = trim.parse_whole(args.mc, "--mc", 1)
+    seed = trim.parse_whole(args.seed, "--seed", 1)
+    workers = trim.parse_whole(args.workers, "--workers", 1) if args.workers is not None else trim.default_workers()
+    bench = trim.load_bench(channel.name, corners)
+
+    runs = trim.plan(corners, samples, seed)
+    folder = build.BUILD / channel.name / "trim_runs"
+    print(f"kabis trim: {len(runs)} runs of {relative(trim.deck_path(channel.name))} on {workers} workers in "
+          f"{relative(folder)}", flush=True)
+    results = trim.run_all(runs, bench, folder, workers, lambda line: print(line, file=sys.stderr, flush=True))
+    wrote(trim.write(results, channel, corners, seed))
+
+    missed = trim.untrimmable(results)
+    if missed:
+        noun = "sample" if len(missed) == 1 else "samples"
+        print(f"kabis: {len(missed)} {noun} could not be trimmed: {', '.join(missed)}", file=sys.stderr)
+        return 3
+    return 0
+
+
 # CURVES
 def command_curves(args):
     from . import curves
@@ -224,6 +248,16 @@ def main(argv=None):
     text = "build everything and run signoff run signoff/biquad.toml, which writes build/signoff/"
     command = commands.add_parser("signoff", help=text, description=text)
     command.set_defaults(function=command_signoff)
+
+    text = ("find the Io and IQ trim codes of the block at every corner and Monte Carlo sample with its trim bench, "
+            "and write build/CHANNEL/trim.csv and trim_summary.md")
+    command = commands.add_parser("trim", help=text, description=text)
+    command.add_argument("--mc", required=True, help="Monte Carlo samples per corner, 1 or more")
+    command.add_argument("--seed", required=True, help="seed of the first sample; sample i uses SEED + i - 1")
+    command.add_argument("--corners", required=True, help=f"a list of {', '.join(trim.CORNERS)} (tt,ss,ff)")
+    command.add_argument("--channel", default="f2k", help=channel_help + " (f2k)")
+    command.add_argument("--workers", help="ngspice runs at a time, 1 or more (half the CPUs)")
+    command.set_defaults(function=command_trim)
 
     text = ("print the DAPGF, OZGF, lowpass or 2-pole 1-zero response for each Q and write its CSV "
             "and plot to build/curves/")

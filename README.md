@@ -47,10 +47,13 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 | `kabis dac --channel f2k` | sizing of the two trim DACs from the core's sizing and the measured trim range in `studies/f2k.toml`, their netlists, `build/f2k/dac_f2k_sizing.md` and `build/f2k/dac_f2k.json` |
 | `kabis benches --channel f2k` | bench decks in `build/benches/splitter_f2k/`, `build/benches/core_f2k/`, `build/benches/dac_f2k_io/` and `build/benches/dac_f2k_iq/` |
 | `kabis gds --channel f2k` | `build/gds/splitter_f2k.gds` |
+| `kabis trim --mc 40 --seed 1 --corners tt,ss,ff` | the Io and IQ trim codes of the block `biquad_f2k` at every corner and Monte Carlo sample from its trim bench, `build/f2k/trim.csv` and `build/f2k/trim_summary.md` |
 | `kabis signoff` | builds everything and runs `signoff run signoff/biquad.toml` |
 | `python3 -m kabis.layout.check GDS` | our own layout check: every device row in its own closed p+ guard ring, with a dummy at each end |
 
 A channel is a file in `channels/` that gives f0_hz, q and cap_f, each a positive finite number. The channels are `f2k` (2 kHz) and `f6k` (6 kHz), both at Q = 5 and C = 4 pF.
+
+`kabis trim` runs the trim bench `build/benches/biquad_CHANNEL/trim.sp` behind the header that the sign-off writes for a Monte Carlo run, one ngspice process per run in its own folder under `build/CHANNEL/trim_runs/`, on half the CPUs unless `--workers` says otherwise. The corners tt, ss and ff are the sign-off's tt, ss_hot and ff_cold, and sample i runs with seed SEED + i - 1, so `--seed 1` repeats the sign-off's samples. It exits with 3 and names the samples that cannot be trimmed (score above 1 or no -90 deg crossing), and with 2 without writing the table when a run crashes.
 
 The layout check exits with 0 when every file passes, 1 when it finds a layout fault, and 2 when a file cannot be read or holds no layout that it can check.
 
