@@ -273,3 +273,53 @@ The sizing of the core's matching changed the plan's Sizing steps 4 and 5 (doc/p
      - medium (conditional)
      - The clamps' gate is biased from a replica of a state device on the state rail (VCL), which tracks the node, and their leak counts in the predicted Q. The leak at the crossings is not measured yet.
      - pending ``kabis:crossings``
+
+Review of the trim search of the block
+--------------------------------------
+
+The trim search of biquad_f2k changed the plan's Trim section (doc/plan_changes.md, section Trim search of the block). One fresh reviewer, with only the requirements, the plan and the changed sections, worked cases through a numeric model of the search (no circuit simulation). The reviewer read the first version of the section: a model-scored 3 by 3 check alone, the peak law (Io/IQ)^1.6 and a wide sweep of 20 points a decade. The simulated check of the four codes one step away, the 100 points a decade of the wide sweep, the score's tie-break and the transient operating point were added after it, partly in answer to T1, T2 and T5, and were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The middle run's coarse sweep reads the peak up to 1.24 dB low at Q = 5; where it is scored as a candidate, an ss_hot sample ends on the middle codes at -6.7% and +1.2 dB while (19, 23) scores 0.12. About 3.4% of ss_hot samples in the reviewer's model.
+     - high
+     - The middle run is never a candidate: the search starts from the predicted pair, and a return to (16, 16) is simulated on the fine sweep. The wide sweep has 100 points a decade, which reads the untrimmed f0 of the behavioural block within 0.1%.
+     - tests/test_trim.py (untrimmed f0 against the analytic f0); 120 of 120 samples trimmed in the run of the block's note
+   * - T2
+     - The last check looks only at the four codes one step away, while one Io code moves the peak by 0.5 dB to 0.6 dB, so the right IQ move can be two or three codes (ff_cold, c = 1.9: ends on (4, 8) at -3.3% while (5, 10) scores 0.18).
+     - medium
+     - Open. The model step still scores all eight neighbours and steps on; the re-prediction of the IQ code at each Io neighbour is not built. No sample of the 120 ended outside a window.
+     - listed under ``kabis:proof:f2k``
+   * - T3
+     - 370 searches of 6 to 9 runs at 1.5 s break the 60-minute budget on 2 cores, and an extracted netlist will be slower.
+     - high
+     - The search now takes 2 to 4 runs on the nominal corners and 3.0 to 3.3 on average over the samples; the MSB fault runs ss_hot alone. A cap on runs is not built. The time on an extracted netlist is not measured, because the block has no layout.
+     - the printed bench times of .ci/run and the README's table
+   * - T4
+     - One peak exponent (1.6) at every corner, while ff_cold shows 1.9; at c = 1.9 an IQ half step is 0.34 dB, not the plan's 0.18 dB, and above c = 2.8 one IQ step is wider than the window.
+     - medium
+     - Open. No rule bounds c in the sizing or the sign-off yet.
+     - listed under ``kabis:proof:f2k``
+   * - T5
+     - The nodesets are tt middle-code voltages with schematic names, which an extracted netlist may not have; a failed operating point could leave the previous plot current and be read as the new pair's figures.
+     - medium
+     - A pair whose operating point fails by Newton, gmin and source stepping gets a 20 ms transient operating point; an operating point that still fails is an ngspice error and voids the run. Names on an extracted netlist are open.
+     - listed under ``kabis:proof:f2k``
+   * - T6
+     - A final pair with no crossing in the fine sweep has no f0; the sweep's centre is not stated.
+     - low
+     - The fine sweep is centred on the channel's f0. A final pair with no crossing makes the post fail with one line, which fails the rows.
+     - tests/test_trim.py (no crossing fails)
+   * - T7
+     - The score is built on 2 kHz and 13.98 dB, while f6k and the THD bench at Q = 1 need their own targets.
+     - low
+     - The deck takes f0 and 20*log10(Q) from the core's sizing of the channel.
+     - the deck's parameters from kabis/build.py

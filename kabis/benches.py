@@ -208,3 +208,64 @@ def render_dac(preamble=(), **values):
         raise ValueError(f"{DAC_BENCH}: no {', '.join(missing)} given; they come from the sizing")
     template = environment().get_template(f"{DAC_BENCH}.sp.j2")
     return with_cpu_record(template.render(bench=DAC_BENCH, preamble=list(preamble), **values))
+
+
+TRIM_BENCH = "trim"
+TRIM_KEYS = ("cell", "f0", "q", "ibias", "irefo", "irefq", "io_fixed", "iq_fixed", "nodeset")
+
+# TRIM SEARCH
+# f0 goes as Io^0.99, as on the first core. The peak goes as (Io/IQ)^1.6 on this core at tt (1.9 at ff_cold),
+# not as the first core's (Io/IQ)^1.03, because the loops' excess phase raises Q by more as Q rises; with 1.03
+# the predicted IQ code lands three codes off at ff_cold. The fine sweep holds f0 and the peak once the
+# predicted codes are within a few codes of the target.
+TRIM_SWEEPS = {
+    "vout": 0.9,
+    "logic_v": 1.8,
+    "f0_window": 0.03,
+    "gain_window_db": 0.5,
+    "middle_code": 16,
+    "f0_exponent": 0.99,
+    "peak_exponent": 1.6,
+    "trim_steps": 6,
+    "fine_points": 41,
+    "fine_span": 0.15,
+    "wide_span": 100.0,
+    "wide_points_per_decade": 100,
+}
+NEIGHBOURS = tuple((io_step, iq_step) for io_step in (-1, 0, 1) for iq_step in (-1, 0, 1) if (io_step, iq_step) != (0, 0))
+
+
+def trim_settings(values):
+    settings = {**TRIM_SWEEPS, **values}
+    f0 = float(settings["f0"])
+    if not 0 < settings["fine_span"] < 1:
+        raise ValueError(f"fine_span {settings['fine_span']}: the fine sweep must stay between 0 and 2*f0")
+    settings.update(
+        # the gain row's window is centred on 20*log10(Q), not on the 2-pole 1-zero peak at Q
+        target_db=20.0 * math.log10(float(settings["q"])),
+        fine_start=f0 * (1 - settings["fine_span"]), fine_stop=f0 * (1 + settings["fine_span"]),
+        wide_start=f0 / settings["wide_span"], wide_stop=f0 * settings["wide_span"],
+        neighbours=NEIGHBOURS,
+    )
+    return settings
+
+
+def render_trim(preamble=(), **values):
+    """Deck text of the block's trim search over the Io and IQ codes."""
+    missing = [key for key in TRIM_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{TRIM_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    template = environment().get_template(f"{TRIM_BENCH}.sp.j2")
+    return with_cpu_record(template.render(bench=TRIM_BENCH, preamble=list(preamble), **trim_settings(values)))
+
+
+BLOCK_SUPPLY_BENCH = "supply"
+
+
+def render_block_supply(preamble=(), **values):
+    """Deck text of the block's supply current at full-scale codes, Q = 1."""
+    missing = [key for key in ("cell", "ibias", "irefo", "irefq", "nodeset") if key not in values]
+    if missing:
+        raise ValueError(f"{BLOCK_SUPPLY_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    template = environment().get_template(f"{BLOCK_SUPPLY_BENCH}.sp.j2")
+    return with_cpu_record(template.render(bench=BLOCK_SUPPLY_BENCH, preamble=list(preamble), vout=TRIM_SWEEPS["vout"], **values))

@@ -55,7 +55,63 @@ def size_dacs(channel_name):
     texts = {folder / f"{result.cell}.spice": dac.render(result) for result in results}
     texts[folder / f"dac_{channel_name}_sizing.md"] = dac.report(results, core_values, load_sizing(channel_name))
     texts[dac_sizing_path(channel_name)] = json.dumps([asdict(result) for result in results], indent=2)
-    return results, [write_atomic(path, text) for path, text in texts.items()]
+    paths = [write_atomic(path, text) for path, text in texts.items()]
+    return results, paths + [block_netlist(channel_name), block_operating_point(channel_name, results)]
+
+
+def block_netlist(channel_name):
+    """The block's netlist: splitter, core and the two trim DACs of the channel."""
+    text = core.environment().get_template("cells/biquad.sp.j2").render(
+        cell=f"biquad_{channel_name}", splitter=f"splitter_{channel_name}", core=f"core_{channel_name}",
+        dac_io=f"dac_{channel_name}_io", dac_iq=f"dac_{channel_name}_iq")
+    return write_atomic(BUILD / channel_name / f"biquad_{channel_name}.spice", text)
+
+
+def block_op_path(channel_name):
+    return BUILD / channel_name / f"biquad_{channel_name}_op.json"
+
+
+def block_operating_point(channel_name, dacs):
+    """Node voltages of the block at tt with the middle codes, where every trim search starts its operating points.
+
+    From the junction guesses alone, the operating point of some codes at ss_hot does not converge in the
+    sign-off's HSPICE mode, and every other one takes true gmin stepping.
+    """
+    splitter, core_values = load_sizing(channel_name), json.loads(core_sizing_path(channel_name).read_text())
+    folder = BUILD / channel_name
+    includes = "\n".join(f".include {(folder / name).resolve()}" for name in (
+        f"splitter_{channel_name}.spice", f"core_{channel_name}.spice", f"dac_{channel_name}_io.spice",
+        f"dac_{channel_name}_iq.spice", f"biquad_{channel_name}.spice"))
+    references = {result.current: result for result in dacs}
+    code, level, vout = (benches.TRIM_SWEEPS[key] for key in ("middle_code", "logic_v", "vout"))
+    sources = "\n".join(f"Vd{name}{bit} d{name}{bit} 0 dc {level * ((code >> bit) & 1):g}" for name in "oq" for bit in range(5))
+    outputs = "\n".join(f"V{node} {node} 0 dc {vout:g}" for node in ("lpu", "lpl", "bpu", "bpl"))
+    states = " ".join(f"v(xdut.xcore.{node})={core_values['state_gate_v']:.6g}" for node in ("g1u", "g2u", "g1l", "g2l"))
+    deck = f"""biquad_{channel_name} operating point at the middle codes
+.lib {spice.model_library()} tt
+{includes}
+Vdd vdd 0 1.8
+Ibias 0 ibias dc {splitter['ibias']:.6g}
+Irefo 0 irefo dc {references['io'].iref_a:.6g}
+Irefq 0 irefq dc {references['iq'].iref_a:.6g}
+Iin 0 iin dc 0
+{outputs}
+{sources}
+xdut vdd 0 iin ibias irefo irefq do4 do3 do2 do1 do0 dq4 dq3 dq2 dq1 dq0 lpu lpl bpu bpl biquad_{channel_name}
+.nodeset {states}
+.control
+set num_threads=1
+option gmin=1e-15 abstol=1e-16
+op
+print all
+.endc
+.end
+"""
+    log = spice.run(deck, folder / "sizing_runs" / "block", "block_op")
+    nodes = {name: value for name, value in spice.measures(log).items() if name.startswith("xdut.") and "#" not in name}
+    if len(nodes) < 50:
+        raise spice.SimulationError(f"biquad_{channel_name}: the operating point printed only {len(nodes)} nodes of the block")
+    return write_atomic(block_op_path(channel_name), json.dumps(nodes, indent=0, sort_keys=True))
 
 
 def load_sizing(channel_name):
@@ -86,7 +142,8 @@ def bench_decks(channel_name):
     paths = []
     for bench in benches.SPLITTER_BENCHES:
         paths.append(write_atomic(folder / f"{bench}.sp", benches.render(bench, **settings)))
-    return paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)] + dac_bench_decks(channel_name)
+    return (paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)] + dac_bench_decks(channel_name)
+            + [trim_bench_deck(channel_name), supply_bench_deck(channel_name)])
 
 
 CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted", "state_gate_v")
@@ -130,3 +187,36 @@ def dac_bench_decks(channel_name):
         folder = BUILD / "benches" / values["cell"]
         paths.append(write_atomic(folder / f"{benches.DAC_BENCH}.sp", benches.render_dac(**settings)))
     return paths
+
+
+def trim_bench_deck(channel_name):
+    _, core_settings = core_bench_settings(channel_name)
+    path = dac_sizing_path(channel_name)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the DAC step first")
+    dacs = {values["current"]: values for values in json.loads(path.read_text())}
+    cell = f"biquad_{channel_name}"
+    op_path = block_op_path(channel_name)
+    if not op_path.is_file():
+        raise FileNotFoundError(f"{op_path} is missing; run the DAC step first")
+    settings = {
+        "cell": cell, "f0": core_settings["f0"], "q": core_settings["q"], "ibias": core_settings["ibias"],
+        "irefo": dacs["io"]["iref_a"], "irefq": dacs["iq"]["iref_a"],
+        "io_fixed": dacs["io"]["fixed"], "iq_fixed": dacs["iq"]["fixed"],
+        "nodeset": sorted(json.loads(op_path.read_text()).items()),
+    }
+    return write_atomic(BUILD / "benches" / cell / f"{benches.TRIM_BENCH}.sp", benches.render_trim(**settings))
+
+
+def supply_bench_deck(channel_name):
+    """The block at full-scale codes with IREFQ raised so that the IQ DAC's full scale equals the Io DAC's."""
+    _, core_settings = core_bench_settings(channel_name)
+    dacs = {values["current"]: values for values in json.loads(dac_sizing_path(channel_name).read_text())}
+    full = {current: dacs[current]["unit_a"] * (dacs[current]["fixed"] + 31) for current in ("io", "iq")}
+    cell = f"biquad_{channel_name}"
+    settings = {
+        "cell": cell, "ibias": core_settings["ibias"], "irefo": dacs["io"]["iref_a"],
+        "irefq": dacs["iq"]["iref_a"] * full["io"] / full["iq"],
+        "nodeset": sorted(json.loads(block_op_path(channel_name).read_text()).items()),
+    }
+    return write_atomic(BUILD / "benches" / cell / f"{benches.BLOCK_SUPPLY_BENCH}.sp", benches.render_block_supply(**settings))

@@ -45,6 +45,9 @@ def layout_outputs(channel_name):
     dacs = [f"dac_{channel_name}_{current}" for current in ("io", "iq")]
     paths += [folder / f"{name}.spice" for name in dacs] + [folder / f"dac_{channel_name}_sizing.md", build.dac_sizing_path(channel_name)]
     paths += [build.BUILD / "benches" / name / f"{benches.DAC_BENCH}.sp" for name in dacs]
+    block = f"biquad_{channel_name}"
+    paths += [folder / f"{block}.spice", build.block_op_path(channel_name)]
+    paths += [build.BUILD / "benches" / block / f"{bench}.sp" for bench in (benches.TRIM_BENCH, benches.BLOCK_SUPPLY_BENCH)]
     return paths + [build.BUILD / "gds" / f"{cell}.gds"]
 
 

@@ -697,7 +697,8 @@ def dac_idd_ua(codes, supply):
 # TRIM SEARCH
 
 TRIM_CODES = 32
-TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL = 0, 1, 2, 3
+TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL, TRIM_CHECK = 0, 1, 2, 3, 4
+TRIM_CHECKS = 4              # codes one step away in Io or IQ, simulated in each round of the last check
 
 TrimRun = namedtuple("TrimRun", "tag io_code iq_code f0_hz peak_db score")
 
@@ -718,8 +719,8 @@ def trim_runs(rows):
         if not np.all(np.isfinite(row)):
             raise MeasureError(f"run {number}: not finite: {row.tolist()}")
         tag, io_code, iq_code, f0, peak, score = (float(value) for value in row)
-        if not _whole(tag) or round(tag) not in (TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL):
-            raise MeasureError(f"run {number}: tag {tag:.9g} is not 0, 1, 2 or 3")
+        if not _whole(tag) or round(tag) not in (TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL, TRIM_CHECK):
+            raise MeasureError(f"run {number}: tag {tag:.9g} is not 0, 1, 2, 3 or 4")
         for name, code in (("Io code", io_code), ("IQ code", iq_code)):
             if not _whole(code) or not 0 <= round(code) < TRIM_CODES:
                 raise MeasureError(f"run {number}: {name} {code:.9g} is not a whole number in 0..{TRIM_CODES - 1}")
@@ -735,23 +736,24 @@ def _same_run(first, second):
 
 
 def trim_ends(runs, trim_steps, steps):
-    """Untrimmed and final runs of a search, after checking its order and its counts of steps.
+    """Untrimmed and final runs of a search, after checking its order and its counts of runs.
 
-    The runs must be tagged 0, 1, any number of 2 and 3, in that order. Each step that
-    was taken is one run tagged 2, and the last run tagged 2 may be a rejected step, so
-    there are steps or steps + 1 of them and no more than trim_steps. The final run must
-    repeat a simulated run and have an f0.
+    The runs must be tagged 0, 1, any number of 2 (the model's steps), any number of 4 (the simulated check
+    of the codes one step away) and 3, in that order. There are at most trim_steps runs tagged 2 and
+    TRIM_CHECKS*trim_steps tagged 4. The final run must repeat a simulated run and have an f0.
     """
     for name, value in (("trim_steps", trim_steps), ("steps", steps)):
         if not np.isfinite(value) or value < 0 or not float(value).is_integer():
             raise MeasureError(f"{name} must be a whole number of at least 0, not {value}")
     tags = [run.tag for run in runs]
     middle = tags[2:-1]
-    if len(tags) < 3 or tags[:2] != [TRIM_UNTRIMMED, TRIM_PREDICTED] or tags[-1] != TRIM_FINAL or \
-            any(tag != TRIM_STEP for tag in middle):
-        raise MeasureError(f"tags {' '.join(map(str, tags))} are not 0, 1, any 2 and 3, in that order")
-    if not steps <= len(middle) <= min(steps + 1, trim_steps):
-        raise MeasureError(f"{len(middle)} step runs after {steps:g} steps taken, of {trim_steps:g} at most")
+    ordered = middle == sorted(middle) and all(tag in (TRIM_STEP, TRIM_CHECK) for tag in middle)
+    if len(tags) < 3 or tags[:2] != [TRIM_UNTRIMMED, TRIM_PREDICTED] or tags[-1] != TRIM_FINAL or not ordered:
+        raise MeasureError(f"tags {' '.join(map(str, tags))} are not 0, 1, any 2, any 4 and 3, in that order")
+    model_steps, checks = middle.count(TRIM_STEP), middle.count(TRIM_CHECK)
+    if model_steps > trim_steps or checks > TRIM_CHECKS * trim_steps:
+        raise MeasureError(f"{model_steps} step runs and {checks} check runs, of {trim_steps:g} and "
+                           f"{TRIM_CHECKS * trim_steps:g} at most")
 
     untrimmed, final = runs[0], runs[-1]
     if not any(_same_run(run, final) for run in runs[:-1]):

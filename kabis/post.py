@@ -33,6 +33,7 @@ REQUIRED = {
     "core_ac": ("f0", "q", "q_predicted", "fstart", "fstop", "points_per_decade"),
     "core_step": ("step", "t_step", "t_settle", "period"),
     "core_supply": ("io", "iq", "ibias"),
+    "block_supply": ("ibias", "irefo", "irefq"),
     "core_trim": ("io", "iq", "f0", "peak_db", "trim_runs", "f0_tolerance", "peak_tolerance_db"),
     "thd": ("io", "f0", "trim_runs", "f0_tolerance", "periods", "measure_periods", "harmonics", "t_max",
             "drift_limit_pct", "multiples", "mismatch"),
@@ -310,6 +311,22 @@ def core_supply(folder, args):
     return {"idd_ua": (idd + io + iq + bias) * 1e6}, [f"idd_ua: VDD {idd * 1e6:.4g} uA, references {(io + iq + bias) * 1e6:.4g} uA"]
 
 
+def block_supply(folder, args):
+    """Current from VDD plus the three reference currents of the block, in uA."""
+    folder = Path(folder)
+    params_path = folder / "supply.params"
+    references = require(read_params(params_path), REQUIRED["block_supply"], params_path)
+    data_path = folder / "supply.data"
+    (idd,) = require(read_params(data_path), ("idd",), data_path)
+    if idd <= 0:
+        raise MeasureError(f"VDD delivers {idd:.4g} A: check the bench's polarity")
+    for name, value in zip(REQUIRED["block_supply"], references):
+        if value <= 0:
+            raise MeasureError(f"{params_path.name}: {name} = {value:g} must be positive")
+    total = idd + sum(references)
+    return {"idd_ua": total * 1e6}, [f"idd_ua: VDD {idd * 1e6:.4g} uA, references {sum(references) * 1e6:.4g} uA"]
+
+
 TRIM_STAGES = (1, 2)
 
 
@@ -497,6 +514,7 @@ POSTS = {
     "thd": thd,
     "dac": dac,
     "trim": trim,
+    "block_supply": block_supply,
 }
 
 

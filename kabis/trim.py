@@ -8,7 +8,7 @@ import signal
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import build, channels, spice
@@ -142,9 +142,12 @@ class Trimmed:
     peak_db: float
     score: float
     untrimmed_f0_hz: float
+    inside: bool = None      # both rows inside the bench's windows, when its params were read
 
     @property
     def trimmable(self):
+        if self.inside is not None:
+            return self.inside
         return self.f0_hz > 0 and self.score <= 1
 
 
@@ -160,8 +163,8 @@ def parse_line(line, where):
     if not all(math.isfinite(value) for value in values):
         raise TrimError(f"{where}: {line.strip()!r} holds a value that is not finite")
     tag, io_code, iq_code, f0_hz, peak_db, score = values
-    if tag not in (0, 1, 2, 3):
-        raise TrimError(f"{where}: tag {fields[0]} is not 0, 1, 2 or 3")
+    if tag not in (0, 1, 2, 3, 4):
+        raise TrimError(f"{where}: tag {fields[0]} is not 0, 1, 2, 3 or 4")
     for name, code, text in (("Io", io_code, fields[1]), ("IQ", iq_code, fields[2])):
         if not code.is_integer() or not 0 <= code < CODES:
             raise TrimError(f"{where}: {name} code {text} is not a code from 0 to {CODES - 1}")
@@ -188,11 +191,40 @@ def parse_trim_data(text, source="trim.data"):
     return Trimmed(io_code, iq_code, f0_hz, peak_db, score, rows[0][3])
 
 
+WINDOW_PARAMS = ("f0", "target_db", "f0_window", "gain_window_db")
+
+
+def read_windows(path):
+    """Target f0, target peak and the two windows that the deck wrote to trim.params."""
+    if not path.is_file():
+        raise TrimError(f"{shown(path)} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, sign, value = line.partition("=")
+        if sign and name.strip() in WINDOW_PARAMS:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise TrimError(f"{shown(path)}: {name.strip()} = {value.strip()!r} is not a number") from None
+    missing = [name for name in WINDOW_PARAMS if name not in values]
+    if missing:
+        raise TrimError(f"{shown(path)}: no {', '.join(missing)}")
+    return values
+
+
 def read_trim_data(path):
+    """The search's result, judged inside or outside from its f0 and peak against the bench's own windows.
+
+    The deck's score adds a tenth of the better row to the worse one, so a score of 1 is not the windows' edge.
+    """
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{shown(path)} is missing")
-    return parse_trim_data(path.read_text(errors="replace"), shown(path))
+    trimmed = parse_trim_data(path.read_text(errors="replace"), shown(path))
+    windows = read_windows(path.with_suffix(".params"))
+    inside = (trimmed.f0_hz > 0 and abs(trimmed.f0_hz / windows["f0"] - 1) <= windows["f0_window"]
+              and abs(trimmed.peak_db - windows["target_db"]) <= windows["gain_window_db"])
+    return replace(trimmed, inside=inside)
 
 
 # RUNS
@@ -428,8 +460,8 @@ def summary(results, channel, corners, seed):
         "",
         f"The Io and IQ codes below were found by the block's trim bench at {samples} Monte Carlo samples per corner, "
         f"where sample i uses seed {seed} + i - 1. Trimmed f0 is compared with {channel.f0_hz:g} Hz and the band-pass peak "
-        f"with {target_db(channel):.3f} dB (20 log10 Q). A sample is trimmable when both lie inside the bench's windows "
-        "(score at most 1). The worst values are taken over the samples with a -90 deg crossing.",
+        f"with {target_db(channel):.3f} dB (20 log10 Q). A sample is trimmable when both lie inside the bench's windows, judged from f0 and the peak "
+        "and not from the search's score. The worst values are taken over the samples with a -90 deg crossing.",
         "",
         "| Corner | Samples | Io codes | IQ codes | Worst f0 error (%) | Worst peak gain (dB) | Untrimmable samples |",
         "|---|---|---|---|---|---|---|",

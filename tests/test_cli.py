@@ -116,6 +116,7 @@ def built(tmp_path, monkeypatch):
     path.write_text(json.dumps(sizing))
     build.core_sizing_path("f2k").write_text((CASES / "core_sizing.json").read_text())
     build.dac_sizing_path("f2k").write_text((CASES / "dac_sizing.json").read_text())
+    build.block_op_path("f2k").write_text((CASES / "block_op.json").read_text())
     return tmp_path / "build"
 
 
@@ -131,6 +132,7 @@ def test_benches_and_gds_name_every_file(built, capsys):
     decks += [f"wrote build/benches/core_f2k/{bench}.sp" for bench in benches.CORE_BENCHES]
     decks += [f"wrote build/benches/core_f2k/{benches.THD_BENCH}.sp"]
     decks += [f"wrote build/benches/dac_f2k_{current}/{benches.DAC_BENCH}.sp" for current in ("io", "iq")]
+    decks += [f"wrote build/benches/biquad_f2k/{bench}.sp" for bench in (benches.TRIM_BENCH, benches.BLOCK_SUPPLY_BENCH)]
     assert lines == decks + ["drawing the layout of f2k from its sizing", "wrote build/gds/splitter_f2k.gds"]
     for line in decks + ["wrote build/gds/splitter_f2k.gds"]:
         assert (built.parent / line.split()[1]).stat().st_mode & 0o777 == 0o644

@@ -70,10 +70,10 @@ def render(block):
         bench="trim", preamble=preamble, cell="biquad_f2k", f0=F0, target_db=TARGET_DB,
         ibias=6.4e-10, irefo=7.6e-10, irefq=2.1e-10, vout=0.9, logic_v=1.8,
         fine_points=41, fine_start=0.85 * F0, fine_stop=1.15 * F0,
-        wide_points_per_decade=20, wide_start=F0 / 100, wide_stop=F0 * 100,
+        wide_points_per_decade=benches.TRIM_SWEEPS["wide_points_per_decade"], wide_start=F0 / 100, wide_stop=F0 * 100,
         f0_window=F0_WINDOW, gain_window_db=GAIN_WINDOW_DB, middle_code=MIDDLE_CODE,
         f0_exponent=0.99, peak_exponent=1.03, io_fixed=block["bq_b_o"], iq_fixed=block["bq_b_q"],
-        trim_steps=6, neighbours=neighbours, state_nodes=[], state_gate_v=0.95)
+        trim_steps=6, neighbours=neighbours, nodeset=[])
     return benches.with_cpu_record(deck)
 
 
@@ -138,9 +138,7 @@ def test_final_codes_against_the_analytic_response(tmp_path, case):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", [
     "sized",
-    pytest.param("between codes", marks=pytest.mark.xfail(strict=True, reason=(
-        "the search stops on the predicted (13, 3), score 0.3146 (peak 14.137 dB), next to the best (13, 4), "
-        "score 0.2919 (13.834 dB), because its model puts the peak of (13, 4) at 13.805 dB, score 0.348"))),
+    "between codes",
 ])
 def test_search_ends_on_the_best_codes(tmp_path, case):
     best, _, _ = brute_force(DEFAULTS | KNOWN[case])
@@ -150,8 +148,6 @@ def test_search_ends_on_the_best_codes(tmp_path, case):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="the wide sweep's 20 points a decade, interpolated linearly, put the "
-                                       "untrimmed f0 at 2305.95 Hz against 2280.9 Hz, 1.1 % high")
 def test_untrimmed_f0_against_the_analytic_f0(tmp_path):
     code, figures, err = simulate(tmp_path, {})
     assert code == 0, err
@@ -315,8 +311,10 @@ def break_files(folder, broken):
         data.write_text("\n".join(lines[:-1]) + "\n")
     elif broken == "two tag 3":
         data.write_text("\n".join(lines + lines[-1:]) + "\n")
-    elif broken == "tag 4":
+    elif broken == "tag 4 before a tag 2":
         rewrite(data, "2 10 1", "4 10 1")
+    elif broken == "tag 5":
+        rewrite(data, "2 10 1", "5 10 1")
     elif broken == "tag off a whole number":
         rewrite(data, "2 10 1", "2.5 10 1")
     elif broken == "final repeats nothing":
@@ -333,8 +331,6 @@ def break_files(folder, broken):
         rewrite(data, "11 4 1993.85", "11 4 0")
     elif broken == "negative f0":
         rewrite(data, "1838.54", "-1838.54")
-    elif broken == "steps more than step runs":
-        rewrite(params, "steps = 4", "steps = 5")
     elif broken == "step runs more than trim steps":
         rewrite(params, "trim_steps = 6", "trim_steps = 3")
 
@@ -349,10 +345,11 @@ FAULTS = {
     "garbled params": "not 'name = value'",
     "missing steps": "missing steps",
     "infinite f0 window": "not finite",
-    "no tag 0": "not 0, 1, any 2 and 3",
-    "no tag 3": "not 0, 1, any 2 and 3",
-    "two tag 3": "not 0, 1, any 2 and 3",
-    "tag 4": "tag 4 is not",
+    "no tag 0": "not 0, 1, any 2, any 4 and 3",
+    "no tag 3": "not 0, 1, any 2, any 4 and 3",
+    "two tag 3": "not 0, 1, any 2, any 4 and 3",
+    "tag 4 before a tag 2": "not 0, 1, any 2, any 4 and 3",
+    "tag 5": "tag 5 is not",
     "tag off a whole number": "tag 2.5 is not",
     "final repeats nothing": "repeat no simulated run",
     "final codes repeat nothing": "repeat no simulated run",
@@ -361,8 +358,7 @@ FAULTS = {
     "code off a whole number": "Io code 9.5 is not",
     "final f0 zero": "does not cross -90 deg",
     "negative f0": "negative",
-    "steps more than step runs": "4 step runs after 5 steps",
-    "step runs more than trim steps": "of 3 at most",
+    "step runs more than trim steps": "4 step runs and 0 check runs, of 3 and 12 at most",
 }
 
 

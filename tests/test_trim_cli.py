@@ -209,7 +209,7 @@ def test_parse_takes_codes_at_both_ends_of_the_range():
     (GOOD.replace("3 19 13 2001.5 14.05 0.25", "3 19 13 2001.5 nan 0.25"), "not finite"),
     (GOOD.replace("3 19 13 2001.5 14.05 0.25", "3 19 13 -2001.5 14.05 0.25"), "f0 -2001.5 Hz is negative"),
     (GOOD.replace("3 19 13 2001.5 14.05 0.25", "3 19 13 2001.5 14.05 -0.25"), "score -0.25 is negative"),
-    (GOOD.replace("2 19 13 2001.5", "4 19 13 2001.5"), "tag 4 is not 0, 1, 2 or 3"),
+    (GOOD.replace("2 19 13 2001.5", "5 19 13 2001.5"), "tag 5 is not 0, 1, 2, 3 or 4"),
     (GOOD.replace("1 19 14", "1 40 14"), "line 3: Io code 40"),
 ])
 def test_parse_of_a_garbled_or_short_file_fails(text, says):
@@ -372,3 +372,31 @@ def test_stand_in_deck_that_crashes_fails_without_a_table(tmp_path, monkeypatch,
     assert error.startswith("kabis: tt/1 (seed 1): ") and says in error
     assert not (tmp_path / "build" / "f2k" / "trim.csv").exists()
 
+
+
+# JUDGED FROM THE WINDOWS
+PARAMS = "f0 = 2000\ntarget_db = 13.979400\nf0_window = 0.03\ngain_window_db = 0.5\ntrim_steps = 6\nsteps = 1\n"
+
+
+@pytest.mark.parametrize("f0, peak, score, inside", [
+    (2059.0, 14.47, 1.08, True),      # both rows inside, though the score with its tie-break is over 1
+    (2060.2, 13.98, 1.01, False),     # f0 just past +3 %
+    (1939.8, 13.98, 1.01, False),     # f0 just past -3 %
+    (2000.0, 14.4804, 1.01, False),   # peak just past +0.5 dB
+    (2000.0, 13.4784, 1.01, False),   # peak just past -0.5 dB
+    (0.0, 13.98, 1000.0, False),      # no crossing
+])
+def test_trimmable_from_the_bench_windows(tmp_path, f0, peak, score, inside):
+    data = f"\n0 16 16 2135.7 13.6 2.26\n1 13 12 {f0} {peak} {score}\n3 13 12 {f0} {peak} {score}\n"
+    (tmp_path / "trim.data").write_text(data)
+    (tmp_path / "trim.params").write_text(PARAMS)
+    assert trim.read_trim_data(tmp_path / "trim.data").trimmable is inside
+
+
+def test_trimmable_needs_the_bench_windows(tmp_path):
+    (tmp_path / "trim.data").write_text("\n0 16 16 2135.7 13.6 2.26\n1 13 12 2013.8 14.06 0.24\n3 13 12 2013.8 14.06 0.24\n")
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.read_trim_data(tmp_path / "trim.data")
+    (tmp_path / "trim.params").write_text(PARAMS.replace("f0_window = 0.03\n", ""))
+    with pytest.raises(trim.TrimError, match="no f0_window"):
+        trim.read_trim_data(tmp_path / "trim.data")

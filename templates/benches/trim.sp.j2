@@ -7,25 +7,39 @@ alter {{ name }}{{ bit }} dc = level
 {% endfor %}
 {% endmacro %}
 {% macro evaluate(tag) %}
-{{ set_codes() }}
-ac lin {{ fine_points }} {{ fine_start | spice }} {{ fine_stop | spice }}
-let lp_re = real(i(vlpu) - i(vlpl))
-let f0_found = 0
-meas ac f0_found when lp_re=0 cross=1
-let f0_value = f0_found
-let peak_value = vecmax(db(i(vbpu) - i(vbpl)))
-{{ score() }}
-let runs = runs + 1
-echo "{{ tag }} $&io_code $&iq_code $&f0_value $&peak_value $&score" >> {{ bench }}.data
+* a code pair is simulated once; later checks read its figures back
+let index = io_code * 32 + iq_code
+if done_code[index] > 0
+  let f0_value = f0_code[index]
+  let peak_value = peak_code[index]
+  let score = score_code[index]
+else
+{{ set_codes() | indent(2, true) }}
+  ac lin {{ fine_points }} {{ fine_start | spice }} {{ fine_stop | spice }}
+  let lp_re = real(i(vlpu) - i(vlpl))
+  let f0_found = 0
+  meas ac f0_found when lp_re=0 cross=1
+  let f0_value = f0_found
+  let peak_value = vecmax(db(i(vbpu) - i(vbpl)))
+{{ score() | indent(2, true) }}
+  let runs = runs + 1
+  let done_code[index] = 1
+  let f0_code[index] = f0_value
+  let peak_code[index] = peak_value
+  let score_code[index] = score
+  echo "{{ tag }} $&io_code $&iq_code $&f0_value $&peak_value $&score" >> {{ bench }}.data
+end
 {% endmacro %}
 {% macro score() %}
-* the worse of the two rows, 1 at either edge of its window; no crossing scores far outside
+* the worse of the two rows, 1 at either edge of its window, plus a tenth of the better one, so that the
+* search still brings the better row in once the worse one cannot move; no crossing scores far outside
 let score = 1000
 if f0_value > 0
-  let score = abs(f0_value / target_f0 - 1) / {{ f0_window | spice }}
+  let f0_score = abs(f0_value / target_f0 - 1) / {{ f0_window | spice }}
   let gain_score = abs(peak_value - target_db) / {{ gain_window_db | spice }}
-  if gain_score > score
-    let score = gain_score
+  let score = f0_score + 0.1 * gain_score
+  if gain_score > f0_score
+    let score = gain_score + 0.1 * f0_score
   end
 end
 {% endmacro %}
@@ -54,19 +68,22 @@ Vdq{{ bit }} dq{{ bit }} 0 dc 0
 {% endfor %}
 
 xdut vdd 0 iin ibias irefo irefq do4 do3 do2 do1 do0 dq4 dq3 dq2 dq1 dq0 lpu lpl bpu bpl {{ cell }}
-{% if state_nodes %}
+{% if nodeset %}
 
 * START OF THE OPERATING POINT
-.nodeset {% for node in state_nodes %}v({{ node }})={{ state_gate_v | spice }} {% endfor %}
-
+* Every node of the block starts at its voltage at tt with the middle codes, from the sizing.
+{% for node, voltage in nodeset %}
+.nodeset v({{ node }})={{ "%.4f" | format(voltage) }}
+{% endfor %}
 {% endif %}
 
 .control
 set num_threads=1
 option gmin=1e-15 abstol=1e-16
-* ngspice falls back to a transient operating point by default; a zero step turns it off, so that an
-* operating point that does not converge fails the run
-optran 1 1 1 0 2n 0
+* At five of the first 40 ss_hot samples, gmin and source stepping both failed at one of the searched code
+* pairs. A transient of 20 ms from rest, 20 times the slowest state's decay at Q = 5, then gives the operating
+* point, and the codes and figures agree to five digits with runs that converged by other means.
+optran 1 1 1 10u 20m 0
 
 * SEARCH STATE
 * These vectors are made before the first run, in the const plot, so that every later run sees them.
@@ -79,9 +96,19 @@ let level = 0
 let f0_value = 0
 let peak_value = 0
 let score = 0
+let f0_score = 0
 let gain_score = 0
 let f0_middle = 0
 let peak_middle = 0
+let centre_io = 0
+let centre_iq = 0
+let moved = 0
+let check_score = 0
+let index = 0
+let done_code = vector(1024) * 0
+let f0_code = vector(1024) * 0
+let peak_code = vector(1024) * 0
+let score_code = vector(1024) * 0
 let io_ratio = 1
 let iq_ratio = 1
 let best_io = io_code
@@ -118,18 +145,21 @@ let peak_middle = peak_value
 
 * PREDICTED CODES
 * f0 goes as Io^{{ f0_exponent }} and the peak as (Io/IQ)^{{ peak_exponent }}, so the IQ code is predicted at the
-* predicted Io.
+* predicted Io code, after it is held to 0..31.
 if f0_middle > 0
   let io_ratio = exp(ln(target_f0 / f0_middle) / {{ f0_exponent }})
   let io_code = floor(io_ratio * {{ io_fixed + middle_code }} - {{ io_fixed }} + 0.5)
-  let iq_ratio = io_ratio * exp(ln(10) * (peak_middle - target_db) / (20 * {{ peak_exponent }}))
-  let iq_code = floor(iq_ratio * {{ iq_fixed + middle_code }} - {{ iq_fixed }} + 0.5)
 end
 if io_code < 0
   let io_code = 0
 end
 if io_code > 31
   let io_code = 31
+end
+if f0_middle > 0
+  let io_ratio = ({{ io_fixed }} + io_code) / {{ io_fixed + middle_code }}
+  let iq_ratio = io_ratio * exp(ln(10) * (peak_middle - target_db) / (20 * {{ peak_exponent }}))
+  let iq_code = floor(iq_ratio * {{ iq_fixed + middle_code }} - {{ iq_fixed }} + 0.5)
 end
 if iq_code < 0
   let iq_code = 0
@@ -145,7 +175,7 @@ let best_f0 = f0_value
 let best_peak = peak_value
 
 * NEIGHBOURS
-* The 3 by 3 check scores the eight neighbouring codes on both rows from the DAC's own steps: f0 goes as
+* The 3 by 3 check scores the eight neighbouring codes on both rows from the DAC's own steps, with f0 as
 * Io^{{ f0_exponent }} and the peak as (Io/IQ)^{{ peak_exponent }}. The neighbour that scores best, if it beats the
 * centre, is simulated, and the search steps on to it while the simulated score falls. Each .ac run needs its
 * own operating point, about 2 s of CPU, which rules out simulating all eight at every step.
@@ -190,6 +220,51 @@ repeat {{ trim_steps }}
   let best_score = score
   let best_f0 = f0_value
   let best_peak = peak_value
+  let steps = steps + 1
+end
+
+* SIMULATED CHECK
+* The model's peak slope varies with Q by about a tenth, so each of the four codes one step away in Io or in
+* IQ that the model scores within half of the best again is simulated too, and the search moves on while one
+* of them scores better.
+repeat {{ trim_steps }}
+  let centre_io = best_io
+  let centre_iq = best_iq
+  let moved = 0
+  let f0_per_io = {{ f0_exponent }} * best_f0 / ({{ io_fixed }} + best_io)
+  let peak_per_io = 20 * {{ peak_exponent }} / (ln(10) * ({{ io_fixed }} + best_io))
+  let peak_per_iq = -20 * {{ peak_exponent }} / (ln(10) * ({{ iq_fixed }} + best_iq))
+  let check_score = best_score
+{% for io_step, iq_step in ((1, 0), (-1, 0), (0, 1), (0, -1)) %}
+  let io_code = centre_io + {{ io_step }}
+  let iq_code = centre_iq + {{ iq_step }}
+  let f0_value = best_f0 + {{ io_step }} * f0_per_io
+  let peak_value = best_peak + {{ io_step }} * peak_per_io + {{ iq_step }} * peak_per_iq
+{{ score() | indent(2, true) }}
+  if score > 1.5 * check_score
+    let io_code = -1
+  end
+  if io_code >= 0
+    if io_code <= 31
+      if iq_code >= 0
+        if iq_code <= 31
+{{ evaluate(4) | indent(10, true) }}
+          if score < best_score
+            let best_io = io_code
+            let best_iq = iq_code
+            let best_score = score
+            let best_f0 = f0_value
+            let best_peak = peak_value
+            let moved = 1
+          end
+        end
+      end
+    end
+  end
+{% endfor %}
+  if moved = 0
+    break
+  end
   let steps = steps + 1
 end
 

@@ -80,6 +80,10 @@ echo "1 $&io_code $&iq_code $&f0_value $&peak_value $&score" >> trim.data
 
 * TRIMMED CODES
 echo "3 $&io_code $&iq_code $&f0_value $&peak_value $&score" >> trim.data
+echo "f0 = 2000" > trim.params
+echo "target_db = 13.979400" >> trim.params
+echo "f0_window = 0.03" >> trim.params
+echo "gain_window_db = 0.5" >> trim.params
 .endc
 
 .end

@@ -2,7 +2,7 @@
 
 kabis (Kit for Adaptive Biquad Sizing) turns a filter target into a sized, trimmable and laid-out log-domain biquad on the SkyWater sky130 PDK, for analog front ends in hearing research. The first release is one pseudo-differential class-AB biquad with its geometric-mean splitter and two 5-bit trim DACs, for two channels (f0 = 2 kHz and 6 kHz, Q = 5, C = 4 pF).
 
-The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the 2 kHz channel's splitter (`splitter_f2k`, doc/splitter.md, laid out), its biquad core (`core_f2k`, doc/biquad.md, schematic only) and its two trim DACs (`dac_f2k_io` and `dac_f2k_iq`, doc/dac.md, schematic only), and the reference responses of `kabis curves` (doc/curves.md). The rows and cells that are not built or not met stand in `signoff/pending`.
+The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the 2 kHz channel's splitter (`splitter_f2k`, doc/splitter.md, laid out), its biquad core (`core_f2k`, doc/biquad.md, schematic only) its two trim DACs (`dac_f2k_io` and `dac_f2k_iq`, doc/dac.md, schematic only) and the block `biquad_f2k` that joins them, with its trim search and `kabis trim` (doc/block.md, schematic only), and the reference responses of `kabis curves` (doc/curves.md). The rows and cells that are not built or not met stand in `signoff/pending`.
 
 ## Fresh machine
 
@@ -33,7 +33,7 @@ The sign-off is the machine's `signoff` command, configured in `signoff/biquad.t
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
 
-While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (the core's note, section Matching). With `--out FOLDER`, `python3 -m kabis.study FOLDER > studies/f2k.toml` then writes the trim range that the DACs are sized from (the trim DACs' note, section Sizing). The DAC benches `dac_f2k_io` and `dac_f2k_iq` need `--schematic` until the DACs are laid out.
+While designing, one bench is run alone on the schematics, after `make netlist` and `make benches`, with `signoff sim signoff/biquad.toml BENCH --corner tt --schematic`, which prints its figures and the rows that they meet or miss. The core's benches (`core_f2k_ac`, `core_f2k_step`, `core_f2k_supply`, `core_f2k_trim` and the filter's THD bench `thd_f2k`) take 2 s to 70 s of CPU a run, and their decks are written to `build/benches/core_f2k/` once the core's sizing exists. The core's matching is studied over Monte Carlo samples with `signoff sim signoff/biquad.toml core_f2k_trim core_f2k_ac --corner tt,ss_hot,ff_cold --samples 40 -j 6`, about 20 minutes on this machine (the core's note, section Matching). With `--out FOLDER`, `python3 -m kabis.study FOLDER > studies/f2k.toml` then writes the trim range that the DACs are sized from (the trim DACs' note, section Sizing). The DAC benches `dac_f2k_io` and `dac_f2k_iq` and the block's benches `trim_f2k` and `supply_f2k` need `--schematic` until they are laid out. A trim run takes 2 to 4 .ac runs of about 1.5 s of CPU each, 5 s to 12 s in all.
 
 ## Commands
 
@@ -53,7 +53,7 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 
 A channel is a file in `channels/` that gives f0_hz, q and cap_f, each a positive finite number. The channels are `f2k` (2 kHz) and `f6k` (6 kHz), both at Q = 5 and C = 4 pF.
 
-`kabis trim` runs the trim bench `build/benches/biquad_CHANNEL/trim.sp` behind the header that the sign-off writes for a Monte Carlo run, one ngspice process per run in its own folder under `build/CHANNEL/trim_runs/`, on half the CPUs unless `--workers` says otherwise. The corners tt, ss and ff are the sign-off's tt, ss_hot and ff_cold, and sample i runs with seed SEED + i - 1, so `--seed 1` repeats the sign-off's samples. It exits with 3 and names the samples that cannot be trimmed (score above 1 or no -90 deg crossing), and with 2 without writing the table when a run crashes.
+`kabis trim` runs the trim bench `build/benches/biquad_CHANNEL/trim.sp` behind the header that the sign-off writes for a Monte Carlo run, one ngspice process per run in its own folder under `build/CHANNEL/trim_runs/`, on half the CPUs unless `--workers` says otherwise. The corners tt, ss and ff are the sign-off's tt, ss_hot and ff_cold, and sample i runs with seed SEED + i - 1, so `--seed 1` repeats the sign-off's samples. It exits with 3 and names the samples that cannot be trimmed (f0 or the peak outside its window, or no -90 deg crossing), and with 2 without writing the table when a run crashes.
 
 The layout check exits with 0 when every file passes, 1 when it finds a layout fault, and 2 when a file cannot be read or holds no layout that it can check.
 
