@@ -323,3 +323,40 @@ The trim search of biquad_f2k changed the plan's Trim section (doc/plan_changes.
      - low
      - The deck takes f0 and 20*log10(Q) from the core's sizing of the channel.
      - the deck's parameters from kabis/build.py
+
+A second fresh reviewer read the section as it stands (the simulated check of the codes one step away, the tie-break and the transient operating point included), with the same three documents, and worked about 60,000 modelled samples against a brute-force search of all 1024 code pairs (no circuit simulation).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - If the laws that score the neighbours are anchored at the middle run, an ff_cold sample with c = 1.9 (Io need 0.905, IQ need 0.900) ends on (7, 0) at +0.51 dB while (7, 1) is inside both windows; with that reading the search also calls 21.6 of 40 ss_hot samples untrimmable under the MSB fault, against 10.1 by brute force.
+     - medium
+     - The bench anchors both laws at the best simulated pair, the reading that gave no misses in 16,000 modelled samples and the brute-force count under the MSB fault; the section now says so. Simulating all eight neighbours while the best pair is outside a window is not built.
+     - tests/test_trim.py (steps past the first neighbour to the brute-force best); 120 of 120 samples trimmed in the run of the block's note
+   * - U2
+     - The transient operating point keeps the transient's last values with no DC solve after it, so a node still slewing would pass for a DC point; 20 ms is not derived from the slowest node (a state at its floor needs about 18 ms by the reviewer's estimate); the failures at one code pair may be a second solution that the fallback hides.
+     - high
+     - Open. On four of the five samples the codes and figures agreed to five digits with runs that converged by other means, and the sign-off prints a note for every run that used the fallback. A DC solve from the transient's end, and a search for a second solution, are not built.
+     - listed under ``kabis:proof:f2k``
+   * - U3
+     - Re(LP) also crosses zero near -270 deg (about 24.5*f0 with input poles at 20*f0 and 30*f0), inside the wide sweep.
+     - low
+     - The measure takes the first crossing from the low end, which is the -90 deg one. No check of the phase at the crossing is built.
+     - tests/test_trim.py (known f0 and Q)
+   * - U4
+     - With the peak as (Io/IQ)^1.6 to 1.9, the IQ half step at code 0 is 0.29 dB to 0.34 dB, not the plan's 0.18 dB, and B = 24 breaks the sizing rule of a half step at most 2%.
+     - low
+     - Recorded. The IQ DAC keeps the plan's 2.1% limit (the trim DACs' note); a rule in dB of peak is not built.
+     - the trim DACs' note, section Sizing
+   * - U5
+     - The cost is shown on the schematic only; there is no cap on .ac runs per search, and the transient fallback's time is not counted.
+     - low
+     - The CI run prints the CPU time of every trim run and the 2-core projection. A cap is not built.
+     - the printed bench times of .ci/run

@@ -65,27 +65,29 @@ CI runs `.ci/run`, which must finish within 60 minutes on a machine that may hav
 
 The projection is the bench runs' ngspice CPU plus the time of their post scripts, divided by 2, plus the wall time of the steps that run on one core: the packages, the build, the tests and every sign-off check other than spec (DRC, LVS, extraction and the faults). The time of a post script is the wall time from its run's CPU record to its post log, which bounds its CPU from above.
 
-The table is from the fresh-clone run of `.ci/run` (empty HOME, signoff 1.6c, 8-core machine, 1,040 s in all, SIGNOFF OPEN) of commit 1057069, the design that closes the matching issue, as `python3 -m kabis.runtimes` printed it. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
+The table is from the local sign-off run `signoff run signoff/biquad.toml` of the commit that adds the block and its trim search (signoff 1.6c, 8-core machine running the benches in parallel, SIGNOFF OPEN), as `python3 -m kabis.runtimes` printed it with the package, build and test times of a fresh-clone CI run. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes. The CPU of a run measured with seven others at once is up to a fifth higher than alone.
 
 | Bench | Runs | ngspice CPU (s) | Post (s) | Share of 60 min on 2 cores |
 |---|---|---|---|---|
-| splitter_f2k_dc | 3 | 52.3 | 4.2 | 0.8 % |
-| splitter_f2k_dc, Monte Carlo samples | 20 | 342.9 | 26.2 | 5.1 % |
-| splitter_f2k_supply | 3 | 38.7 | 4.2 | 0.6 % |
-| splitter_f2k_ac | 3 | 3.9 | 3.4 | 0.1 % |
-| splitter_f2k_step | 3 | 37.7 | 3.6 | 0.6 % |
-| core_f2k_ac | 3 | 19.2 | 4.1 | 0.3 % |
-| core_f2k_step | 3 | 67.8 | 4.1 | 1.0 % |
-| core_f2k_supply | 3 | 7.6 | 3.8 | 0.2 % |
-| core_f2k_trim | 3 | 64.9 | 3.4 | 0.9 % |
-| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 435.1 | 30.6 | 6.5 % |
-| thd_f2k | 3 | 139.1 | 4.5 | 2.0 % |
-| thd_f2k, Monte Carlo samples | 20 | 412.7 | 30.1 | 6.2 % |
-| dac_f2k_io and dac_f2k_iq, from the local sign-off run of the DAC commit | 6 | 9.7 | 9.8 | 0.3 % |
-| dac_f2k_io and dac_f2k_iq, Monte Carlo samples, same run | 40 | 61.3 | 64.1 | 1.7 % |
-| all bench runs of the CI run above | 87 | 1,621.9 | 122.2 | 24.2 % |
-| faults check (4 builds of the project and their bench runs) | | | | 11.7 % (422 s of wall time on one core) |
-| trim runs to come, at the plan's 12 s a run | 370 | 4,440 | | 61.7 % |
-| trim runs to come, at the 21.8 s a run of the core_f2k_trim samples above | 370 | 8,066 | | 112.0 % |
+| splitter_f2k_dc | 3 | 67.7 | 6.1 | 1.0 % |
+| splitter_f2k_dc, Monte Carlo samples | 20 | 432.9 | 38.0 | 6.5 % |
+| splitter_f2k_supply | 3 | 55.9 | 5.5 | 0.9 % |
+| splitter_f2k_ac | 3 | 5.0 | 5.9 | 0.2 % |
+| splitter_f2k_step | 3 | 50.7 | 5.1 | 0.8 % |
+| core_f2k_ac | 3 | 26.6 | 7.0 | 0.5 % |
+| core_f2k_step | 3 | 87.7 | 7.5 | 1.3 % |
+| core_f2k_supply | 3 | 9.0 | 7.0 | 0.2 % |
+| core_f2k_trim | 3 | 91.1 | 6.0 | 1.3 % |
+| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 564.6 | 45.1 | 8.5 % |
+| thd_f2k | 3 | 217.5 | 6.1 | 3.1 % |
+| thd_f2k, Monte Carlo samples | 20 | 548.1 | 44.3 | 8.2 % |
+| dac_f2k_io and dac_f2k_iq | 6 | 9.8 | 11.5 | 0.3 % |
+| dac_f2k_io and dac_f2k_iq, Monte Carlo samples | 40 | 68.7 | 83.0 | 2.1 % |
+| trim_f2k | 3 | 22.7 | 5.6 | 0.4 % |
+| trim_f2k, Monte Carlo samples (40 at each corner) | 120 | 1,233.7 | 218.1 | 20.2 % |
+| supply_f2k | 3 | 15.7 | 6.4 | 0.3 % |
+| all bench runs | 259 | 3,509.3 | 506.7 | 55.8 % |
+| faults check (5 builds of the project and their bench runs, the MSB fault's 40 ss_hot trim runs among them) | | | | 18.8 % (678 s of wall time on one core) |
+| trim runs to come for the 6 kHz channel, at the 10.3 s of trim_f2k above | 123 | 1,267 | | 17.6 % |
 
-The two DAC benches add 46 runs of about 1.5 s of CPU each, 2% of the budget. The supply search, rewritten as .dc sweeps, takes 13 s of CPU a corner, against 620 s to 1,000 s before. With the package step (11 s), the build (275 s), the tests (98 s), DRC (9 s), LVS (2 s) and extraction (2 s) at their wall times in the same run, the projection of CI as it stands is 1,691 s, 28 of the 60 minutes. The trim runs to come would add 37 minutes at 12 s a run and 67 minutes at 21.8 s, which puts CI at 65 to 95 minutes, so the block's trim run must come down to under about 10 s of CPU, or CI must run fewer of them. .ci/run prints the projection of every run.
+A trim run takes 10.3 s of CPU on average over the 120 samples (2 to 6 .ac runs), against the plan's 12 s. With the package step (8 s), the build (280 s), the tests (137 s), DRC (12 s), LVS (2 s) and extraction (2 s), the projection of this run is 3,127 s, 52 of the 60 minutes, over the 50 minutes that the trim issue allows; the fresh-clone CI run of the same commit prints its own. The 6 kHz channel's trim runs would add about 11 minutes. .ci/run prints the projection of every run.

@@ -45,7 +45,7 @@ The plan's Trim section is carried out on biquad_f2k (splitter, core and both tr
 - Every code pair is judged by one .ac run. Its operating point takes true gmin stepping in the sign-off's HSPICE mode, about 1.5 s of CPU a run on the schematic, so a search that simulates all eight neighbours at every step costs 20 s to 40 s a sample, against the plan's 12 s.
 - The middle codes (16, 16) are run over f0/100 to 100*f0 (100 points a decade), which gives the untrimmed f0 and peak even far from the target. Every later code pair is run over 0.85*f0 to 1.15*f0 (41 points), where f0 is the zero crossing of the real part of LP (the -90 deg crossing) and the peak is the largest BP point. A pair whose f0 lies outside that sweep has no crossing there and scores far outside both windows.
 - The predicted codes come from the middle run with f0 as Io^0.99 and the peak as (Io/IQ)^1.6, and the IQ code is predicted at the Io code after it is held to 0..31. On this core the peak goes as (Io/IQ)^1.6 at tt and 1.9 at ff_cold, not as the first core's 1.03, because the loops' excess phase raises Q by more as Q rises. With 1.03 the predicted IQ code landed three codes off at ff_cold.
-- The 3 by 3 check scores the eight neighbours of the best code pair from the same two laws and simulates the one that scores best, if it beats the best simulated pair, stepping on while the simulated score falls. It then simulates each of the four pairs one code away in Io or in IQ that the laws score within 1.5 times the best simulated score, and steps on while one of them scores better. Each pair is simulated once in a search, so a later check reads its figures back.
+- The 3 by 3 check scores the eight neighbours of the best simulated code pair from the same two laws, anchored at that pair's own f0 and peak, and simulates the one that scores best, if it beats the best simulated pair, stepping on while the simulated score falls. It then simulates each of the four pairs one code away in Io or in IQ that the laws score within 1.5 times the best simulated score, and steps on while one of them scores better. Each pair is simulated once in a search, so a later check reads its figures back.
 - The score of a pair is the larger of |f0/2 kHz - 1| over 3% and |peak - 13.98 dB| over 0.5 dB, plus a tenth of the smaller, so that the search still brings the better row in once the worse one cannot move. Whether a sample is trimmed is judged from its f0 and peak against the windows, not from the score.
 - Every node of the block starts its operating point from the block's voltages at tt with the middle codes, which the sizing writes. Where Newton, gmin stepping and source stepping all fail (at five of the first 40 ss_hot samples, at one code pair each), a 20 ms transient from rest gives the operating point. On those samples the codes and figures agree to five digits with runs that converged with other aids.
 
