@@ -232,7 +232,7 @@ The plan's circuit, sizing, trim and CI sections were changed once the first cor
 Review of the core's matching budget
 ------------------------------------
 
-The sizing of the core's matching changed the plan's Sizing steps 4 and 5 (doc/plan_changes.md, section Matching budget of the core). One fresh reviewer, with only the requirements, the plan and that section, worked cases through it by hand and with small ngspice decks of its own on the kit models.
+The sizing of the core's matching changed the plan's Sizing steps 4 and 5 (the changes to the plan, section Matching budget of the core). One fresh reviewer, with only the requirements, the plan and that section, worked cases through it by hand and with small ngspice decks of its own on the kit models.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ The sizing of the core's matching changed the plan's Sizing steps 4 and 5 (doc/p
 Review of the trim search of the block
 --------------------------------------
 
-The trim search of biquad_f2k changed the plan's Trim section (doc/plan_changes.md, section Trim search of the block). One fresh reviewer, with only the requirements, the plan and the changed sections, worked cases through a numeric model of the search (no circuit simulation). The reviewer read the first version of the section: a model-scored 3 by 3 check alone, the peak law (Io/IQ)^1.6 and a wide sweep of 20 points a decade. The simulated check of the four codes one step away, the 100 points a decade of the wide sweep, the score's tie-break and the transient operating point were added after it, partly in answer to T1, T2 and T5, and were not reviewed again.
+The trim search of biquad_f2k changed the plan's Trim section (the changes to the plan, section Trim search of the block). One fresh reviewer, with only the requirements, the plan and the changed sections, worked cases through a numeric model of the search (no circuit simulation). The reviewer read the first version of the section: a model-scored 3 by 3 check alone, the peak law (Io/IQ)^1.6 and a wide sweep of 20 points a decade. The simulated check of the four codes one step away, the 100 points a decade of the wide sweep, the score's tie-break and the transient operating point were added after it, partly in answer to T1, T2 and T5, and were not reviewed again.
 
 .. list-table::
    :header-rows: 1

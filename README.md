@@ -65,29 +65,29 @@ CI runs `.ci/run`, which must finish within 60 minutes on a machine that may hav
 
 The projection is the bench runs' ngspice CPU plus the time of their post scripts, divided by 2, plus the wall time of the steps that run on one core: the packages, the build, the tests and every sign-off check other than spec (DRC, LVS, extraction and the faults). The time of a post script is the wall time from its run's CPU record to its post log, which bounds its CPU from above.
 
-The table is from the local sign-off run `signoff run signoff/biquad.toml` of the commit that adds the block and its trim search (signoff 1.6c, 8-core machine running the benches in parallel, SIGNOFF OPEN), as `python3 -m kabis.runtimes` printed it with the package, build and test times of a fresh-clone CI run. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes. The CPU of a run measured with seven others at once is up to a fifth higher than alone.
+The table is from the fresh-clone run of `.ci/run` (empty HOME, signoff 1.6c, 8-core machine, 1,429 s in all, SIGNOFF OPEN) of commit 9f85dd0, which adds the block and its trim search, as `python3 -m kabis.runtimes` printed it. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
 
 | Bench | Runs | ngspice CPU (s) | Post (s) | Share of 60 min on 2 cores |
 |---|---|---|---|---|
-| splitter_f2k_dc | 3 | 67.7 | 6.1 | 1.0 % |
-| splitter_f2k_dc, Monte Carlo samples | 20 | 432.9 | 38.0 | 6.5 % |
-| splitter_f2k_supply | 3 | 55.9 | 5.5 | 0.9 % |
-| splitter_f2k_ac | 3 | 5.0 | 5.9 | 0.2 % |
-| splitter_f2k_step | 3 | 50.7 | 5.1 | 0.8 % |
-| core_f2k_ac | 3 | 26.6 | 7.0 | 0.5 % |
-| core_f2k_step | 3 | 87.7 | 7.5 | 1.3 % |
-| core_f2k_supply | 3 | 9.0 | 7.0 | 0.2 % |
-| core_f2k_trim | 3 | 91.1 | 6.0 | 1.3 % |
-| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 564.6 | 45.1 | 8.5 % |
-| thd_f2k | 3 | 217.5 | 6.1 | 3.1 % |
-| thd_f2k, Monte Carlo samples | 20 | 548.1 | 44.3 | 8.2 % |
-| dac_f2k_io and dac_f2k_iq | 6 | 9.8 | 11.5 | 0.3 % |
-| dac_f2k_io and dac_f2k_iq, Monte Carlo samples | 40 | 68.7 | 83.0 | 2.1 % |
-| trim_f2k | 3 | 22.7 | 5.6 | 0.4 % |
-| trim_f2k, Monte Carlo samples (40 at each corner) | 120 | 1,233.7 | 218.1 | 20.2 % |
-| supply_f2k | 3 | 15.7 | 6.4 | 0.3 % |
-| all bench runs | 259 | 3,509.3 | 506.7 | 55.8 % |
-| faults check (5 builds of the project and their bench runs, the MSB fault's 40 ss_hot trim runs among them) | | | | 18.8 % (678 s of wall time on one core) |
-| trim runs to come for the 6 kHz channel, at the 10.3 s of trim_f2k above | 123 | 1,267 | | 17.6 % |
+| splitter_f2k_dc | 3 | 54.5 | 4.5 | 0.8 % |
+| splitter_f2k_dc, Monte Carlo samples | 20 | 406.2 | 31.5 | 6.1 % |
+| splitter_f2k_supply | 3 | 51.8 | 4.2 | 0.8 % |
+| splitter_f2k_ac | 3 | 3.6 | 3.8 | 0.1 % |
+| splitter_f2k_step | 3 | 41.5 | 4.5 | 0.6 % |
+| core_f2k_ac | 3 | 19.4 | 3.8 | 0.3 % |
+| core_f2k_step | 3 | 68.1 | 4.5 | 1.0 % |
+| core_f2k_supply | 3 | 7.5 | 3.8 | 0.2 % |
+| core_f2k_trim | 3 | 65.4 | 4.3 | 1.0 % |
+| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 504.4 | 28.1 | 7.4 % |
+| thd_f2k | 3 | 179.0 | 4.9 | 2.6 % |
+| thd_f2k, Monte Carlo samples | 20 | 434.9 | 29.7 | 6.5 % |
+| dac_f2k_io and dac_f2k_iq | 6 | 9.0 | 8.4 | 0.2 % |
+| dac_f2k_io and dac_f2k_iq, Monte Carlo samples | 40 | 62.5 | 51.8 | 1.6 % |
+| trim_f2k | 3 | 16.8 | 5.6 | 0.3 % |
+| trim_f2k, Monte Carlo samples (40 at each corner) | 120 | 1,028.0 | 165.5 | 16.6 % |
+| supply_f2k | 3 | 10.9 | 4.0 | 0.2 % |
+| all bench runs | 259 | 2,963.5 | 362.8 | 46.2 % |
+| faults check (5 builds of the project and their bench runs, the MSB fault's 40 ss_hot trim runs among them) | | | | 14.9 % (535 s of wall time on one core) |
+| trim runs to come for the 6 kHz channel, at the 8.6 s of trim_f2k above | 123 | 1,058 | | 14.7 % |
 
-A trim run takes 10.3 s of CPU on average over the 120 samples (2 to 6 .ac runs), against the plan's 12 s. With the package step (8 s), the build (280 s), the tests (137 s), DRC (12 s), LVS (2 s) and extraction (2 s), the projection of this run is 3,127 s, 52 of the 60 minutes, over the 50 minutes that the trim issue allows; the fresh-clone CI run of the same commit prints its own. The 6 kHz channel's trim runs would add about 11 minutes. .ci/run prints the projection of every run.
+A trim run takes 8.6 s of CPU on average over the 120 samples (2 to 6 .ac runs), against the plan's 12 s. With the package step (12 s), the build (314 s), the tests (136 s), DRC (10 s), LVS (2 s) and extraction (2 s), the projection of CI as it stands is 2,674 s, 45 of the 60 minutes. The 6 kHz channel's trim runs would add about 9 minutes. .ci/run prints the projection of every run.
