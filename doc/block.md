@@ -50,7 +50,7 @@ Every one of the 120 samples is trimmed. Five ss_hot samples took the transient 
 
 The supply bench supply_f2k holds the block at full-scale codes with IREFQ raised so that IQ equals Io (Q = 1). It gives 0.107 uA at tt and ff_cold and 0.108 uA at ss_hot, with the three reference currents, against 1.5 uA.
 
-`kabis trim --mc 2 --seed 1 --corners tt,ss,ff` gave the same codes, f0 and peak as the sign-off's samples 1 and 2 at every corner, to the printed digits.
+`kabis trim --mc 2 --seed 1 --corners tt,ss,ff` gave the same codes, f0 and peak as the sign-off's samples 1 and 2 at every corner, to the printed digits, and `kabis trim --mc 40 --seed 11 --corners tt,ss,ff` the same codes as the sign-off for all 90 samples of seeds 11 to 40. In that run a trim took 8.4 s of ngspice CPU on average.
 
 ## MSB fault
 
