@@ -254,7 +254,9 @@ def report(dacs, core_values, splitter_values):
     row("Pelgrom sigma of the output at code 31", lambda d: f"{d.sigma_top_pct:.2f} %")
     row("output held at (the core's node at tt)", lambda d: f"{d.output_voltage:.3f} V")
     row("area estimate", lambda d: f"{d.area_um2:,.0f} um^2")
-    core_area = core_values.get("area_um2", 0.0)
+    core_area = core_values.get("area_um2")
+    if not isinstance(core_area, (int, float)) or not core_area > 0:
+        raise InputError("the core's sizing holds no positive area_um2; rerun the core step")
     total = core_area + sum(d.area_um2 for d in dacs)
     lines += ["", f"With the core's estimate of {core_area:,.0f} um^2, the core and both DACs come to {total:,.0f} um^2. "
               f"The splitter's drawn area (the sign-off's figure {splitter_values['cell']}.area_um2) adds to it, against the "

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, channels, spice
+from . import build, channels, post, spice
 from .files import write_atomic
 
 BENCH = "trim"
@@ -198,17 +198,11 @@ def read_windows(path):
     """Target f0, target peak and the two windows that the deck wrote to trim.params."""
     if not path.is_file():
         raise TrimError(f"{shown(path)} is missing")
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        name, sign, value = line.partition("=")
-        if sign and name.strip() in WINDOW_PARAMS:
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise TrimError(f"{shown(path)}: {name.strip()} = {value.strip()!r} is not a number") from None
-    missing = [name for name in WINDOW_PARAMS if name not in values]
-    if missing:
-        raise TrimError(f"{shown(path)}: no {', '.join(missing)}")
+    try:
+        values = post.read_params(path)
+        post.require(values, WINDOW_PARAMS, path)
+    except post.MeasureError as error:
+        raise TrimError(f"{shown(path)}: {error}") from None
     return values
 
 

@@ -398,5 +398,5 @@ def test_trimmable_needs_the_bench_windows(tmp_path):
     with pytest.raises(trim.TrimError, match="missing"):
         trim.read_trim_data(tmp_path / "trim.data")
     (tmp_path / "trim.params").write_text(PARAMS.replace("f0_window = 0.03\n", ""))
-    with pytest.raises(trim.TrimError, match="no f0_window"):
+    with pytest.raises(trim.TrimError, match="missing f0_window"):
         trim.read_trim_data(tmp_path / "trim.data")
