@@ -151,7 +151,6 @@ def write_core(bench, folder, preamble=(), **values):
     return write(bench, folder, preamble, renderer=render_core, **values)
 
 
-THD_BENCH = "thd"
 
 # THD RUNS
 THD_SWEEPS = {
@@ -164,9 +163,7 @@ THD_SWEEPS = {
 }
 
 
-def thd_settings(values):
-    settings = core_settings(values)
-    settings.update({key: value for key, value in THD_SWEEPS.items() if key not in values})
+def check_thd_settings(settings):
     if settings["amplitudes"][0] != 1 or list(settings["amplitudes"]) != sorted(set(settings["amplitudes"])):
         raise ValueError(f"amplitudes {settings['amplitudes']}: m = 1 first, then rising")
     if settings["points_per_period"] < measure.MIN_POINTS_PER_HARMONIC * settings["harmonics"]:
@@ -174,27 +171,6 @@ def thd_settings(values):
                          f"{settings['harmonics']} with {measure.MIN_POINTS_PER_HARMONIC} points")
     if settings["measure_periods"] < 2:
         raise ValueError("the drift between periods needs at least two measured periods")
-    periods = settings["settle_periods"] + settings["measure_periods"]
-    settings.update(periods=periods, t_stop=periods * settings["period"],
-                    t_max=settings["period"] / settings["points_per_period"])
-    return settings
-
-
-def render_thd(preamble=(), **values):
-    """Deck text of the THD bench of the biquad core, fed by its splitter; preamble as in render()."""
-    missing = [key for key in CORE_KEYS if key not in values]
-    if missing:
-        raise ValueError(f"{THD_BENCH}: no {', '.join(missing)} given; they come from the sizing")
-    template = environment().get_template(f"{THD_BENCH}.sp.j2")
-    return with_cpu_record(template.render(bench=THD_BENCH, preamble=list(preamble), **thd_settings(values)))
-
-
-def write_thd(folder, preamble=(), **values):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{THD_BENCH}.sp"
-    path.write_text(render_thd(preamble, **values))
-    return path
 
 
 DAC_BENCH = "dac"
@@ -269,3 +245,87 @@ def render_block_supply(preamble=(), **values):
         raise ValueError(f"{BLOCK_SUPPLY_BENCH}: no {', '.join(missing)} given; they come from the sizing")
     template = environment().get_template(f"{BLOCK_SUPPLY_BENCH}.sp.j2")
     return with_cpu_record(template.render(bench=BLOCK_SUPPLY_BENCH, preamble=list(preamble), vout=TRIM_SWEEPS["vout"], **values))
+
+
+# BENCHES OF THE WHOLE BLOCK AT THE TRIMMED CODES
+BLOCK_KEYS = TRIM_KEYS + ("io_unit",)
+STEP_BENCH = "step"
+THD_BENCH = "thd"
+# The IQ DAC's code at Q = 1, where IREFQ is raised so that its nominal output equals the Io DAC's.
+THD_IQ_CODE = 31
+
+
+def render_block_step(preamble=(), **values):
+    """Deck text of the block's step response at the codes that its own trim search finds."""
+    missing = [key for key in BLOCK_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{STEP_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    settings = trim_settings({**{key: CORE_SWEEPS[key] for key in (
+        "step_fraction", "t_step", "settle_periods", "margin_periods", "points_per_period")}, **values})
+    period = 1.0 / float(settings["f0"])
+    settings.update(
+        period=period, t_max=period / settings["points_per_period"],
+        t_settle=settings["t_step"] + settings["settle_periods"] * period,
+        t_stop=settings["t_step"] + (settings["settle_periods"] + settings["margin_periods"]) * period)
+    template = environment().get_template(f"{STEP_BENCH}.sp.j2")
+    return with_cpu_record(template.render(bench=STEP_BENCH, preamble=list(preamble), **settings))
+
+
+def render_block_thd(preamble=(), **values):
+    """Deck text of the block's THD bench: the Io code that puts f0 on target at Q = 1, then the sine runs."""
+    missing = [key for key in BLOCK_KEYS + ("iq_unit",) if key not in values]
+    if missing:
+        raise ValueError(f"{THD_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    settings = trim_settings({**THD_SWEEPS, "points_per_decade": 100, "span": 10.0, "iq_code": THD_IQ_CODE, **values})
+    if settings["points_per_decade"] < MIN_CORE_POINTS_PER_DECADE:
+        raise ValueError(f"points_per_decade: ac sweep needs at least {MIN_CORE_POINTS_PER_DECADE} points a decade, "
+                         f"not {settings['points_per_decade']}")
+    check_thd_settings(settings)
+    f0 = float(settings["f0"])
+    period = 1.0 / f0
+    periods = settings["settle_periods"] + settings["measure_periods"]
+    # IREFQ per unit of the Io DAC's B + code, so that Iu_q*(B_q + code_q) = Iu_o*(B_o + code_o)
+    irefq_per_io = (float(settings["irefq"]) * float(settings["io_unit"]) /
+                    (float(settings["iq_unit"]) * (settings["iq_fixed"] + settings["iq_code"])))
+    settings.update(
+        fstart=f0 / settings["span"], fstop=f0 * settings["span"], period=period, periods=periods,
+        t_stop=periods * period, t_max=period / settings["points_per_period"], irefq_per_io=irefq_per_io)
+    template = environment().get_template(f"{THD_BENCH}.sp.j2")
+    return with_cpu_record(template.render(bench=THD_BENCH, preamble=list(preamble), **settings))
+
+
+AC_BENCH = "ac"
+
+
+def sized_code(sized_a, unit_a, fixed):
+    """The DAC code whose nominal output Iu*(B + code) lies nearest the sized current, held to 0..31."""
+    return min(31, max(0, round(sized_a / unit_a - fixed)))
+
+
+def render_block_ac(preamble=(), **values):
+    """Deck text of the block's untrimmed .ac runs at the codes nearest the sized Io and IQ, at Q and at Q = 1.
+
+    The predicted Q is scaled by the codes' nominal Io/IQ over the sized one, as Q = Io/IQ.
+    """
+    keys = ("cell", "f0", "q", "q_predicted", "ibias", "irefo", "irefq", "io_fixed", "iq_fixed", "io_unit",
+            "iq_unit", "io_sized", "iq_sized", "nodeset")
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise ValueError(f"{AC_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    settings = {**TRIM_SWEEPS, "points_per_decade": CORE_SWEEPS["points_per_decade"], "span": CORE_SWEEPS["span"], **values}
+    if settings["points_per_decade"] < MIN_CORE_POINTS_PER_DECADE:
+        raise ValueError(f"points_per_decade: ac sweep needs at least {MIN_CORE_POINTS_PER_DECADE} points a decade, "
+                         f"not {settings['points_per_decade']}")
+    io_code = sized_code(settings["io_sized"], settings["io_unit"], settings["io_fixed"])
+    iq_code = sized_code(settings["iq_sized"], settings["iq_unit"], settings["iq_fixed"])
+    io = settings["io_unit"] * (settings["io_fixed"] + io_code)
+    iq = settings["iq_unit"] * (settings["iq_fixed"] + iq_code)
+    io_ratio, iq_ratio = io / settings["io_sized"], iq / settings["iq_sized"]
+    f0 = float(settings["f0"])
+    settings.update(
+        io_code=io_code, iq_code=iq_code, io_ratio=io_ratio, iq_ratio=iq_ratio,
+        q_predicted=float(settings["q_predicted"]) * io_ratio / iq_ratio,
+        irefq_q1=float(settings["irefq"]) * io / iq,
+        fstart=f0 / settings["span"], fstop=f0 * settings["span"])
+    template = environment().get_template(f"{AC_BENCH}.sp.j2")
+    return with_cpu_record(template.render(bench=AC_BENCH, preamble=list(preamble), **settings))

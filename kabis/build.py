@@ -142,8 +142,9 @@ def bench_decks(channel_name):
     paths = []
     for bench in benches.SPLITTER_BENCHES:
         paths.append(write_atomic(folder / f"{bench}.sp", benches.render(bench, **settings)))
-    return (paths + core_bench_decks(channel_name) + [thd_bench_deck(channel_name)] + dac_bench_decks(channel_name)
-            + [trim_bench_deck(channel_name), supply_bench_deck(channel_name)])
+    return (paths + core_bench_decks(channel_name) + dac_bench_decks(channel_name)
+            + [trim_bench_deck(channel_name), supply_bench_deck(channel_name), block_ac_deck(channel_name),
+               block_step_deck(channel_name), block_thd_deck(channel_name)])
 
 
 CORE_JSON_KEYS = ("cell", "f0_hz", "q", "io", "iq", "q_predicted", "state_gate_v")
@@ -169,11 +170,6 @@ def core_bench_settings(channel_name):
 def core_bench_decks(channel_name):
     folder, settings = core_bench_settings(channel_name)
     return [write_atomic(folder / f"{bench}.sp", benches.render_core(bench, **settings)) for bench in benches.CORE_BENCHES]
-
-
-def thd_bench_deck(channel_name):
-    folder, settings = core_bench_settings(channel_name)
-    return write_atomic(folder / f"{benches.THD_BENCH}.sp", benches.render_thd(**settings))
 
 
 def dac_bench_decks(channel_name):
@@ -206,6 +202,43 @@ def trim_bench_deck(channel_name):
         "nodeset": sorted(json.loads(op_path.read_text()).items()),
     }
     return write_atomic(BUILD / "benches" / cell / f"{benches.TRIM_BENCH}.sp", benches.render_trim(**settings))
+
+
+def block_bench_settings(channel_name):
+    """Cell, references, DAC units and start of the operating point, for the benches of the whole block."""
+    _, core_settings = core_bench_settings(channel_name)
+    path = dac_sizing_path(channel_name)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the DAC step first")
+    dacs = {values["current"]: values for values in json.loads(path.read_text())}
+    op_path = block_op_path(channel_name)
+    if not op_path.is_file():
+        raise FileNotFoundError(f"{op_path} is missing; run the DAC step first")
+    return {
+        "cell": f"biquad_{channel_name}", "f0": core_settings["f0"], "q": core_settings["q"],
+        "ibias": core_settings["ibias"], "irefo": dacs["io"]["iref_a"], "irefq": dacs["iq"]["iref_a"],
+        "io_fixed": dacs["io"]["fixed"], "iq_fixed": dacs["iq"]["fixed"],
+        "io_unit": dacs["io"]["unit_a"], "iq_unit": dacs["iq"]["unit_a"],
+        "nodeset": sorted(json.loads(op_path.read_text()).items()),
+    }
+
+
+def block_ac_deck(channel_name):
+    settings = block_bench_settings(channel_name)
+    _, core_settings = core_bench_settings(channel_name)
+    settings.update(q_predicted=core_settings["q_predicted"], io_sized=core_settings["io"], iq_sized=core_settings["iq"])
+    return write_atomic(BUILD / "benches" / settings["cell"] / f"{benches.AC_BENCH}.sp", benches.render_block_ac(**settings))
+
+
+def block_step_deck(channel_name):
+    settings = block_bench_settings(channel_name)
+    settings.pop("iq_unit")
+    return write_atomic(BUILD / "benches" / settings["cell"] / f"{benches.STEP_BENCH}.sp", benches.render_block_step(**settings))
+
+
+def block_thd_deck(channel_name):
+    settings = block_bench_settings(channel_name)
+    return write_atomic(BUILD / "benches" / settings["cell"] / f"{benches.THD_BENCH}.sp", benches.render_block_thd(**settings))
 
 
 def supply_bench_deck(channel_name):

@@ -779,3 +779,59 @@ def trim_inside(f0_hz, peak_db, target_hz, target_db, f0_window, gain_window_db)
         raise MeasureError(f"peak {peak_db} dB or target {target_db} dB is not finite")
     f0_error = abs(trim_f0_error_pct(f0_hz, target_hz)) / 100.0
     return float(f0_error <= f0_window and abs(peak_db - target_db) <= gain_window_db)
+
+
+# IO CODE OF THE BLOCK AT Q = 1
+# Lines of the THD bench's search: tag, Io code, f0. Tags as in the trim search: 0 the middle code, 1 the predicted
+# code, 2 a step of one code, 3 the code kept.
+CodeRun = namedtuple("CodeRun", "tag io_code f0_hz")
+
+
+def q1_code_search(rows, target_hz, f0_window, trim_steps):
+    """Io code kept by the Q = 1 search and its f0, after checking the order of the runs and the choice.
+
+    The kept code must repeat a simulated run with an f0, be the simulated code whose f0 lies nearest the
+    target, and put f0 within f0_window (a fraction) of it.
+    """
+    _positive("target f0", target_hz)
+    _positive("f0 window", f0_window)
+    if not np.isfinite(trim_steps) or trim_steps < 0 or not float(trim_steps).is_integer():
+        raise MeasureError(f"trim_steps must be a whole number of at least 0, not {trim_steps}")
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != len(CodeRun._fields) or rows.shape[0] == 0:
+        raise MeasureError(f"Io code search lines of shape {rows.shape}, expected {len(CodeRun._fields)} columns")
+    runs = []
+    for number, (tag, code, f0) in enumerate(rows, 1):
+        if not np.all(np.isfinite((tag, code, f0))):
+            raise MeasureError(f"run {number}: not finite")
+        if not _whole(tag) or round(tag) not in (TRIM_UNTRIMMED, TRIM_PREDICTED, TRIM_STEP, TRIM_FINAL):
+            raise MeasureError(f"run {number}: tag {tag:.9g} is not 0, 1, 2 or 3")
+        if not _whole(code) or not 0 <= round(code) < TRIM_CODES:
+            raise MeasureError(f"run {number}: Io code {code:.9g} is not a whole number in 0..{TRIM_CODES - 1}")
+        if f0 < 0:
+            raise MeasureError(f"run {number}: f0 = {f0:.6g} Hz is negative")
+        runs.append(CodeRun(round(tag), round(code), float(f0)))
+    # the predicted code has no line of its own when it is the middle code, which was simulated first
+    tags = [run.tag for run in runs]
+    middle = tags[1:-1]
+    if middle[:1] == [TRIM_PREDICTED]:
+        middle = middle[1:]
+    if len(tags) < 2 or tags[0] != TRIM_UNTRIMMED or tags[-1] != TRIM_FINAL or any(tag != TRIM_STEP for tag in middle):
+        raise MeasureError(f"tags {' '.join(map(str, tags))} are not 0, 1, any 2 and 3, in that order")
+    if tags.count(TRIM_STEP) > trim_steps:
+        raise MeasureError(f"{tags.count(TRIM_STEP)} step runs, of {trim_steps:g} at most")
+    simulated, final = runs[:-1], runs[-1]
+    if not any(run.io_code == final.io_code and np.isclose(run.f0_hz, final.f0_hz, rtol=1e-9, atol=0)
+               for run in simulated):
+        raise MeasureError(f"kept Io code {final.io_code} with f0 {final.f0_hz:.6g} Hz repeats no simulated run")
+    if final.f0_hz == 0:
+        raise MeasureError(f"the LP phase does not cross -90 deg inside the sweep at the kept Io code {final.io_code}")
+    measured = [run for run in simulated if run.f0_hz > 0]
+    nearest = min(measured, key=lambda run: abs(run.f0_hz / target_hz - 1))
+    if abs(nearest.f0_hz / target_hz - 1) < abs(final.f0_hz / target_hz - 1) * (1 - 1e-9):
+        raise MeasureError(f"kept Io code {final.io_code} (f0 {final.f0_hz:.6g} Hz), but code {nearest.io_code} "
+                           f"put f0 nearer {target_hz:.6g} Hz ({nearest.f0_hz:.6g} Hz)")
+    if not abs(final.f0_hz / target_hz - 1) <= f0_window:
+        raise MeasureError(f"at the kept Io code {final.io_code}, f0 is {final.f0_hz:.6g} Hz, not within "
+                           f"{100 * f0_window:g} % of {target_hz:.6g} Hz")
+    return final, len(simulated)

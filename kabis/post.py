@@ -19,8 +19,8 @@ COLUMNS = {
     "core_step": 2,
     "core_trim": 5,
     "thd": 4,
-    "thd_search": 2,
     "thd_runs": 3,
+    "block_thd_search": 3,
     "dac": 4,
     "trim": 6,
 }
@@ -35,8 +35,10 @@ REQUIRED = {
     "core_supply": ("io", "iq", "ibias"),
     "block_supply": ("ibias", "irefo", "irefq"),
     "core_trim": ("io", "iq", "f0", "peak_db", "trim_runs", "f0_tolerance", "peak_tolerance_db"),
-    "thd": ("io", "f0", "trim_runs", "f0_tolerance", "periods", "measure_periods", "harmonics", "t_max",
-            "drift_limit_pct", "multiples", "mismatch"),
+    "block_thd": ("f0", "io_unit", "io_fixed", "f0_window", "trim_steps", "periods", "measure_periods", "harmonics",
+                  "t_max", "drift_limit_pct", "multiples", "mismatch"),
+    "block_step": ("f0", "target_db", "f0_window", "gain_window_db", "trim_steps", "steps", "step", "t_step",
+                   "t_settle", "period"),
     "dac": ("iu", "b", "codes"),
     "trim": ("f0", "target_db", "f0_window", "gain_window_db", "trim_steps", "steps"),
 }
@@ -248,14 +250,19 @@ def input_pole(frequency, lowpass, centre_hz, suffix, top_hz):
     return figures, notes
 
 
-def core_ac(folder, args):
+def block_ac(folder, args):
+    """The core_ac figures of the whole block at the codes nearest the sized Io and IQ."""
+    return core_ac(folder, args, bench="ac")
+
+
+def core_ac(folder, args, bench="core_ac"):
     """Figures of the Q = 5 and Q = 1 runs, with a fit of each LP response to a biquad with one extra pole.
 
     A BP peak that no 2-pole 1-zero response reaches leaves its Q figures out, with a
     note, so that their rows fail as not measured while the f0 rows keep their values.
     """
     folder = Path(folder)
-    params_path = folder / "core_ac.params"
+    params_path = folder / f"{bench}.params"
     params = read_params(params_path)
     require(params, REQUIRED["core_ac"], params_path)
     if params["q_predicted"] <= 0:
@@ -263,7 +270,7 @@ def core_ac(folder, args):
 
     figures, notes = {}, []
     for suffix, label in (("", f"at Q = {params['q']:g}"), ("_q1", "at Q = 1")):
-        f0, crossed, peak, run_notes, (frequency, lowpass) = core_response(folder / f"core_ac{suffix}.data", params)
+        f0, crossed, peak, run_notes, (frequency, lowpass) = core_response(folder / f"{bench}{suffix}.data", params)
         fit_figures, fit_notes = input_pole(frequency, lowpass, f0 if crossed else params["f0"], suffix,
                                             params["fstop"])
         notes += [f"{label}: {note}" for note in run_notes + fit_notes]
@@ -286,6 +293,22 @@ def core_ac(folder, args):
 
 def core_step(folder, args):
     table, params, path = load("core_step", folder)
+    return step_figures(table, params, path)
+
+
+def block_step(folder, args):
+    """Step response of the whole block at the codes that its own trim search keeps."""
+    folder = Path(folder)
+    params_path = folder / "step.params"
+    params = read_params(params_path)
+    require(params, REQUIRED["block_step"], params_path)
+    figures, notes = trim_figures(read_table(folder / "step.data", COLUMNS["trim"]), params)
+    path = folder / "step_lp.data"
+    step, step_notes = step_figures(read_table(path, COLUMNS["core_step"]), params, path)
+    return {**figures, **step}, notes + step_notes
+
+
+def step_figures(table, params, path):
     time, (lowpass,) = scale_and_vectors(table, path)
     step, t_step, t_settle, period = params["step"], params["t_step"], params["t_settle"], params["period"]
     settle = measure.settle_pct(time, lowpass, step, t_step, t_settle, period)
@@ -368,21 +391,6 @@ def core_trim(folder, args):
 LOWPASS_GAIN = (0.5, 4.0)
 
 
-def thd_search(folder, params):
-    """Io of the last run of the f0 search, which must have converged."""
-    path = Path(folder) / "thd_search.data"
-    table = read_table(path, COLUMNS["thd_search"])
-    if not 1 <= len(table) <= params["trim_runs"]:
-        raise MeasureError(f"{path.name}: {len(table)} runs, expected 1 to {int(params['trim_runs'])}")
-    if np.any(table <= 0):
-        raise MeasureError(f"{path.name}: a run has no f0 or an Io that is not positive")
-    io_found, f0_found = table[-1]
-    if not abs(f0_found / params["f0"] - 1) < params["f0_tolerance"]:
-        raise MeasureError(f"f0 search ends at {f0_found:.6g} Hz after {len(table)} runs, "
-                           f"not within {100 * params['f0_tolerance']:g} % of {params['f0']:g} Hz")
-    return io_found, f0_found, len(table)
-
-
 def thd_runs(folder, io_found, expected):
     """Multiples m of the sine runs, each checked to have run at the Io found with an amplitude of m*Io."""
     path = Path(folder) / "thd_runs.data"
@@ -400,8 +408,8 @@ def thd_runs(folder, io_found, expected):
     return multiples
 
 
-def thd(folder, args):
-    """THD of LP and BP at each multiple m, from the last whole periods of each run.
+def block_thd(folder, args):
+    """THD of LP and BP of the whole block at each multiple m, at the Io code that its Q = 1 search keeps.
 
     A run whose LP still drifts from one period to the next by more than drift_limit_pct of
     its fundamental, or whose LP gain at m = 1 lies outside LOWPASS_GAIN, leaves its THD
@@ -410,18 +418,25 @@ def thd(folder, args):
     folder = Path(folder)
     params_path = folder / "thd.params"
     params = read_params(params_path)
-    require(params, REQUIRED["thd"], params_path)
-    io_found, f0_found, searches = thd_search(folder, params)
+    require(params, REQUIRED["block_thd"], params_path)
+    search = read_table(folder / "thd_search.data", COLUMNS["block_thd_search"])
+    kept, searches = measure.q1_code_search(search, params["f0"], params["f0_window"], params["trim_steps"])
+    io_found = params["io_unit"] * (params["io_fixed"] + kept.io_code)
+    figures = {"io_code": float(kept.io_code), "f0_hz": kept.f0_hz,
+               "f0_error_pct": measure.trim_f0_error_pct(kept.f0_hz, params["f0"])}
+    notes = [f"Io code {kept.io_code} (nominal Io {io_found:.6g} A) with IQ = Io after {searches} ac runs, "
+             f"f0 then {kept.f0_hz:.6g} Hz"]
+    return sine_figures(folder, params, io_found, figures, notes)
+
+
+def sine_figures(folder, params, io_found, figures, notes):
+    """THD figures of the sine runs at Io = io_found, added to figures and notes."""
     frequency = params["f0"]
     periods, measured, harmonics = params["periods"], params["measure_periods"], params["harmonics"]
-
     if params["mismatch"] not in (0, 1):
-        raise MeasureError(f"{params_path.name}: mismatch = {params['mismatch']:g}, not 0 or 1")
+        raise MeasureError(f"thd.params: mismatch = {params['mismatch']:g}, not 0 or 1")
     # a Monte Carlo sample runs m = 1 alone
     expected = 1 if params["mismatch"] else int(params["multiples"])
-
-    figures = {"io_ratio": io_found / params["io"], "f0_hz": f0_found}
-    notes = [f"Io {io_found:.6g} A with IQ = Io after {searches} ac runs, f0 then {f0_found:.6g} Hz"]
     for m in thd_runs(folder, io_found, expected):
         suffix = "" if m == 1 else f"_m{m}"
         path = folder / f"thd_m{m}.data"
@@ -478,6 +493,10 @@ def dac(folder, args):
 
 def trim(folder, args):
     table, params, _ = load("trim", folder)
+    return trim_figures(table, params)
+
+
+def trim_figures(table, params):
     runs = measure.trim_runs(table)
     untrimmed, final = measure.trim_ends(runs, params["trim_steps"], params["steps"])
     target_hz, target_db = params["f0"], params["target_db"]
@@ -511,7 +530,9 @@ POSTS = {
     "core_step": core_step,
     "core_supply": core_supply,
     "core_trim": core_trim,
-    "thd": thd,
+    "block_thd": block_thd,
+    "block_ac": block_ac,
+    "block_step": block_step,
     "dac": dac,
     "trim": trim,
     "block_supply": block_supply,

@@ -136,8 +136,10 @@ def test_a_missing_or_empty_folder_fails(tmp_path, capsys):
     lambda: benches.render("splitter_dc", cell="splitter_f2k", io=1e-9, ibias=2e-10, k=1.0, f0=2000.0),
     lambda: benches.render_core("core_trim", cell="core_f2k", splitter="splitter_f2k", ibias=2e-10, io=1e-9,
                                 iq=1e-9, f0=2000.0, q=5.0, q_predicted=5.0, state_gate_v=0.95),
-    lambda: benches.render_thd(cell="core_f2k", splitter="splitter_f2k", ibias=2e-10, io=1e-9, iq=1e-9,
-                               f0=2000.0, q=5.0, q_predicted=5.0, state_gate_v=0.95),
+    lambda: benches.render_block_thd(cell="biquad_f2k", f0=2000.0, q=5.0, ibias=2e-10, irefo=7.6e-10, irefq=2.1e-10,
+                                     io_fixed=27, iq_fixed=24, io_unit=4.8e-11, iq_unit=1.3e-11, nodeset=[]),
+    lambda: benches.render_block_step(cell="biquad_f2k", f0=2000.0, q=5.0, ibias=2e-10, irefo=7.6e-10, irefq=2.1e-10,
+                                      io_fixed=27, iq_fixed=24, io_unit=4.8e-11, nodeset=[]),
 ])
 def test_every_bench_deck_writes_its_cpu_record_last(render):
     lines = render().splitlines()
