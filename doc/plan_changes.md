@@ -50,3 +50,13 @@ The plan's Trim section is carried out on biquad_f2k (splitter, core and both tr
 - Every node of the block starts its operating point from the block's voltages at tt with the middle codes, which the sizing writes. Where Newton, gmin stepping and source stepping all fail (at five of the first 40 ss_hot samples, at one code pair each), a 20 ms transient from rest gives the operating point. On those samples the codes and figures agree to five digits with runs that converged with other aids.
 
 On the three corners of the block's schematic the search ended inside both windows after 2 to 4 .ac runs at the nominal corners.
+
+## Benches of the block at their own codes
+
+The plan's Benches table runs the THD bench as "trim, then .tran at f0, m = 1, Q = 1". On biquad_f2k it is carried out as follows, together with the stability and untrimmed rows, which moved from the core to the block.
+
+- THD (thd_f2k). The IQ DAC is held at code 31, and IREFQ is set at every Io code so that the IQ DAC's nominal output, Iu_q*(B_q + 31), equals the Io DAC's, Iu_o*(B_o + code), which makes Q = 1 up to the DACs' and the core's mismatch. One .ac run at the middle Io code (f0/10 to 10*f0, 100 points a decade) predicts the Io code with f0 as Io^0.99. The search then steps one Io code at a time towards 2 kHz while the f0 error falls, and keeps the code whose f0 lies nearest 2 kHz. The run fails when that f0 lies outside the f0 row's 3% window. The sine runs follow at 2 kHz with a zero-to-peak of m times the Io DAC's nominal output at the kept code. The Q = 5 trim is not run first, because f0 moves with Q through the input path's lag, so the Q = 5 codes would not put f0 on 2 kHz at Q = 1.
+- Stability (stability_f2k, decay_f2k). The step bench runs the trim bench's own search at Q = 5 and then a .tran step of 0.1 times the Io DAC's nominal output at the trimmed code.
+- Untrimmed f0 and Q (f0_untrimmed_f2k, q_untrimmed_f2k). One .ac run at the codes whose nominal outputs lie nearest the sized Io and IQ, (11, 4) for f2k, at 0.998 and 1.004 of them. The predicted Q is scaled by the codes' Io/IQ over the sized one. A second run raises IREFQ so that IQ = Io and gives Q at Q = 1.
+
+The core's ideal-source THD, step and .ac benches leave the sign-off. Their decks are still written for design work.
