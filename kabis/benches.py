@@ -329,3 +329,6 @@ def render_block_ac(preamble=(), **values):
         fstart=f0 / settings["span"], fstop=f0 * settings["span"])
     template = environment().get_template(f"{AC_BENCH}.sp.j2")
     return with_cpu_record(template.render(bench=AC_BENCH, preamble=list(preamble), **settings))
+
+
+BLOCK_BENCHES = (TRIM_BENCH, BLOCK_SUPPLY_BENCH, AC_BENCH, STEP_BENCH, THD_BENCH)

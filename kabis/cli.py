@@ -47,7 +47,7 @@ def layout_outputs(channel_name):
     paths += [build.BUILD / "benches" / name / f"{benches.DAC_BENCH}.sp" for name in dacs]
     block = f"biquad_{channel_name}"
     paths += [folder / f"{block}.spice", build.block_op_path(channel_name)]
-    paths += [build.BUILD / "benches" / block / f"{bench}.sp" for bench in (benches.TRIM_BENCH, benches.BLOCK_SUPPLY_BENCH)]
+    paths += [build.BUILD / "benches" / block / f"{bench}.sp" for bench in benches.BLOCK_BENCHES]
     return paths + [build.BUILD / "gds" / f"{cell}.gds"]
 
 

@@ -131,8 +131,7 @@ def test_benches_and_gds_name_every_file(built, capsys):
     decks = [f"wrote build/benches/splitter_f2k/{bench}.sp" for bench in benches.SPLITTER_BENCHES]
     decks += [f"wrote build/benches/core_f2k/{bench}.sp" for bench in benches.CORE_BENCHES]
     decks += [f"wrote build/benches/dac_f2k_{current}/{benches.DAC_BENCH}.sp" for current in ("io", "iq")]
-    decks += [f"wrote build/benches/biquad_f2k/{bench}.sp" for bench in (
-        benches.TRIM_BENCH, benches.BLOCK_SUPPLY_BENCH, benches.AC_BENCH, benches.STEP_BENCH, benches.THD_BENCH)]
+    decks += [f"wrote build/benches/biquad_f2k/{bench}.sp" for bench in benches.BLOCK_BENCHES]
     assert lines == decks + ["drawing the layout of f2k from its sizing", "wrote build/gds/splitter_f2k.gds"]
     for line in decks + ["wrote build/gds/splitter_f2k.gds"]:
         assert (built.parent / line.split()[1]).stat().st_mode & 0o777 == 0o644

@@ -160,7 +160,7 @@ The Io that puts f0 on 2 kHz spans 0.77 to 1.40 times the sized Io over the 120 
 
 ## Results of the benches
 
-The sign-off run of the commit that adds the Matching table (`signoff run signoff/biquad.toml` on this machine, 15 minutes in all) held the schematic of core_f2k, driven by the extracted splitter, to its rows. The core has no layout yet, so each row is pending on the extracted netlist.
+The sign-off run of the commit that adds the Matching table (`signoff run signoff/biquad.toml` on this machine, 15 minutes in all) held the schematic of core_f2k, driven by the extracted splitter, to its rows. The core has no layout yet, so each row was pending on the extracted netlist. The untrimmed f0 and Q rows, the step rows and the THD rows have since moved onto the whole block, at the DACs' codes (the block's note, section THD, stability and untrimmed response), and the core keeps its trim and supply benches.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ The CPU time of every run of that sign-off is printed by `python3 -m kabis.runti
 
 ## THD at f0
 
-The bench `thd_f2k` holds the specification's THD row and the row core_f2k_thd on the schematic of the core, fed by the splitter. One ngspice run does the following at each corner:
+The THD bench now runs on the whole block, at the Io code that puts f0 on 2 kHz at Q = 1 (the block's note, section THD, stability and untrimmed response). This section gives the core's own bench, fed by the splitter and by ideal Io and IQ sources, which held the THD rows until then, and its figures. One ngspice run did the following at each corner:
 
 - IQ is set equal to Io (Q = 1), and the secant search of the trim bench moves Io until the LP phase crosses -90 deg within 0.1% of 2 kHz, with IQ following Io at every step. It ends after three .ac runs.
 - A sine at 2 kHz with a zero-to-peak of m*Io, for the Io found, is applied at IIN from rest, for m = 1, 2, 4 and 8 in turn. Each .tran runs 6 periods with a largest step of T/200, which leaves 22 points in a period of the 9th harmonic. A Monte Carlo sample (the kit's MC_MM_SWITCH = 1) runs m = 1 alone, because no row takes the larger inputs over samples.

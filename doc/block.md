@@ -56,8 +56,33 @@ The supply bench supply_f2k holds the block at full-scale codes with IREFQ raise
 
 tests/faults/dac_msb_half.patch makes the Io DAC's MSB switch 8 units instead of 16. The top of the Io range then falls from 1.524 to 0.709*(27 + 15 + 8)/27 = 1.313 times the sized Io, and f0 within 3% reaches a need of 1.313/0.97^(1/0.99) = 1.354. By hand, 8 of the 40 ss_hot samples of the core's matching study need more (the plan expects about 10 at a sigma of 0.05), and no sample at tt or ff_cold. The fault must fail the own row f0_mc_f2k_ss_hot, which holds the f0 row over the 40 ss_hot samples alone.
 
-## Not moved onto the block yet
+## THD, stability and untrimmed response
 
-- The THD bench still runs on the core with ideal Io and IQ sources, not on the block with the Io code found at Q = 1.
-- The stability row (a .tran step) and the untrimmed f0 and Q rows still run on the core at its sized currents.
-- The review findings T2 to T5 of the trim search are open (the design review, section Review of the trim search of the block).
+Three more benches hold the block at its own codes (the changes to the plan, section Benches of the block at their own codes).
+
+- thd_f2k holds the IQ DAC at code 31 and sets IREFQ at every Io code so that both DACs' nominal outputs are equal, Q = 1. One .ac run at the middle Io code predicts the code, and the search steps one code at a time while the f0 error falls. The sine runs (m = 1, 2, 4, 8 of the Io DAC's nominal output at the kept code, at 2 kHz) follow as on the core. The post fails when the kept code is not the simulated code with f0 nearest 2 kHz, or when its f0 lies outside 3%.
+- step_f2k runs the trim bench's search at Q = 5 and then a step of 0.1 Io at IIN at the trimmed codes.
+- ac_f2k runs the codes nearest the sized Io and IQ, (11, 4), at 0.998 and 1.004 of them, at Q = 5 and with IREFQ raised so that IQ = Io. The predicted Q of the sizing (6.45) is scaled by the codes' Io/IQ to 6.41.
+
+`signoff sim signoff/biquad.toml ac_f2k step_f2k thd_f2k --corner tt,ss_hot,ff_cold --schematic -j 6` on the schematics of the commit that adds this section gave:
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| THD of LP at m = 1, Q = 1 | 0.29% | 0.36% | 0.25% | thd_f2k, at most 2% |
+| Io code at Q = 1, f0 there | 15, 1991.9 Hz | 26, 1985.9 Hz | 8, 2022.0 Hz | within 3% |
+| THD of LP at m = 2, m = 4 | 0.57%, 1.17% | 0.57%, not settled | 0.57%, 1.27% | printed |
+| THD of LP at m = 1 over 20 samples | 0.25% to 2.10% | 0.34% to 2.08% | 0.22% to 1.90% | stretch, at most 2% |
+| settling after the step, trimmed codes | 0.00029% | 0.00016% | 0.00013% | stability_f2k, at most 2% |
+| ringing decay | 0.015 | 0.014 | 0.014 | decay_f2k, at most 1 |
+| untrimmed f0 at (11, 4) | -3.85% | -23.2% | +15.8% | f0_untrimmed_f2k at tt, within 5% |
+| untrimmed Q against 6.41 | -0.13% | -1.95% | +0.40% | q_untrimmed_f2k at tt, within 10% |
+| Q at Q = 1 | 1.07 | 1.10 | 1.05 | printed |
+| fitted input pole | 11.3 kHz | 9.8 kHz | 12.8 kHz | stretch, at least 40 kHz |
+
+At m = 4 at ss_hot and at m = 8 at every corner the LP changes by 9.7% to 79% of its fundamental from one period to the next, so those THD figures are not measured. On the core fed by ideal sources the LP had settled at m = 4 at every corner and at m = 8 at tt. Over the Monte Carlo samples, the IQ path's mismatch puts Q at about 1 +/- 8%, and the THD spread comes from the mismatch between the core's halves (review B4). The sample at 2.10% is one of 20 at tt, where the stretch row reads its samples.
+
+The core's own benches with ideal Io and IQ sources (core_ac, core_step) are still written by `kabis benches` for design work, and no sign-off row reads them. The core's THD bench is gone.
+
+## Open
+
+- The review findings T2 to T5 and U2 of the trim search are open (the design review, section Review of the trim search of the block).
