@@ -360,3 +360,48 @@ A second fresh reviewer read the section as it stands (the simulated check of th
      - low
      - The CI run prints the CPU time of every trim run and the 2-core projection. A cap is not built.
      - the printed bench times of .ci/run
+
+Review of the benches of the block at their own codes
+-----------------------------------------------------
+
+The THD, step and untrimmed .ac benches moved from the core onto biquad_f2k (the changes to the plan, section Benches of the block at their own codes). One fresh reviewer, with only the requirements, the plan and the changes to the plan, worked cases through numeric models of an ideal biquad with one input pole, of the plan's excess-phase law and of the faulted splitter's drive (no circuit simulation). The responses below compare the findings with the block's first runs (the block's note, section THD, stability and untrimmed response).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The THD bench puts the Q = 1 -90 deg crossing on 2 kHz. The input path's lag moves that crossing to 0.905 to 0.926 of the natural frequency, so the bench needs an Io 5% to 7% above the Q = 5 trim at ss_hot (code 26 to 27), a good ss_hot sample can miss the bench's 3% gate (5% to 20% of 40-sample sets in the model), and the drive at the crossing reads the faulted splitter at 3.84% instead of 3.39% at tt.
+     - high
+     - Not changed. The plan and the f0 rows define f0 as the -90 deg crossing, and the THD row asks for THD at f0 with a trimmed f0, so the sine is placed there. The THD Monte Carlo row runs at tt, where the 20 samples took Io codes 12 to 18 of 31. At ss_hot the nominal run keeps code 26 and 20 samples took 23 to 29, inside the DAC.
+     - row thd_f2k at three corners; stretch row thd_mc_f2k
+   * - V2
+     - IQ = Io leaves the loops' excess phase in place, so Q is 1.07 to 1.19 in the model and about 1.4 at a +2 sigma sample; the faulted splitter's THD falls with Q, which leaves 1.3 times margin at ff_cold.
+     - medium
+     - Not changed. The plan's ports set Q = 1 as IQ = Io. The block measures Q = 1.05 to 1.10 at IQ = Io (ac_f2k, read by inverting the exact 2-pole 1-zero peak, which gives 1.00 for a true Q of 1). A higher Q raises the THD of a good block, so the row's figure errs on the safe side. An IREFQ search for a fitted Q of 1.00 is not built.
+     - stretch row q1_untrimmed_f2k
+   * - V3
+     - At codes (11, 4) the model puts Q at 8.7 to 12.3 at tt and about 46 at ff_cold, near the right-half plane, where the linear scaling of the predicted Q is wrong.
+     - medium
+     - Not changed. The block measures Q = 6.40, 6.29 and 6.44 at tt, ss_hot and ff_cold at those codes, against 6.41 predicted, so the model's excess phase (taken from the peak exponents) overstates the loop's lag. The step bench, which would show a pole pair near the right-half plane, settles to 0.0003% at the trimmed codes.
+     - row q_untrimmed_f2k; rows stability_f2k and decay_f2k
+   * - V4
+     - The sine's amplitude is the Io DAC's nominal output at the kept code, not the Io of the core; with the core's mismatch m spans about 0.92 to 1.08.
+     - low
+     - Recorded. The DAC's own output error is 1.8% (Pelgrom) and 0.35% to 0.51% on the nominal corners (dac_f2k_io_codes). The core's Io mismatch moves f0, which the search takes up, and not the drive. Reading the current of the core's Io device is left out, because device names change on an extracted netlist.
+     - the post's LP gain band of 0.5 to 4 at m = 1
+   * - V5
+     - The step of 0.1 Io tests small signals only, while in class AB a state falls to about 0.05 Io, where a node pole at 40*w0 drops to about 2*w0; no bench drives Q = 5 at large signal.
+     - low
+     - Open. A large step is not built; the dynamic-range bench (m up to 20) is still to come.
+     - listed under ``kabis:proof:f2k``
+   * - V6
+     - The step bench runs the trim search again instead of reading the trim bench's codes, and could land on other codes; on Monte Carlo samples it would repeat 120 searches.
+     - low
+     - Not changed. The step bench runs at the three corners only, and its codes are the trim bench's there, (13, 12), (23, 21) and (6, 6). Both decks render the same search from one template.
+     - templates/benches/trim_search.j2; the step and trim rows of the block's note
