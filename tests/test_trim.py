@@ -220,6 +220,26 @@ def test_search_steps_on_to_the_best_codes(tmp_path):
     assert figures["trimmable"] == 1
 
 
+# PREDICTED CODES AT THE MIDDLE PAIR
+# The untrimmed run uses the wide sweep and is not among the pairs that the search has simulated, so the
+# predicted pair is simulated again with the fine sweep and keeps its line even when it is the middle pair.
+
+@pytest.mark.ngspice
+def test_predicted_codes_at_the_middle_pair(tmp_path):
+    changes = {"bq_io": io_at(DEFAULTS, MIDDLE_CODE), "bq_q": q_for_peak(0),
+               "bq_ratio": io_at(DEFAULTS, MIDDLE_CODE) / iq_at(DEFAULTS, MIDDLE_CODE)}
+    assert brute_force(DEFAULTS | changes)[0] == (MIDDLE_CODE, MIDDLE_CODE)
+    code, figures, err = simulate(tmp_path, changes)
+    assert code == 0, err
+
+    lines = search_lines(tmp_path)
+    assert [line[:3] for line in lines] == [["0", "16", "16"], ["1", "16", "16"], ["3", "16", "16"]]
+    assert float(lines[1][3]) == pytest.approx(float(lines[0][3]), rel=1e-3)
+    assert (figures["io_code"], figures["iq_code"], figures["trim_runs"], figures["trimmable"]) == (16, 16, 2, 1)
+    assert steps_taken(tmp_path) == 0
+    assert figures["f0_error_pct"] == pytest.approx(0, abs=0.01)
+
+
 # NO CROSSING
 
 @pytest.mark.ngspice
@@ -307,6 +327,8 @@ def break_files(folder, broken):
         rewrite(params, "f0_window = 0.03", "f0_window = inf")
     elif broken == "no tag 0":
         data.write_text("\n".join(lines[2:]) + "\n")
+    elif broken == "no tag 1":
+        data.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
     elif broken == "no tag 3":
         data.write_text("\n".join(lines[:-1]) + "\n")
     elif broken == "two tag 3":
@@ -346,6 +368,7 @@ FAULTS = {
     "missing steps": "missing steps",
     "infinite f0 window": "not finite",
     "no tag 0": "not 0, 1, any 2, any 4 and 3",
+    "no tag 1": "tags 0 2 2 2 2 3 are not 0, 1, any 2, any 4 and 3",
     "no tag 3": "not 0, 1, any 2, any 4 and 3",
     "two tag 3": "not 0, 1, any 2, any 4 and 3",
     "tag 4 before a tag 2": "not 0, 1, any 2, any 4 and 3",
