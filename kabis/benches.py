@@ -164,8 +164,12 @@ THD_SWEEPS = {
 
 
 def check_thd_settings(settings):
-    if settings["amplitudes"][0] != 1 or list(settings["amplitudes"]) != sorted(set(settings["amplitudes"])):
-        raise ValueError(f"amplitudes {settings['amplitudes']}: m = 1 first, then rising")
+    amplitudes = list(settings["amplitudes"])
+    if (not amplitudes or amplitudes[0] != 1 or amplitudes != sorted(set(amplitudes))
+            or not all(isinstance(m, int) and not isinstance(m, bool) for m in amplitudes)):
+        raise ValueError(f"amplitudes {settings['amplitudes']}: whole multiples, m = 1 first, then rising")
+    if settings["harmonics"] < 2:
+        raise ValueError(f"harmonics {settings['harmonics']}: THD needs at least the 2nd harmonic")
     if settings["points_per_period"] < measure.MIN_POINTS_PER_HARMONIC * settings["harmonics"]:
         raise ValueError(f"{settings['points_per_period']} points a period do not resolve harmonic "
                          f"{settings['harmonics']} with {measure.MIN_POINTS_PER_HARMONIC} points")
@@ -276,6 +280,9 @@ def render_block_thd(preamble=(), **values):
     missing = [key for key in BLOCK_KEYS + ("iq_unit",) if key not in values]
     if missing:
         raise ValueError(f"{THD_BENCH}: no {', '.join(missing)} given; they come from the sizing")
+    for key in ("f0", "ibias", "irefo", "irefq", "io_unit", "iq_unit"):
+        if not float(values[key]) > 0:
+            raise ValueError(f"{THD_BENCH}: {key} = {values[key]} must be positive")
     settings = trim_settings({**THD_SWEEPS, "points_per_decade": 100, "span": 10.0, "iq_code": THD_IQ_CODE, **values})
     if settings["points_per_decade"] < MIN_CORE_POINTS_PER_DECADE:
         raise ValueError(f"points_per_decade: ac sweep needs at least {MIN_CORE_POINTS_PER_DECADE} points a decade, "

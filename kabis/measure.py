@@ -831,6 +831,12 @@ def q1_code_search(rows, target_hz, f0_window, trim_steps):
     if abs(nearest.f0_hz / target_hz - 1) < abs(final.f0_hz / target_hz - 1) * (1 - 1e-9):
         raise MeasureError(f"kept Io code {final.io_code} (f0 {final.f0_hz:.6g} Hz), but code {nearest.io_code} "
                            f"put f0 nearer {target_hz:.6g} Hz ({nearest.f0_hz:.6g} Hz)")
+    # f0 rises with the code, so the search must have tried the code towards the target unless it ran out
+    toward = final.io_code + (1 if final.f0_hz < target_hz else -1)
+    if (final.f0_hz != target_hz and 0 <= toward < TRIM_CODES and tags.count(TRIM_STEP) < trim_steps
+            and not any(run.io_code == toward for run in simulated)):
+        raise MeasureError(f"kept Io code {final.io_code} (f0 {final.f0_hz:.6g} Hz) without trying code {toward}, "
+                           f"towards {target_hz:.6g} Hz")
     if not abs(final.f0_hz / target_hz - 1) <= f0_window:
         raise MeasureError(f"at the kept Io code {final.io_code}, f0 is {final.f0_hz:.6g} Hz, not within "
                            f"{100 * f0_window:g} % of {target_hz:.6g} Hz")

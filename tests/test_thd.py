@@ -284,8 +284,6 @@ def test_deck_refuses_bad_settings(change, says):
         deck_lines(**change)
 
 
-@pytest.mark.xfail(strict=False, reason="check_thd_settings reads the first multiple before it checks that there "
-                                       "is one, and lets through a multiple or a harmonic count that the post refuses")
 @pytest.mark.parametrize("change", [{"amplitudes": ()}, {"amplitudes": (1, 2.5)}, {"harmonics": 1}])
 def test_deck_refuses_settings_that_the_post_refuses(change):
     with pytest.raises(ValueError):
@@ -414,8 +412,6 @@ def test_search_fails_on_bad_arguments(rows, target_hz, window, trim_steps, says
         measure.q1_code_search(np.array(rows, dtype=float), target_hz, window, trim_steps)
 
 
-@pytest.mark.xfail(strict=False, reason="q1_code_search compares the kept code with the simulated codes only, so a "
-                                       "search that stopped before trying the code towards the target passes")
 def test_search_fails_when_it_never_tried_the_next_code():
     # code 12 is 2.8 % high, within the window, and the search stopped there with steps left and code 11 untried
     rows = [(0, 16, 2266.7), (1, 12, 2055.8), (3, 12, 2055.8)]
@@ -792,3 +788,18 @@ def test_behavioural_monte_carlo_sample_runs_m_1_alone(tmp_path):
     assert post.read_params(tmp_path / "thd.params")["mismatch"] == 1
     runs = [line.split() for line in (tmp_path / "thd_runs.data").read_text().splitlines() if line.strip()]
     assert [run[0] for run in runs] == ["1"]
+
+
+def test_search_that_ran_out_of_steps_may_stop_short():
+    # two steps of two, code 14 still 1.2 % low and code 15 untried
+    rows = [(0, 16, 2100.0), (1, 12, 1900.0), (2, 13, 1940.0), (2, 14, 1976.0), (3, 14, 1976.0)]
+    kept, runs = measure.q1_code_search(np.array(rows), F0, 0.03, 2)
+    assert (kept.io_code, runs) == (14, 4)
+    with pytest.raises(MeasureError, match="without trying code 15"):
+        measure.q1_code_search(np.array(rows), F0, 0.03, 3)
+
+
+@pytest.mark.parametrize("key, value", [("f0", -2000.0), ("io_unit", 0.0), ("iq_unit", -1e-11), ("irefq", 0.0)])
+def test_deck_refuses_values_that_are_not_positive(key, value):
+    with pytest.raises(ValueError, match=f"{key} = .* must be positive"):
+        benches.render_block_thd(**{**BLOCK, key: value})
