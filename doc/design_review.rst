@@ -379,7 +379,7 @@ The THD, step and untrimmed .ac benches moved from the core onto biquad_f2k (the
      - The THD bench puts the Q = 1 -90 deg crossing on 2 kHz. The input path's lag moves that crossing to 0.905 to 0.926 of the natural frequency, so the bench needs an Io 5% to 7% above the Q = 5 trim at ss_hot (code 26 to 27), a good ss_hot sample can miss the bench's 3% gate (5% to 20% of 40-sample sets in the model), and the drive at the crossing reads the faulted splitter at 3.84% instead of 3.39% at tt.
      - high
      - Not changed. The plan and the f0 rows define f0 as the -90 deg crossing, and the THD row asks for THD at f0 with a trimmed f0, so the sine is placed there. The THD Monte Carlo row runs at tt, where the 20 samples took Io codes 12 to 18 of 31. At ss_hot the nominal run keeps code 26 and 20 samples took 23 to 29, inside the DAC.
-     - row thd_f2k at three corners; stretch row thd_mc_f2k
+     - row thd_f2k at three corners; stretch row thd_mc_f2k; the fault splitter_copy_3x_thd, which the block's THD bench reads at 2.60% to 3.73% on the three corners (3.4% to 4.2% by hand), on the THD figure and not on the 3% gate
    * - V2
      - IQ = Io leaves the loops' excess phase in place, so Q is 1.07 to 1.19 in the model and about 1.4 at a +2 sigma sample; the faulted splitter's THD falls with Q, which leaves 1.3 times margin at ff_cold.
      - medium

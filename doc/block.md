@@ -81,6 +81,8 @@ Three more benches hold the block at its own codes (the changes to the plan, sec
 
 At m = 4 at ss_hot and at m = 8 at every corner the LP changes by 9.7% to 79% of its fundamental from one period to the next, so those THD figures are not measured. On the core fed by ideal sources the LP had settled at m = 4 at every corner and at m = 8 at tt. Over the Monte Carlo samples, the IQ path's mismatch puts Q at about 1 +/- 8%, and the THD spread comes from the mismatch between the core's halves (review B4). The sample at 2.10% is one of 20 at tt, where the stretch row reads its samples.
 
+The fault splitter_copy_3x_thd (one splitter copy at 3x W) now fails thd_f2k on the block. In the sign-off run of the commit that moves the THD bench, it read 2.60% to 3.73% at the three corners, against 3.4% to 4.2% by hand (the note beside the fault in the sign-off configuration).
+
 The core's own benches with ideal Io and IQ sources (core_ac, core_step) are still written by `kabis benches` for design work, and no sign-off row reads them. The core's THD bench is gone.
 
 ## Open
