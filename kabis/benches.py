@@ -104,6 +104,7 @@ CORE_KEYS = ("cell", "splitter", "ibias", "io", "iq", "f0", "q", "q_predicted", 
 CORE_SWEEPS = {
     "vout": 0.9,
     "span": 100.0,
+    "trim_span": 10.0,               # the trim search's sweep, f0/10 to 10*f0, holds f0 from -23 % to +15 % untrimmed
     "points_per_decade": 200,
     "trim_points_per_decade": 400,
     "step_fraction": 0.1,
@@ -128,6 +129,8 @@ def core_settings(values):
     settings.update(
         fstart=f0 / settings["span"],
         fstop=f0 * settings["span"],
+        trim_fstart=f0 / settings["trim_span"],
+        trim_fstop=f0 * settings["trim_span"],
         step=settings["step_fraction"] * io,
         period=period,
         t_settle=settings["t_step"] + settings["settle_periods"] * period,

@@ -324,10 +324,10 @@ def test_deck_has_title_cells_references_and_options(bench):
     assert lines[-1] == ".end"
 
 
-@pytest.mark.parametrize("bench, density", [("core_ac", 200), ("core_trim", 400)])
-def test_ac_sweeps_span_f0_over_100_to_100_f0(bench, density):
+@pytest.mark.parametrize("bench, density, start, stop", [("core_ac", 200, "20", "200000"), ("core_trim", 400, "200", "20000")])
+def test_ac_sweeps_span_f0_over_100_or_10(bench, density, start, stop):
     line = next(line for line in benches.render_core(bench, **CELL).splitlines() if line.startswith(".ac"))
-    assert line.split() == [".ac", "dec", str(density), "20", "200000"]
+    assert line.split() == [".ac", "dec", str(density), start, stop]
 
 
 def test_ac_deck_runs_again_at_q1():

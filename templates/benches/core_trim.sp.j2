@@ -24,7 +24,7 @@ xdut vdd 0 iu il io iq lpu lpl bpu bpl {{ cell }}
 * guesses; starting the state nodes near their voltage at rest finds it.
 .nodeset v(xdut.g1u)={{ state_gate_v | spice }} v(xdut.g2u)={{ state_gate_v | spice }} v(xdut.g1l)={{ state_gate_v | spice }} v(xdut.g2l)={{ state_gate_v | spice }}
 
-.ac dec {{ trim_points_per_decade }} {{ fstart | spice }} {{ fstop | spice }}
+.ac dec {{ trim_points_per_decade }} {{ trim_fstart | spice }} {{ trim_fstop | spice }}
 
 .control
 set num_threads=1
