@@ -5,7 +5,7 @@ CELL = splitter_$(CHANNEL)
 CORE = core_$(CHANNEL)
 DAC = dac_$(CHANNEL)
 
-.PHONY: all layout netlist benches gds test clean
+.PHONY: all layout netlist benches gds test status clean
 .DELETE_ON_ERROR:
 
 all: layout
@@ -33,6 +33,14 @@ build/gds/$(CELL).gds: build/$(CHANNEL)/$(CELL).json $(wildcard kabis/layout/*.p
 
 test:
 	$(PYTHON) -m pytest -q
+
+# The run is named by the commit checked out and the report's file date; give COMMIT and DATE for another run
+REPORT ?= build/signoff/biquad/report.json
+COMMIT ?= $(shell git rev-parse --short HEAD)
+DATE ?= $(shell date -u -r $(REPORT) +%Y-%m-%d 2>/dev/null)
+
+status:
+	$(PYTHON) -m kabis.status $(REPORT) --commit "$(COMMIT)" --date "$(DATE)" --readme README.md
 
 clean:
 	rm -rf build

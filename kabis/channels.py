@@ -11,6 +11,7 @@ CHANNELS = ROOT / "channels"
 PREFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+))(?:[eE]([-+]?\d+))?([fpnumkMG]?)")
 VALUES = ("f0_hz", "q", "cap_f")
+EXAMPLES = {"--cap": "4p or 4e-12", "--q": "5, 0.7 or 1e1"}  # the others are frequencies
 
 
 class InputError(ValueError):
@@ -33,7 +34,8 @@ def parse_number(text, name):
     """A positive finite number written as 2000, 2e3 or 2k. The SI prefixes f to G are case-sensitive (m is milli, M is mega)."""
     match = NUMBER.fullmatch(text.strip()) if isinstance(text, str) else None
     if match is None:
-        raise InputError(f"{name}: {text!r} is not a number such as 2k, 2000 or 2e3")
+        examples = EXAMPLES.get(name.split()[0], "2k, 2000 or 2e3")
+        raise InputError(f"{name}: {text!r} is not a number such as {examples}")
     mantissa, exponent, prefix = match.groups()
     value = float(f"{mantissa}e{exponent or 0}") * PREFIXES[prefix]
     if not math.isfinite(value):

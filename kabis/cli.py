@@ -3,8 +3,9 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 
-from . import benches, build, channels, spice, trim
+from . import benches, build, channels, spice, trim, workers
 from .build import ROOT
 
 
@@ -51,29 +52,59 @@ def layout_outputs(channel_name):
     return paths + [build.BUILD / "gds" / f"{cell}.gds"]
 
 
-def stop(process):
-    """Interrupt make and its steps in their own process group and drop what they print while they stop."""
+class Stopped(Exception):
+    """SIGTERM or SIGHUP reached kabis."""
+
+    def __init__(self, number):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+ENDING_SIGNALS = (signal.SIGTERM, signal.SIGHUP)
+STOP_SECONDS = 60  # for make and its steps to stop before they are killed
+
+
+def raise_stopped(number, frame):
+    raise Stopped(number)
+
+
+def stop(process, number=signal.SIGINT):
+    """Send the signal to make and its steps in their own process group and drop what they print while they stop."""
+    threading.Thread(target=process.stderr.read, daemon=True).start()
     try:
-        os.killpg(process.pid, signal.SIGINT)
-        process.communicate(timeout=60)
-    except ProcessLookupError:
-        process.wait()
-    except (KeyboardInterrupt, subprocess.TimeoutExpired):
+        os.killpg(process.pid, number)
+        process.wait(timeout=STOP_SECONDS)
+    except (ProcessLookupError, KeyboardInterrupt, Stopped, subprocess.TimeoutExpired):
+        pass
+
+    # make waits for its own children, but a run that ignored the signal is still in the group and holds the pipe
+    try:
         os.killpg(process.pid, signal.SIGKILL)
-        process.wait()
+    except ProcessLookupError:
+        pass
+    process.wait()
 
 
 def run_make(channel_name):
-    """Run make in its own session, so that Ctrl-C reaches kabis alone and ends in one line."""
+    """Run make in its own session, so that Ctrl-C reaches kabis alone and ends in one line.
+
+    A terminal's or a scheduler's signal then no longer reaches make, so kabis passes on SIGINT, SIGTERM and SIGHUP.
+    """
     command = ["make", "-s", "-C", str(ROOT), f"CHANNEL={channel_name}", "layout"]
-    process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    previous = {number: signal.signal(number, raise_stopped) for number in ENDING_SIGNALS}
+    process = None
     try:
+        process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, start_new_session=True)
         for line in process.stderr:
             sys.stderr.write(line)
         return process.wait()
-    except KeyboardInterrupt:
-        stop(process)
+    except (KeyboardInterrupt, Stopped) as error:
+        if process is not None:
+            stop(process, getattr(error, "number", signal.SIGINT))
         raise
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
 
 
 def snapshot(channel_name):
@@ -220,6 +251,30 @@ def command_curves(args):
 
 
 # COMMAND
+NUMBER_OPTIONS = ("--f0", "--q", "--cap", "--order", "--mc", "--seed", "--workers")
+WORKER_COMMANDS = ("layout", "core", "dac", "size")
+WORKERS_HELP = ("ngspice runs at a time, 1 or more, passed to the steps as KABIS_WORKERS "
+                f"(without it, KABIS_WORKERS or half the CPUs, at most {workers.LIMIT})")
+
+
+def attach_values(argv):
+    """Join a number option to a value that starts with a minus sign, so that --f0 -2k reads as --f0=-2k.
+
+    argparse takes -2k for an unknown option and fails with "expected one argument" before the number is checked.
+    """
+    joined, index = [], 0
+    while index < len(argv):
+        token = argv[index]
+        value = argv[index + 1] if index + 1 < len(argv) else ""
+        if token in NUMBER_OPTIONS and value.startswith("-") and value not in ("-", "-h") and not value.startswith("--"):
+            joined.append(f"{token}={value}")
+            index += 2
+        else:
+            joined.append(token)
+            index += 1
+    return joined
+
+
 def main(argv=None):
     parser = Parser(prog="kabis", description="Sized, trimmable and laid-out log-domain biquads on sky130",
                     epilog=f"Channel files in channels/: {', '.join(channels.available())}.")
@@ -238,6 +293,8 @@ def main(argv=None):
     ):
         command = commands.add_parser(name, help=text, description=text)
         command.add_argument("--channel", required=True, help=channel_help)
+        if name in WORKER_COMMANDS:
+            command.add_argument("--workers", help=WORKERS_HELP)
         command.set_defaults(function=function)
 
     text = ("size the splitter, the biquad core and the trim DACs for a target and write their netlists, sizing reports and "
@@ -246,6 +303,7 @@ def main(argv=None):
     command.add_argument("--f0", required=True, help="centre frequency in Hz (2k, 2000 or 2e3)")
     command.add_argument("--q", required=True, help="quality factor, above 0")
     command.add_argument("--cap", required=True, help="capacitor of each state node in F (4p or 4e-12)")
+    command.add_argument("--workers", help=WORKERS_HELP)
     command.set_defaults(function=command_size)
 
     text = "build everything and run signoff run signoff/biquad.toml, which writes build/signoff/"
@@ -271,8 +329,12 @@ def main(argv=None):
     command.add_argument("--f0", help="f0 in Hz (2k, 2000 or 2e3); without it the frequency is over f0")
     command.set_defaults(function=command_curves)
 
-    args = parser.parse_args(argv)
+    args = parser.parse_args(attach_values(sys.argv[1:] if argv is None else list(argv)))
     try:
+        if args.command in WORKER_COMMANDS and args.workers is not None:
+            workers.export(args.workers)
+        elif args.command in WORKER_COMMANDS:
+            workers.from_environment()
         return args.function(args)
     except (channels.InputError, spice.SimulationError, FileNotFoundError) as error:
         print(f"kabis: {error}", file=sys.stderr)
@@ -280,6 +342,9 @@ def main(argv=None):
     except KeyboardInterrupt:
         print("kabis: interrupted", file=sys.stderr)
         return 130
+    except Stopped as stopped:
+        print(f"kabis: stopped by {stopped}", file=sys.stderr)
+        return 128 + stopped.number
 
 
 if __name__ == "__main__":

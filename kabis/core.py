@@ -9,6 +9,7 @@ import jinja2
 import numpy as np
 
 from . import mismatch, spice
+from .workers import count as count_workers
 from .sizing import AVT_PFET, IO_TOP, render_splitter, LOOP_LEAST_VSD, Device, io_for, pelgrom_pct, sweep_pfet, thermal_voltage
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
@@ -185,7 +186,7 @@ def devices(translinear, cap_f):
 
 def parallel(function, items, workers=None):
     """Map over items with one ngspice process a worker, each in its own run folder; results in order."""
-    workers = workers or max(1, min(4, (os.cpu_count() or 2) // 2))
+    workers = count_workers(workers)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
 

@@ -21,6 +21,10 @@ Q_MIN, Q_MAX = 0.01, 1000.0
 Q_COUNT_MAX = 100
 HALF_POWER = 0.5 * math.log(2.0)  # 3 dB band edge, a factor 1/sqrt(2) in magnitude
 PEAK_TOLERANCE_DB = 0.1  # "peaks at Q^N" holds when the peak is this close to Q^N
+GAIN_WINDOW_DB = 0.5  # the gain row's window about 20*log10(Q)
+DB_DECIMALS = 3
+RATIO_DECIMALS = 5  # frequencies over f0
+Q_DECIMALS_MAX = 12
 SEARCH_LOW, SEARCH_HIGH = 1e-4, 1e4  # search band over f0
 CURVE_LOW, CURVE_HIGH, CURVE_POINTS = 1e-2, 1e2, 401
 PLOT_HIGH = 10.0
@@ -73,9 +77,10 @@ def decibels(log_gain):
 
 # INPUTS
 def parse_kind(text):
-    if text not in KINDS:
+    kind = text.strip().lower() if isinstance(text, str) else None
+    if kind not in KINDS:
         raise CurveError(f"unknown kind {text!r}: choose dapgf, ozgf, lowpass or 2p1z")
-    return text
+    return kind
 
 
 def parse_order(text, kind):
@@ -248,14 +253,40 @@ def scaled(result, frequency):
     return frequency * result.f0_hz if result.f0_hz else frequency
 
 
+def fixed(value, decimals):
+    """A number with a set count of decimals, and no minus sign on a value that rounds to zero."""
+    text = f"{value:.{decimals}f}"
+    return text[1:] if text.startswith("-") and float(text) == 0.0 else text
+
+
+def frequency_decimals(result):
+    """Decimals that resolve 1e-5 of f0, in Hz as over f0."""
+    if not result.f0_hz:
+        return RATIO_DECIMALS
+    return max(0, RATIO_DECIMALS - math.floor(math.log10(result.f0_hz)))
+
+
+def q_decimals(qs):
+    """The fewest decimals that show every Q of the family as given, at least one."""
+    for decimals in range(1, Q_DECIMALS_MAX + 1):
+        if all(float(f"{q:.{decimals}f}") == float(q_text(q)) for q in qs):
+            return decimals
+    return Q_DECIMALS_MAX
+
+
 def table(result):
     axis = f"f0 = {result.f0_hz:g} Hz" if result.f0_hz else "frequency over f0"
-    header = (f"{'Q':>7}  {'peak dB':>9}  {'peak ' + unit(result):>11}  {'gain at f0 dB':>13}  "
-              f"{'3 dB band ' + unit(result):>15}  {'tail dB at f0/100':>17}")
-    lines = [f"{result.kind}, order {result.order}, {axis}", header]
-    for one in result.rows:
-        lines.append(f"{q_text(one.q):>7}  {one.peak_db:>9.3f}  {scaled(result, one.peak.frequency):>11.5g}  "
-                     f"{one.gain_at_f0_db:>13.3f}  {scaled(result, one.bandwidth):>15.5g}  {one.tail_db:>17.3f}")
+    frequency = lambda value: "DC" if value == 0.0 else fixed(scaled(result, value), frequency_decimals(result))
+    gain = lambda value: fixed(value, DB_DECIMALS)
+    decimals = q_decimals([one.q for one in result.rows])
+    names = ["Q", "peak (dB)", f"peak ({unit(result)})", "gain at f0 (dB)", f"3 dB low edge ({unit(result)})",
+             f"3 dB high edge ({unit(result)})", f"3 dB bandwidth ({unit(result)})", "gain at f0/100 (dB)"]
+    cells = [[fixed(one.q, decimals), gain(one.peak_db), frequency(one.peak.frequency), gain(one.gain_at_f0_db),
+              frequency(one.low_edge), frequency(one.high_edge), frequency(one.bandwidth), gain(one.tail_db)]
+             for one in result.rows]
+    widths = [max(len(text) for text in column) for column in zip(names, *cells)]
+    lines = [f"{result.kind}, order {result.order}, {axis}"]
+    lines += ["  ".join(text.rjust(width) for text, width in zip(row, widths)) for row in [names, *cells]]
     for one in result.rows:
         if one.peak.frequency == 0.0:
             lines.append(f"Q {q_text(one.q)}: the peak is at DC, so the band runs from DC")
@@ -274,8 +305,12 @@ def position(frequency):
 
 
 def distance(value_db, reference_db):
-    gap = value_db - reference_db
+    gap = round(value_db - reference_db, 4)
     return f"{abs(gap):.4f} dB {'above' if gap >= 0 else 'below'}"
+
+
+def within(value_db, reference_db, tolerance_db):
+    return "within" if abs(value_db - reference_db) <= tolerance_db else "not within"
 
 
 def peak_checks(result):
@@ -291,16 +326,17 @@ def peak_checks(result):
                 lines.append(f"check Q {q_text(one.q)}: the exact |H(j w0)| = {exact} is not {power} = {nominal}")
                 continue
             nominal_db = decibels(math.log(float(nominal)))
-            verdict = "within" if abs(one.peak_db - nominal_db) <= PEAK_TOLERANCE_DB else "not within"
-            lines.append(f"check Q {q_text(one.q)}: exact gain at w0 |H(j w0)| = {power} = {exact} ({nominal_db:.3f} dB)")
-            lines.append(f"  numerical peak {math.exp(one.peak.log_gain):.6g} ({one.peak_db:.4f} dB) at {one.peak.frequency:.6f} f0")
+            verdict = within(one.peak_db, nominal_db, PEAK_TOLERANCE_DB)
+            lines.append(f"check Q {q_text(one.q)}: exact gain at w0 |H(j w0)| = {power} = {exact} ({fixed(nominal_db, 3)} dB)")
+            lines.append(f"  numerical peak {math.exp(one.peak.log_gain):.6g} ({fixed(one.peak_db, 4)} dB) at {one.peak.frequency:.6f} f0")
             lines.append(f"  the peak lies {distance(one.peak_db, nominal_db)} {power} and {position(one.peak.frequency)}, "
                          f"{verdict} {PEAK_TOLERANCE_DB:g} dB of {power}")
         elif result.kind in BIQUAD_KINDS:
             reference = 20.0 * math.log10(one.q)
             at = "at DC" if one.peak.frequency == 0.0 else f"at {one.peak.frequency:.6f} f0"
-            lines.append(f"check Q {q_text(one.q)}: peak {one.peak_db:.4f} dB {at}, "
-                         f"{distance(one.peak_db, reference)} 20*log10(Q) = {reference:.4f} dB")
+            lines.append(f"check Q {q_text(one.q)}: peak {fixed(one.peak_db, 4)} dB {at}, "
+                         f"{distance(one.peak_db, reference)} 20*log10(Q) = {fixed(reference, 4)} dB, "
+                         f"{within(one.peak_db, reference, GAIN_WINDOW_DB)} {GAIN_WINDOW_DB:g} dB of 20*log10(Q)")
 
         # A greatest value below a known point means the search missed the peak
         if one.peak_db < one.gain_at_f0_db - 1e-9:

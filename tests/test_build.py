@@ -1,16 +1,11 @@
 import math
 import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kabis import build, channels, files, sizing, spice
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 # CHANNEL FILES
@@ -49,35 +44,22 @@ def test_channel_negative_value(tmp_path):
 
 
 # COMMAND ERRORS
-def run_cli(arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "kabis.cli", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
-
-
-def kabis_outputs():
-    """What kabis itself writes under build/; signoff's own folder is left out."""
-    build = ROOT / "build"
-    if not build.exists():
-        return []
-    return sorted(path for path in build.rglob("*") if "signoff" not in path.relative_to(build).parts)
-
-
 @pytest.mark.parametrize("name", ["nokit", "f2k;rm"])
-def test_layout_bad_channel_fails_in_one_line(name):
-    before = kabis_outputs()
-    result = run_cli(["layout", "--channel", name])
+def test_layout_bad_channel_fails_in_one_line(run_kabis, own_build_folder, name):
+    result = run_kabis(["layout", "--channel", name])
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
     assert result.stderr.startswith("kabis: ")
-    assert kabis_outputs() == before
+    assert list(own_build_folder.iterdir()) == []
 
 
-def test_layout_without_pdk_root_fails():
+def test_layout_without_pdk_root_fails(run_kabis, own_build_folder):
     environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    result = run_cli(["layout", "--channel", "f2k"], environment)
+    result = run_kabis(["layout", "--channel", "f2k"], environment)
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
     assert len(result.stderr.strip().splitlines()) == 1
+    assert list(own_build_folder.iterdir()) == []
 
 
 def test_pdk_root_wrong_folder(monkeypatch, tmp_path):

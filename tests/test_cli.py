@@ -227,24 +227,35 @@ MAKEFILE = """layout:
 """
 LAYOUT = """import sys
 from pathlib import Path
-from kabis import cli
+from kabis import build, cli
 cli.ROOT = Path(sys.argv[1])
-sys.exit(cli.main(["layout", "--channel", "f2k"]))
+build.BUILD = cli.ROOT / "build"
+cli.STOP_SECONDS = float(sys.argv[2])
+sys.exit(cli.main(["layout", "--channel", "f2k", *sys.argv[3:]]))
 """
+FAKE_MAKE = CASES / "fake_make"
 
 
-def layout_with_makefile(folder, makefile):
+def layout_with_makefile(folder, makefile, *arguments, environment=None, stop_seconds=60):
     (folder / "Makefile").write_text(makefile)
-    return subprocess.Popen([sys.executable, "-c", LAYOUT, str(folder)], cwd=ROOT, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, start_new_session=True)
+    return subprocess.Popen([sys.executable, "-c", LAYOUT, str(folder), str(stop_seconds), *arguments], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                            env=environment)
+
+
+def with_fake_make(**variables):
+    return dict(os.environ, PATH=f"{FAKE_MAKE}{os.pathsep}{os.environ['PATH']}", **variables)
 
 
 def gone(pid, seconds=10):
+    """True once the process has ended; a zombie counts as ended, since only its parent can reap it."""
     deadline = time.monotonic() + seconds
     while time.monotonic() < deadline:
         try:
-            os.kill(pid, 0)
-        except ProcessLookupError:
+            state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+        except (FileNotFoundError, ProcessLookupError):
+            return True
+        if state in ("Z", "X"):
             return True
         time.sleep(0.05)
     return False
@@ -269,11 +280,175 @@ def test_ctrl_c_during_layout_stops_in_one_line(tmp_path):
     assert gone(int(running[2])), "the step was still running after kabis stopped"
 
 
+# SIGTERM AND SIGHUP
+@pytest.mark.parametrize("number, status", [(signal.SIGTERM, 143), (signal.SIGHUP, 129)])
+@pytest.mark.parametrize("ignores, stop_seconds", [("", 60), ("step", 60), ("make step", 1)])
+def test_signal_to_kabis_ends_make_and_its_runs(tmp_path, number, status, ignores, stop_seconds):
+    process = layout_with_makefile(tmp_path, "", environment=with_fake_make(FAKE_MAKE_IGNORES=ignores),
+                                   stop_seconds=stop_seconds)
+    try:
+        assert process.stdout.readline().startswith("kabis layout: building channel f2k")
+        started = dict((fields[0], int(fields[1])) for fields in (process.stdout.readline().split() for _ in range(2)))
+        assert sorted(started) == ["make", "step"]
+
+        # a scheduler signals kabis alone, which is not in make's session
+        os.kill(process.pid, number)
+        out, err = process.communicate(timeout=30)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+    assert process.returncode == status
+    assert err == f"kabis: stopped by {signal.Signals(number).name}\n"
+    assert out == ""
+    for name, pid in started.items():
+        assert gone(pid), f"{name} was still running after kabis stopped"
+
+
+def test_sigterm_ends_the_steps_of_a_real_make(tmp_path):
+    process = layout_with_makefile(tmp_path, MAKEFILE.format(python=sys.executable))
+    try:
+        assert process.stdout.readline().startswith("kabis layout: building channel f2k")
+        running = process.stdout.readline().split()
+        assert running[:2] == ["step", "running"]
+        os.kill(process.pid, signal.SIGTERM)
+        out, err = process.communicate(timeout=30)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+    assert process.returncode == 143
+    assert err == "kabis: stopped by SIGTERM\n"
+    assert gone(int(running[2])), "the step was still running after kabis stopped"
+
+
+def test_layout_passes_the_worker_count_to_make(tmp_path):
+    process = layout_with_makefile(tmp_path, "", "--workers", "2", environment=with_fake_make(FAKE_MAKE_EXIT="5"))
+    out, err = process.communicate(timeout=30)
+    assert process.returncode == 5
+    assert out.splitlines()[1].split()[::2] == ["make", "2"]
+
+
+def test_layout_without_a_worker_count_leaves_it_unset(tmp_path):
+    environment = {key: value for key, value in with_fake_make(FAKE_MAKE_EXIT="5").items() if key != "KABIS_WORKERS"}
+    process = layout_with_makefile(tmp_path, "", environment=environment)
+    out, err = process.communicate(timeout=30)
+    assert process.returncode == 5
+    assert out.splitlines()[1].split()[::2] == ["make", "unset"]
+
+
 def test_layout_passes_make_errors_through(tmp_path):
     process = layout_with_makefile(tmp_path, "layout:\n\t@echo 'step failed' >&2; exit 3\n")
     out, err = process.communicate(timeout=30)
     assert process.returncode == 2
     assert err.splitlines() == ["step failed", "make: *** [Makefile:2: layout] Error 3"]
+
+
+# WORKERS
+@pytest.mark.parametrize("command, step", [("core", "size_core"), ("dac", "size_dacs")])
+@pytest.mark.parametrize("given", ["1", "3", "16", "+2"])
+def test_steps_take_a_worker_count(monkeypatch, tmp_path, command, step, given):
+    monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    seen = []
+    monkeypatch.setattr(cli, step, lambda channel: seen.append(os.environ.get("KABIS_WORKERS")))
+    assert cli.main([command, "--channel", "f2k", "--workers", given]) == 0
+    assert seen == [str(int(given))]
+
+
+@pytest.mark.parametrize("command", [["core", "--channel", "f2k"], ["dac", "--channel", "f2k"], ["layout", "--channel", "f2k"],
+                                     ["size", "--f0", "2k", "--q", "5", "--cap", "4p"]])
+@pytest.mark.parametrize("given, says", [("0", "--workers: 0 must be 1 or more"), ("-1", "--workers: -1 must be 1 or more"),
+                                         ("abc", "--workers: 'abc' is not a whole number"),
+                                         ("1.5", "--workers: '1.5' is not a whole number"),
+                                         ("", "--workers: '' is not a whole number")])
+def test_bad_worker_count_fails_in_one_line_before_any_step(monkeypatch, tmp_path, capsys, command, given, says):
+    monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    for name in ("size_core", "size_dacs", "run_make"):
+        monkeypatch.setattr(cli, name, lambda *arguments: pytest.fail("a step ran"))
+    monkeypatch.setattr(build, "size", lambda *arguments: pytest.fail("a step ran"))
+    assert cli.main([*command, "--workers", given]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"kabis: {says}") and err.count("\n") == 1
+    assert "KABIS_WORKERS" not in os.environ
+
+
+@pytest.mark.parametrize("variable", ["0", "abc", ""])
+def test_garbled_kabis_workers_fails_before_any_step(monkeypatch, tmp_path, capsys, variable):
+    monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(cli, "size_core", lambda channel: pytest.fail("a step ran"))
+    monkeypatch.setenv("KABIS_WORKERS", variable)
+    assert cli.main(["core", "--channel", "f2k"]) == 2
+    assert capsys.readouterr().err.startswith("kabis: KABIS_WORKERS: ")
+
+
+def test_given_count_overrides_kabis_workers(monkeypatch, tmp_path):
+    monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    seen = []
+    monkeypatch.setattr(cli, "size_core", lambda channel: seen.append(os.environ["KABIS_WORKERS"]))
+    monkeypatch.setenv("KABIS_WORKERS", "abc")
+    assert cli.main(["core", "--channel", "f2k", "--workers", "1"]) == 0
+    assert seen == ["1"]
+
+
+def test_worker_count_is_offered_where_ngspice_runs(capsys):
+    for command in ("layout", "core", "dac", "size"):
+        with pytest.raises(SystemExit):
+            cli.main([command, "--help"])
+        assert "--workers" in capsys.readouterr().out
+    for command in ("netlist", "benches", "gds"):
+        with pytest.raises(SystemExit):
+            cli.main([command, "--help"])
+        assert "--workers" not in capsys.readouterr().out
+
+
+# NEGATIVE AND GARBLED NUMBERS
+@pytest.mark.parametrize("arguments, says", [
+    (["--f0", "-2k", "--q", "5", "--cap", "4p"], "--f0: '-2k' must be greater than zero"),
+    (["--f0", "2k", "--q", "5", "--cap", "-4p"], "--cap: '-4p' must be greater than zero"),
+    (["--f0", "2k", "--q", "-5", "--cap", "4p"], "--q: '-5' must be greater than zero"),
+    (["--f0", "-2000", "--q", "-5", "--cap", "4p"], "--f0: '-2000' must be greater than zero"),
+    (["--f0", "2k", "--q", "5", "--cap", "-.5p"], "--cap: '-.5p' must be greater than zero"),
+    (["--f0", "2k", "--q", "5", "--cap", "-0"], "--cap: '-0' must be greater than zero"),
+    (["--f0", "2k", "--q", "5", "--cap", "abc"], "--cap: 'abc' is not a number such as 4p or 4e-12"),
+    (["--f0", "2k", "--q", "5", "--cap", "-inf"], "--cap: '-inf' is not a number such as 4p or 4e-12"),
+    (["--f0", "2k", "--q", "five", "--cap", "4p"], "--q: 'five' is not a number such as 5, 0.7 or 1e1"),
+    (["--f0", "2kHz", "--q", "5", "--cap", "4p"], "--f0: '2kHz' is not a number such as 2k, 2000 or 2e3"),
+])
+def test_size_numbers_get_their_own_errors(monkeypatch, tmp_path, capsys, arguments, says):
+    monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(build, "size", lambda *arguments: pytest.fail("a step ran"))
+    assert cli.main(["size", *arguments]) == 2
+    assert capsys.readouterr().err == f"kabis: {says}\n"
+
+
+def test_an_option_in_place_of_a_number_is_still_a_usage_error(capsys):
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["size", "--f0", "--q", "5", "--cap", "4p"])
+    assert exit.value.code == 2
+    assert capsys.readouterr().err == "kabis size: argument --f0: expected one argument\n"
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["curves", "--kind", "dapgf", "--order", "4", "--q", "5", "--f0", "-2k"], "--f0: '-2k' must be greater than zero"),
+    (["curves", "--kind", "dapgf", "--order", "4", "--q", "-1"], "--q: '-1' must be greater than zero"),
+    (["curves", "--kind", "dapgf", "--order", "-4", "--q", "5"], "--order -4: the order must be 1 or more"),
+    (["trim", "--mc", "-3", "--seed", "1", "--corners", "tt"], "--mc: -3 must be 1 or more"),
+])
+def test_other_numbers_take_a_minus_sign_too(capsys, arguments, says):
+    assert cli.main(arguments) == 2
+    assert capsys.readouterr().err == f"kabis: {says}\n"
+
+
+@pytest.mark.parametrize("argv, joined", [
+    (["--f0", "-2k"], ["--f0=-2k"]),
+    (["size", "--cap", "-4p", "--q", "5"], ["size", "--cap=-4p", "--q", "5"]),
+    (["--f0", "--q", "5"], ["--f0", "--q", "5"]),
+    (["--f0", "-h"], ["--f0", "-h"]),
+    (["--f0", "-"], ["--f0", "-"]),
+    (["--f0"], ["--f0"]),
+    (["--channel", "-2k"], ["--channel", "-2k"]),
+    (["--f0=-2k"], ["--f0=-2k"]),
+])
+def test_attach_values(argv, joined):
+    assert cli.attach_values(argv) == joined
 
 
 # LAYOUT CHECK EXIT STATUS

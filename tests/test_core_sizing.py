@@ -1,16 +1,11 @@
 import math
 import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kabis import channels, core, spice
 from kabis.sizing import Device
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 # TRANSLINEAR WIDTH
@@ -224,14 +219,13 @@ def test_target_must_match_its_channel_file():
     (["--f0", "2k", "--q", "4", "--cap", "4p"], "holds q = 5, not 4"),
     (["--f0", "2k", "--q", "5", "--cap", "5p"], "holds cap_f"),
 ])
-def test_bad_size_targets_give_one_line_and_write_nothing(tmp_path, arguments, says):
-    result = subprocess.run([sys.executable, "-m", "kabis.cli", "size", *arguments], cwd=ROOT,
-                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                                                                 "HOME": str(tmp_path)})
+def test_bad_size_targets_give_one_line_and_write_nothing(tmp_path, run_kabis, own_build_folder, arguments, says):
+    result = run_kabis(["size", *arguments], {"PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                                              "HOME": str(tmp_path)})
     assert result.returncode == 2
     assert says in result.stderr
     assert len(result.stderr.strip().splitlines()) == 1
-    assert not (ROOT / "build" / "f3k").exists()
+    assert list(own_build_folder.iterdir()) == []
 
 
 # IO FROM THE SLOPE

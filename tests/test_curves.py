@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -298,10 +299,122 @@ def test_f0_scales_only_the_frequency(folder, capsys):
     assert cli.main(["curves", "--kind", "dapgf", "--order", "1", "--q", "5", "--f0", "2k"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "dapgf, order 1, f0 = 2000 Hz"
-    assert lines[2].split()[:5] == ["5", "13.979", "2000", "13.979", "400"]
+    assert re.split(r"\s{2,}", lines[1].strip())[2] == "peak (Hz)"
+    # the bandpass edges lie at f0*(sqrt(1 + 1/(4Q^2)) -/+ 1/(2Q))
+    assert lines[2].split() == ["5.0", "13.979", "2000.00", "13.979", "1809.98", "2209.98", "400.00", "-39.999"]
     csv = (folder / "dapgf_order1.csv").read_text().splitlines()
     assert csv[0] == "frequency_hz,gain_db_q5"
     assert float(csv[1].split(",")[0]) == pytest.approx(20.0)
+
+
+def cells(lines):
+    """The header's names and the rows' cells of a printed table, whose columns are two or more spaces apart."""
+    names = re.split(r"\s{2,}", lines[1].strip())
+    rows = []
+    for line in lines[2:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            break
+        rows.append(fields)
+    return names, rows
+
+
+def decimals(text):
+    return len(text.split(".")[1]) if "." in text else 0
+
+
+FAMILIES = [
+    (["--kind", "ozgf", "--order", "4", "--q", "1:10"], 10),
+    (["--kind", "dapgf", "--order", "4", "--q", "1,2,5,10", "--f0", "2k"], 4),
+    # at Q = 0.7 the lowpass gain at f0/100 lies a few micro-dB below zero
+    (["--kind", "lowpass", "--q", "0.5,0.7,1,5,40"], 5),
+    (["--kind", "2p1z", "--q", "0.25:2:0.25"], 8),
+    (["--kind", "dapgf", "--order", "1", "--q", "0.01,1000", "--f0", "150"], 2),
+]
+
+
+@pytest.mark.parametrize("arguments, count", FAMILIES, ids=[" ".join(arguments) for arguments, _ in FAMILIES])
+def test_every_column_has_one_precision_and_no_negative_zero(folder, capsys, arguments, count):
+    assert cli.main(["curves", *arguments]) == 0
+    names, rows = cells(capsys.readouterr().out.splitlines())
+    assert len(rows) == count
+    for name, column in zip(names, zip(*rows)):
+        numbers = [text for text in column if text != "DC"]
+        assert len({decimals(text) for text in numbers}) == 1, (name, column)
+        assert not [text for text in numbers if re.fullmatch(r"-0\.?0*", text)], (name, column)
+
+
+@pytest.mark.parametrize("value, decimals_, text", [
+    (-0.0, 3, "0.000"), (-1e-12, 3, "0.000"), (-0.0004, 3, "0.000"), (-0.0006, 3, "-0.001"), (0.0004, 3, "0.000"),
+    (-0.4, 0, "0"), (-0.6, 0, "-1"), (2.5e-6, 5, "0.00000"), (-39.9985, 3, "-39.998"),
+])
+def test_fixed_drops_the_sign_of_zero_only(value, decimals_, text):
+    assert curves.fixed(value, decimals_) == text
+
+
+@pytest.mark.parametrize("qs, expected", [([0.5, 1.0, 5.0], 1), ([1.0, 1.25], 2), ([0.01, 1000.0], 2), ([10.0], 1),
+                                          ([1.0, 0.123456789], 9)])
+def test_q_column_takes_the_fewest_decimals_that_show_every_q(qs, expected):
+    assert curves.q_decimals(qs) == expected
+
+
+def test_columns_are_named_for_what_they_hold(folder, capsys):
+    assert cli.main(["curves", "--kind", "lowpass", "--q", "0.5,5"]) == 0
+    names, rows = cells(capsys.readouterr().out.splitlines())
+    assert names == ["Q", "peak (dB)", "peak (f/f0)", "gain at f0 (dB)", "3 dB low edge (f/f0)", "3 dB high edge (f/f0)",
+                     "3 dB bandwidth (f/f0)", "gain at f0/100 (dB)"]
+
+    # a lowpass band runs from DC at low Q, so its bandwidth is its high edge
+    low_q, high_q = rows
+    assert low_q[2] == "DC" and low_q[4] == "DC" and low_q[5] == low_q[6]
+    assert float(high_q[4]) > 0.8 and float(high_q[6]) == pytest.approx(float(high_q[5]) - float(high_q[4]), abs=2e-5)
+
+
+@pytest.mark.parametrize("text, kind", [("DAPGF", "dapgf"), ("Ozgf", "ozgf"), ("LOWPASS", "lowpass"), ("2P1Z", "2p1z"),
+                                        (" dapgf ", "dapgf")])
+def test_kind_in_any_case(text, kind):
+    assert curves.parse_kind(text) == kind
+
+
+@pytest.mark.parametrize("text", ["dapg", "", "dap gf", "2p1", None])
+def test_garbled_kind_fails(text):
+    with pytest.raises(curves.CurveError, match="unknown kind"):
+        curves.parse_kind(text)
+
+
+def test_command_takes_the_kind_in_capitals(folder, capsys):
+    assert cli.main(["curves", "--kind", "DAPGF", "--order", "4", "--q", "10"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("dapgf, order 4, frequency over f0\n")
+    assert sorted(path.name for path in folder.iterdir()) == ["dapgf_order4.csv", "dapgf_order4.png"]
+
+
+# BIQUAD CHECK VERDICT
+def biquad_with_peak(kind, offset_db, q=5.0):
+    reference = math.log(q)
+    row = curves.Row(q, curves.Peak(0.99, reference + offset_db * math.log(10) / 20), -100.0, 0.9, 1.1, 0.0)
+    return curves.Family(kind, 1, [row])
+
+
+@pytest.mark.parametrize("kind", ["lowpass", "2p1z"])
+@pytest.mark.parametrize("offset_db, verdict", [(0.4999, "within"), (0.5001, "not within"), (-0.4999, "within"),
+                                                (-0.5001, "not within"), (0.0, "within")])
+def test_biquad_check_has_a_verdict_at_the_window_edges(kind, offset_db, verdict):
+    lines, held = curves.peak_checks(biquad_with_peak(kind, offset_db))
+    assert lines == [f"check Q 5: peak {curves.fixed(13.9794 + offset_db, 4)} dB at 0.990000 f0, "
+                     f"{abs(offset_db):.4f} dB {'above' if offset_db >= 0 else 'below'} 20*log10(Q) = 13.9794 dB, "
+                     f"{verdict} 0.5 dB of 20*log10(Q)"]
+    assert held
+
+
+@pytest.mark.parametrize("arguments", [["--kind", "lowpass", "--q", "0.5,1,5"], ["--kind", "2p1z", "--q", "0.5,5"]])
+def test_every_biquad_check_line_has_a_verdict(folder, capsys, arguments):
+    assert cli.main(["curves", *arguments]) == 0
+    checks = [line for line in capsys.readouterr().out.splitlines() if line.startswith("check ")]
+    assert len(checks) == len(arguments[-1].split(","))
+    assert all(re.search(r", (not )?within 0\.5 dB of 20\*log10\(Q\)$", line) for line in checks), checks
+    assert checks[-1].endswith(", within 0.5 dB of 20*log10(Q)")
+    assert checks[0].endswith(", not within 0.5 dB of 20*log10(Q)")
 
 
 @pytest.mark.parametrize("text", ["2k", "2000", "2e3", "2.0k", "0.002M"])
@@ -325,14 +438,19 @@ def test_q_forms(spec, values):
     assert curves.parse_q(spec) == values
 
 
-def test_command_writes_build_curves(capsys):
+def test_curves_go_to_build_curves_by_default():
+    assert curves.FOLDER != ROOT / "build" / "curves", "the tests must not write into the project's build/"
+    assert curves.BUILD == ROOT / "build" and curves.BUILD / "curves" == ROOT / "build" / "curves"
+
+
+def test_command_names_the_files_it_writes(folder, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "ROOT", folder.parent)
     assert cli.main(["curves", "--kind", "dapgf", "--order", "4", "--q", "10"]) == 0
     captured = capsys.readouterr()
     assert captured.err == ""
     for suffix in ("csv", "png"):
-        path = ROOT / "build" / "curves" / f"dapgf_order4.{suffix}"
-        assert f"wrote build/curves/dapgf_order4.{suffix}" in captured.out
-        assert path.stat().st_size > 0
+        assert f"wrote {folder.name}/dapgf_order4.{suffix}" in captured.out.splitlines()
+        assert (folder / f"dapgf_order4.{suffix}").stat().st_size > 0
 
 
 # BAD INPUT
@@ -384,10 +502,11 @@ def test_bad_input_fails_in_one_line_and_writes_nothing(folder, capsys, argument
     assert not folder.exists()
 
 
-def test_unknown_kind_leaves_build_curves_alone(capsys):
-    outputs = ROOT / "build" / "curves"
-    listing = lambda: sorted((path.name, path.stat().st_mtime_ns) for path in outputs.iterdir()) if outputs.exists() else []
+def test_unknown_kind_leaves_earlier_curves_alone(folder, capsys):
+    assert cli.main(["curves", "--kind", "dapgf", "--order", "4", "--q", "5"]) == 0
+    listing = lambda: sorted((path.name, path.stat().st_mtime_ns) for path in folder.iterdir())
     before = listing()
+    capsys.readouterr()
     assert cli.main(["curves", "--kind", "nokit", "--order", "4", "--q", "5"]) == 2
     assert capsys.readouterr().err == "kabis: unknown kind 'nokit': choose dapgf, ozgf, lowpass or 2p1z\n"
-    assert listing() == before
+    assert listing() == before and len(before) == 2

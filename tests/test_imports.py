@@ -9,10 +9,10 @@ CASES = Path(__file__).resolve().parent / "cases" / "imports"
 # BOTTOM-UP ORDER
 # A module may import only modules listed before it.
 ORDER = (
-    "files", "study", "responses", "measure", "channels", "spice",
+    "files", "study", "responses", "measure", "channels", "workers", "spice",
     "layout.rules", "layout.assembly", "layout.placement", "layout.router", "layout.devices", "layout.rings",
     "layout.splitter", "layout.testcell", "layout.check",
-    "mismatch", "sizing", "core", "dac", "benches", "post", "runtimes", "build", "trim", "curves", "cli",
+    "mismatch", "sizing", "core", "dac", "benches", "post", "runtimes", "status", "build", "trim", "curves", "cli",
 )
 
 

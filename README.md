@@ -4,6 +4,37 @@ kabis (Kit for Adaptive Biquad Sizing) turns a filter target into a sized, trimm
 
 The design is built in this order: sizing from the kit's models, SPICE netlists from jinja2 templates, layouts from our own klayout.db generators, and sign-off on the extracted netlists. What is built so far is the 2 kHz channel's splitter (`splitter_f2k`, doc/splitter.md, laid out), its biquad core (`core_f2k`, doc/biquad.md, schematic only) its two trim DACs (`dac_f2k_io` and `dac_f2k_iq`, doc/dac.md, schematic only) and the block `biquad_f2k` that joins them, with its trim search and `kabis trim` (doc/block.md, schematic only), and the reference responses of `kabis curves` (doc/curves.md). The rows and cells that are not built or not met stand in `signoff/pending`.
 
+## Status
+
+The table below is written by `make status` from the report of the last sign-off, `build/signoff/biquad/report.json`, through `python3 -m kabis.status`. Its rows are those of the specification. A row is met on the extracted netlist when its run on the extracted netlist passed, and met on the schematic only when its cell has no layout yet and the run on the schematic passed. It is unmet when a run missed its limit, and not built when its bench or its layout does not exist yet. Our own rows in `signoff/biquad.toml` are counted under the table. `make status` names the run by the commit checked out and the date of the report, and `COMMIT=` and `DATE=` give those of another run.
+
+<!-- status table: begin -->
+The specification's rows after the sign-off of commit 38c6ddf on 2026-12-21 (signoff 1.6c, SIGNOFF OPEN):
+
+| Row | Status | Result |
+|---|---|---|
+| f0_f2k | met on the schematic only | 0.829 % (at least -3, at most 3) at ff_cold |
+| gain_f2k | met on the schematic only | 13.848 dB (at least 13.4794, at most 14.4794) at ff_cold |
+| f0_mc_f2k | met on the schematic only | 1.5535 % (at least -3, at most 3) at ff_cold sample 39 |
+| gain_mc_f2k | met on the schematic only | 14.1887 dB (at least 13.4794, at most 14.4794) at ff_cold sample 11 |
+| thd_f2k | met on the schematic only | 0.35963 % (at most 2) at ss_hot |
+| supply_f2k | met on the schematic only | 0.107539 uA (at most 1.5) at ss_hot |
+| area_f2k | not built | biquad_f2k has no layout yet |
+| noise_f2k (stretch) | not built | there is no [[bench]] named noise_f2k yet |
+| dr_f2k (stretch) | not built | there is no [[bench]] named dr_f2k yet |
+| f0_f6k | not built | there is no [[bench]] named trim_f6k yet |
+| gain_f6k | not built | there is no [[bench]] named trim_f6k yet |
+| f0_mc_f6k | not built | there is no [[bench]] named trim_f6k yet |
+| gain_mc_f6k | not built | there is no [[bench]] named trim_f6k yet |
+| thd_f6k | not built | there is no [[bench]] named thd_f6k yet |
+| supply_f6k | not built | there is no [[bench]] named supply_f6k yet |
+| area_f6k | not built | biquad_f6k has no layout yet |
+| noise_f6k (stretch) | not built | there is no [[bench]] named noise_f6k yet |
+| dr_f6k (stretch) | not built | there is no [[bench]] named dr_f6k yet |
+
+Of the 18 rows of the specification: 6 met on the schematic only and 12 not built. Of our own 39 rows: 4 met on the extracted netlist, 16 met on the schematic only, 12 unmet, 1 not measured and 6 measured without a limit.
+<!-- status table: end -->
+
 ## Fresh machine
 
 The package needs Python 3.11 or newer. Run the main job (sizing, netlist, bench decks and GDS of the 2 kHz channel into `build/`):
@@ -16,6 +47,16 @@ Run the tests:
 
 The main job and the tests need PDK_ROOT to name the folder that holds sky130A, and ngspice and make on PATH.
 
+## Virtual environment
+
+We install kabis in a virtual environment of each clone. An editable install (`pip install -e .`) into the machine's own Python points that Python's one `kabis` package at the clone it was run in, so it re-points an editable install made from another clone, whose `kabis` then runs this clone's code. Inside a virtual environment the install stays with its clone:
+
+    python3 -m venv .venv
+    . .venv/bin/activate
+    python3 -m pip install -e .
+
+The commands of this README are then run in the same shell. make, the tests and `kabis layout` call `python3` from PATH, so they use the environment while it is active, and `deactivate` leaves it.
+
 ## Tools the project needs
 
 | Tool | Used for |
@@ -26,6 +67,20 @@ The main job and the tests need PDK_ROOT to name the folder that holds sky130A, 
 | Magic, Netgen | extraction and LVS, called by signoff |
 | KLayout | DRC deck, called by signoff; `klayout.db` draws the layouts |
 | signoff | the project's sign-off |
+
+The project was run with these versions:
+
+| Tool | Version |
+|---|---|
+| Python | 3.11.7 |
+| GNU Make | 4.4.1 |
+| ngspice | ngspice-45 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 (the `klayout` command), 0.30.12 (the `klayout` Python package) |
+| signoff | 1.6c |
+
+On the 8-core machine that CI runs on, the main job (`make all CHANNEL=f2k`) takes about 5 minutes and the sign-off (`signoff run signoff/biquad.toml`) 17 to 25 minutes.
 
 The sign-off is the machine's `signoff` command, configured in `signoff/biquad.toml`, which includes the locked specification `signoff/biquad.limits.toml`. It runs the kit's DRC and LVS, extracts parasitics and runs our benches on the extracted netlists at the corners tt, ss_hot and ff_cold:
 
@@ -50,6 +105,11 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 | `kabis trim --mc 40 --seed 1 --corners tt,ss,ff` | the Io and IQ trim codes of the block `biquad_f2k` at every corner and Monte Carlo sample from its trim bench, `build/f2k/trim.csv` and `build/f2k/trim_summary.md` |
 | `kabis signoff` | builds everything and runs `signoff run signoff/biquad.toml` |
 | `python3 -m kabis.layout.check GDS` | our own layout check: every device row in its own closed p+ guard ring, with a dummy at each end |
+| `python3 -m kabis.status REPORT --commit C --date D` | the status table of the specification's rows from a sign-off's `report.json`, printed as Markdown; `--readme README.md` also writes it between the status markers, which is what `make status` does |
+
+`kabis size`, `kabis core`, `kabis dac` and `kabis layout` start up to four ngspice runs at once, half the CPUs at most. `--workers N` (1 or more) sets that count. It is passed to the steps that make runs as the environment variable KABIS_WORKERS, which CI and the tests can also set, and which the sizing reads when no `--workers` is given. A count that is not a whole number of 1 or more, given or in KABIS_WORKERS, ends the command with a one-line error before any run.
+
+A signal that ends `kabis layout` (Ctrl-C, SIGTERM or SIGHUP) is passed on to make and every step and ngspice run that it started. make is given 60 s to stop, and whatever is then still running in its process group is killed. kabis exits with 130 after Ctrl-C, 143 after SIGTERM and 129 after SIGHUP.
 
 A channel is a file in `channels/` that gives f0_hz, q and cap_f, each a positive finite number. The channels are `f2k` (2 kHz) and `f6k` (6 kHz), both at Q = 5 and C = 4 pF.
 
