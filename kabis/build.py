@@ -1,8 +1,9 @@
 import json
+import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import benches, channels, core, dac, sizing, spice
+from . import benches, channels, core, dac, rules, sizing, spice
 from .files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,50 +14,100 @@ def sizing_path(channel_name):
     return BUILD / channel_name / f"splitter_{channel_name}.json"
 
 
-def size(channel_name):
-    channel = channels.load(channel_name)
+class Progress:
+    """Prints each finished step of a sizing with the time it took."""
+
+    def __init__(self, write=None, clock=time.monotonic):
+        self.write = write or (lambda line: print(line, flush=True))
+        self.clock = clock
+        self.last = clock()
+
+    def __call__(self, text):
+        now = self.clock()
+        self.write(f"  {text} ({now - self.last:.1f} s)")
+        self.last = now
+
+
+def quiet(text):
+    pass
+
+
+def write_all(texts):
+    return [write_atomic(path, text) for path, text in texts.items()]
+
+
+# SPLITTER
+def size(channel, progress=quiet):
     spice.pdk_root()
-    result = sizing.size_splitter(channel, BUILD / channel_name / "sizing_runs")
-    folder = BUILD / channel_name
-    write_atomic(folder / f"{result.cell}.spice", sizing.render_splitter(result))
-    write_atomic(folder / f"{result.cell}_sizing.md", sizing.report(result))
-    write_atomic(sizing_path(channel_name), json.dumps(asdict(result), indent=2))
+    result = sizing.size_splitter(channel, BUILD / channel.name / "sizing_runs")
+    progress(f"splitter: {1 + len(sizing.WEAK_INVERSION_CORNERS)} .dc sweeps, the state device at tt and the loop "
+             f"device at {', '.join(f'{corner} {temp_c:g} C' for corner, temp_c in sizing.WEAK_INVERSION_CORNERS)}")
     return result
 
 
+def splitter_texts(channel_name, result):
+    folder = BUILD / channel_name
+    return {
+        folder / f"{result.cell}.spice": sizing.render_splitter(result),
+        folder / f"{result.cell}_sizing.md": sizing.report(result),
+        sizing_path(channel_name): json.dumps(asdict(result), indent=2),
+    }
+
+
+# CORE
 def core_sizing_path(channel_name):
     return BUILD / channel_name / f"core_{channel_name}.json"
 
 
-def size_core(channel, splitter_values):
-    """Size the core from the splitter's sizing and write its netlist, report and JSON; nothing half-written."""
-    folder = BUILD / channel.name
-    result = core.size_core(channel, splitter_values, folder / "sizing_runs" / "core")
-    texts = {
+def core_report_path(channel_name):
+    return BUILD / channel_name / "sizing.md"
+
+
+def size_core(channel, splitter_values, progress=quiet):
+    return core.size_core(channel, splitter_values, BUILD / channel.name / "sizing_runs" / "core", progress=progress)
+
+
+def core_texts(channel_name, result, splitter_values, checks, pending=()):
+    """The core's netlist, its report with the Rules table, and its JSON."""
+    folder = BUILD / channel_name
+    return {
         folder / f"{result.cell}.spice": core.render(result),
-        folder / "sizing.md": core.report(result, splitter_values),
-        core_sizing_path(channel.name): json.dumps(asdict(result), indent=2),
+        core_report_path(channel_name): rules.with_table(core.report(result, splitter_values), checks, pending),
+        core_sizing_path(channel_name): json.dumps(asdict(result), indent=2),
     }
-    return result, [write_atomic(path, text) for path, text in texts.items()]
 
 
+# DACS
 def dac_sizing_path(channel_name):
     return BUILD / channel_name / f"dac_{channel_name}.json"
 
 
-def size_dacs(channel_name):
-    """Size both trim DACs from the core's sizing and the matching study; write their netlists, report and JSON."""
+def load_core_sizing(channel_name):
     path = core_sizing_path(channel_name)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run the core step first")
-    core_values = json.loads(path.read_text())
+    return json.loads(path.read_text())
+
+
+def size_dacs(channel_name, core_values, progress=quiet):
+    results = dac.size_dacs(channel_name, core_values, BUILD / channel_name / "sizing_runs" / "dac")
+    progress(f"DACs: ranges, B and k of {', '.join(result.cell for result in results)}, from the leakage of a unit")
+    return results
+
+
+def dac_texts(channel_name, results, core_values, splitter_values):
     folder = BUILD / channel_name
-    results = dac.size_dacs(channel_name, core_values, folder / "sizing_runs" / "dac")
     texts = {folder / f"{result.cell}.spice": dac.render(result) for result in results}
-    texts[folder / f"dac_{channel_name}_sizing.md"] = dac.report(results, core_values, load_sizing(channel_name))
+    texts[folder / f"dac_{channel_name}_sizing.md"] = dac.report(results, core_values, splitter_values)
     texts[dac_sizing_path(channel_name)] = json.dumps([asdict(result) for result in results], indent=2)
-    paths = [write_atomic(path, text) for path, text in texts.items()]
-    return results, paths + [block_netlist(channel_name), block_operating_point(channel_name, results)]
+    return texts
+
+
+def finish_block(channel_name, results, progress=quiet):
+    """The block's netlist and its operating point, which needs every cell's netlist written."""
+    paths = [block_netlist(channel_name), block_operating_point(channel_name, results)]
+    progress("block: operating point at the middle codes")
+    return paths
 
 
 def block_netlist(channel_name):
@@ -124,9 +175,7 @@ def load_sizing(channel_name):
 def core_input_voltage(channel_name):
     """Voltage of the core's input diodes at tt, where the splitter benches hold the splitter's copies."""
     path = core_sizing_path(channel_name)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run the core step first")
-    voltage = json.loads(path.read_text()).get("input_voltage", {}).get("tt 27 C")
+    voltage = load_core_sizing(channel_name).get("input_voltage", {}).get("tt 27 C")
     if not isinstance(voltage, (int, float)) or not 0.3 < voltage < 1.5:
         raise channels.InputError(f"{path}: no input voltage at tt 27 C between 0.3 V and 1.5 V")
     return float(voltage)

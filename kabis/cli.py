@@ -3,8 +3,9 @@ import os
 import signal
 import subprocess
 import sys
+from dataclasses import asdict
 
-from . import benches, build, channels, spice, trim
+from . import benches, build, channels, rules, spice, trim
 from .build import ROOT
 
 
@@ -99,60 +100,105 @@ def command_layout(args):
 
 
 # STEPS
-def command_netlist(args):
-    check_environment(args.channel)
-    print(f"sizing the splitter of {args.channel} from ngspice sweeps of the kit's models, about a minute", flush=True)
-    result = build.size(args.channel)
+def summary_of_splitter(result):
     print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, I_BIAS {result.ibias * 1e9:.3f} nA, "
           f"loop PMOS {result.loop.w:g}/{result.loop.l:g}")
-    folder = build.BUILD / args.channel
-    wrote([folder / f"{result.cell}.spice", folder / f"{result.cell}_sizing.md", build.sizing_path(args.channel)])
-    return 0
 
 
-def size_core(channel):
-    result, paths = build.size_core(channel, build.load_sizing(channel.name))
+def summary_of_core(result):
     print(f"{result.cell}: Io {result.io * 1e9:.3f} nA, IQ {result.iq * 1e9:.3f} nA, translinear PMOS "
           f"{result.translinear.w:g}/{result.translinear.l:g}, predicted Q {result.q_predicted:.2f}")
-    wrote(paths)
 
 
-def size_dacs(channel):
-    results, paths = build.size_dacs(channel.name)
+def summary_of_dacs(results):
     for result in results:
         print(f"{result.cell}: B {result.fixed}, M {result.reference_units}, k {result.scale}, Iu {result.unit_a * 1e12:.2f} pA, "
               f"range {result.range_low:.3f} to {result.range_high:.3f} of {result.current.upper()}, half step "
               f"{result.half_step_pct:.2f} %, unit over leakage {result.leak_ratio:.0f}")
-    wrote(paths)
 
 
-def command_dac(args):
+def command_netlist(args):
     check_environment(args.channel)
-    print(f"sizing the trim DACs of {args.channel} from the core's sizing and its matching study", flush=True)
-    size_dacs(channels.load(args.channel))
+    print(f"sizing the splitter of {args.channel} from ngspice sweeps of the kit's models, about a minute", flush=True)
+    result = build.size(channels.load(args.channel), build.Progress())
+    summary_of_splitter(result)
+    wrote(build.write_all(build.splitter_texts(args.channel, result)))
     return 0
 
 
 def command_core(args):
     check_environment(args.channel)
     print(f"sizing the core of {args.channel} from ngspice runs of the kit's models, a few minutes", flush=True)
-    size_core(channels.load(args.channel))
+    channel = channels.load(args.channel)
+    splitter_values = build.load_sizing(channel.name)
+    result = build.size_core(channel, splitter_values, build.Progress())
+    summary_of_core(result)
+    checks = rules.check_core(splitter_values, result)
+    wrote(build.write_all(build.core_texts(channel.name, result, splitter_values, checks, rules.PENDING)))
     return 0
 
 
+def command_dac(args):
+    """Size the DACs and put every rule's verdict into the core's report; the sign-off builds through this step."""
+    check_environment(args.channel)
+    print(f"sizing the trim DACs of {args.channel} from the core's sizing and its matching study", flush=True)
+    splitter_values, core_values = build.load_sizing(args.channel), build.load_core_sizing(args.channel)
+    report_path = build.core_report_path(args.channel)
+    if not report_path.is_file():
+        raise FileNotFoundError(f"{report_path} is missing; run the core step first")
+    results = build.size_dacs(args.channel, core_values, build.Progress())
+    summary_of_dacs(results)
+    checks = rules.check(splitter_values, core_values, results)
+    texts = build.dac_texts(args.channel, results, core_values, splitter_values)
+    texts[report_path] = rules.with_table(report_path.read_text(), checks)
+    wrote(build.write_all(texts) + build.finish_block(args.channel, results))
+    return 0
+
+
+# SIZE
 def command_size(args):
+    target = channels.target(args.f0, args.q, args.cap, args.name)
+    channel, new = channels.claim(target)
     spice.pdk_root()
-    f0_hz = channels.parse_number(args.f0, "--f0")
-    target = channels.Channel(channels.name_for(f0_hz), f0_hz, channels.parse_number(args.q, "--q"),
-                              channels.parse_number(args.cap, "--cap"))
-    channel = channels.matching(target)
-    print(f"sizing channel {channel.name} (f0 {channel.f0_hz:g} Hz, Q {channel.q:g}, C {channel.cap_f:g} F): "
-          "the splitter, the core and the DACs, from ngspice runs of the kit's models, a few minutes", flush=True)
-    splitter = build.size(channel.name)
-    folder = build.BUILD / channel.name
-    wrote([folder / f"{splitter.cell}.spice", folder / f"{splitter.cell}_sizing.md", build.sizing_path(channel.name)])
-    size_core(channel)
-    size_dacs(channel)
+    name = channel.name
+    file_note = f"; channels/{name}.toml is written once every rule holds" if new else ""
+    print(f"kabis size: channel {name} ({channels.described(channel)}): the splitter, the core and the DACs from "
+          f"ngspice runs of the kit's models, a few minutes{file_note}", flush=True)
+
+    # SIZING, WRITTEN NOWHERE
+    progress = build.Progress()
+    splitter = build.size(channel, progress)
+    splitter_values = asdict(splitter)
+    core_result = build.size_core(channel, splitter_values, progress)
+    core_values = asdict(core_result)
+    dacs = build.size_dacs(name, core_values, progress)
+
+    # RULES
+    checks = rules.check(splitter, core_result, dacs)
+    broken = rules.broken(checks)
+    progress(f"rules: {len(checks) - len(broken)} of {len(checks)} checks held")
+    if broken:
+        for check in broken:
+            print(f"kabis: {check.line()}", file=sys.stderr)
+        return 4
+
+    # WRITE
+    # The channel file goes first, so that make finds every JSON newer than it and sizes nothing again
+    texts = build.splitter_texts(name, splitter)
+    texts |= build.core_texts(name, core_result, splitter_values, checks)
+    texts |= build.dac_texts(name, dacs, core_values, splitter_values)
+    channel_path = channels.write(channel) if new else None
+    try:
+        paths = build.write_all(texts)
+        paths += build.finish_block(name, dacs, progress)
+    except BaseException:
+        if channel_path:
+            channel_path.unlink(missing_ok=True)
+        raise
+    summary_of_splitter(splitter)
+    summary_of_core(core_result)
+    summary_of_dacs(dacs)
+    wrote(([channel_path] if channel_path else []) + paths)
     return 0
 
 
@@ -240,12 +286,15 @@ def main(argv=None):
         command.add_argument("--channel", required=True, help=channel_help)
         command.set_defaults(function=function)
 
-    text = ("size the splitter, the biquad core and the trim DACs for a target and write their netlists, sizing reports and "
-            "JSON to build/CHANNEL/; the target must match a channel file")
+    text = ("size the splitter, the biquad core and the trim DACs for a target with f0 from "
+            f"{channels.range_text('f0_hz')}, Q from {channels.range_text('q')} and C from {channels.range_text('cap_f')}, "
+            "check the refusal rules, and write their netlists, sizing reports and JSON to build/CHANNEL/, "
+            "with channels/CHANNEL.toml for a new target")
     command = commands.add_parser("size", help=text, description=text)
     command.add_argument("--f0", required=True, help="centre frequency in Hz (2k, 2000 or 2e3)")
     command.add_argument("--q", required=True, help="quality factor, above 0")
     command.add_argument("--cap", required=True, help="capacitor of each state node in F (4p or 4e-12)")
+    command.add_argument("--name", help="channel name, letters and digits (f2k for 2 kHz, f3500 for 3.5 kHz)")
     command.set_defaults(function=command_size)
 
     text = "build everything and run signoff run signoff/biquad.toml, which writes build/signoff/"

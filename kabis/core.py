@@ -468,8 +468,9 @@ def area_estimate(sizing):
 
 # SIZING
 
-def size_core(channel, splitter, folder):
+def size_core(channel, splitter, folder, progress=None):
     folder = Path(folder)
+    progress = progress or (lambda text: None)
     cell = f"core_{channel.name}"
     density_limit = splitter["loop_density_limit"]
     ut = thermal_voltage(27.0)
@@ -484,6 +485,7 @@ def size_core(channel, splitter, folder):
         io, n_state = io_for(channel.f0_hz, sweep, math.sqrt(node_g1 * node_g2))
         if io_used is not None and abs(io / io_used - 1) < IO_TOLERANCE:
             sizing.io_step_pct = 100 * (io / io_used - 1)
+            progress(f"core: translinear sweep {step + 1}, Io settled at {io * 1e9:.4f} nA")
             break
         io_used = io
         io_top = IO_TOP * io
@@ -498,6 +500,8 @@ def size_core(channel, splitter, folder):
         matrix, held = admittance(sizing, netlist, folder / f"admittance_{step}", channel.f0_hz)
         sizing.state_gate_v = float(np.mean(list(held.values())))
         node_g1, node_g2 = abs(matrix[0, 0].imag) / w0, abs(matrix[1, 1].imag) / w0
+        progress(f"core: translinear sweep and admittance run {step + 1}, Io {io * 1e9:.4f} nA, node C "
+                 f"{node_g1 * 1e12:.3f} and {node_g2 * 1e12:.3f} pF")
     else:
         raise spice.SimulationError(f"{cell}: Io still moved by {100 * (io / io_used - 1):+.2f} % after "
                                     f"{IO_STEPS} admittance runs, more than {100 * IO_TOLERANCE:g} %")
@@ -508,21 +512,26 @@ def size_core(channel, splitter, folder):
     vsg_io = float(np.interp(np.log(io), np.log(sweep.current), sweep.vsg))
     sizing.sigma_state_pct = pelgrom_pct(AVT_PFET, n_state, ut, translinear.w, translinear.l)
     sizing.sigma_state_kit_pct = kit_sigma_pct(translinear, vsg_io, folder / "mismatch")
+    progress("core: kit mismatch of the state device")
 
     # POLES, PREDICTED Q, HEADROOM, AREA
     sizing.poles = pole_table(sizing, netlist, folder / "poles")
     sizing.phase_a_deg = excess_phase(sizing.poles, channel.f0_hz, "a")
     sizing.phase_d_deg = excess_phase(sizing.poles, channel.f0_hz, "d")
     sizing.phase_self_deg = excess_phase(sizing.poles, channel.f0_hz, "self 2")
+    progress(f"core: pole table, {len(sizing.poles)} nodes")
     sizing.leak_g1, sizing.leak_g2 = clamp_leak(sizing, netlist, folder / "clamps")
     sizing.q_poles = predicted_q(channel.q, sizing.phase_a_deg, sizing.phase_d_deg, sizing.phase_self_deg,
                                  (sizing.leak_g1 + sizing.leak_g2) / sizing.io)
+    progress("core: clamp leak")
     sizing.f_natural_hz, sizing.q_predicted = admittance_q(matrix, channel.f0_hz)
     splitter_netlist = render_splitter(splitter)
     sizing.mismatch, _ = mismatch.sensitivity_table(sizing, render(sizing), folder / "sensitivity",
                                                     (splitter_netlist, splitter["cell"], splitter["ibias"]))
     sizing.sigma_io_ln, sizing.sigma_iq_ln = mismatch.budget(sizing.mismatch)
+    progress(f"core: mismatch table, an .ac run for each of {len(sizing.mismatch)} devices")
     sizing.headroom = headroom(sizing, netlist, folder / "headroom")
+    progress(f"core: headroom, {2 * len(HEADROOM_POINTS)} operating points")
     corners = (("tt", 27.0), ("ss", 70.0), ("ff", 0.0))
     nodes = ["v(iu)", "v(io)", "v(iq)"]
     voltages = parallel(lambda point: run_op(sizing, netlist, folder / "inputs", f"input_{point[0]}", nodes,
@@ -530,6 +539,7 @@ def size_core(channel, splitter, folder):
     sizing.input_voltage = {f"{corner} {temp_c:g} C": values["v(iu)"] for (corner, temp_c), values in zip(corners, voltages)}
     sizing.reference_voltage = {f"{corner} {temp_c:g} C": {"io": values["v(io)"], "iq": values["v(iq)"]}
                                 for (corner, temp_c), values in zip(corners, voltages)}
+    progress(f"core: input and reference voltages at {len(corners)} corners")
     sizing.area_um2 = area_estimate(sizing)
     return sizing
 

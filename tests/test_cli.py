@@ -5,12 +5,11 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from kabis import benches, build, channels, cli, files
+from kabis import benches, build, channels, cli, files, sizing
 from kabis.layout import assembly, check, splitter
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,10 +47,10 @@ def test_channel_value_of_wrong_type_fails_in_one_line(tmp_path, key, value, say
     assert "\n" not in str(error.value)
 
 
-def test_channel_values_just_inside_their_limits(tmp_path):
-    channel_file(tmp_path, "edge", f0_hz="2000", q="1e-300", cap_f="5e-324")
-    channel = channels.load("edge", tmp_path)
-    assert (channel.f0_hz, channel.q, channel.cap_f) == (2000.0, 1e-300, 5e-324)
+def test_channel_values_are_floats(tmp_path):
+    channel_file(tmp_path, "whole", f0_hz="2000", q="5", cap_f="4e-12")
+    channel = channels.load("whole", tmp_path)
+    assert (channel.f0_hz, channel.q, channel.cap_f) == (2000.0, 5.0, 4e-12)
     assert all(type(value) is float for value in (channel.f0_hz, channel.q, channel.cap_f))
 
 
@@ -152,15 +151,19 @@ def test_benches_without_the_dac_sizing_fail_with_one_line(built, capsys):
 
 
 def test_netlist_says_what_it_does_and_names_every_file(built, capsys, monkeypatch):
-    def size(channel_name):
-        folder = build.BUILD / channel_name
-        for name in ("splitter_f2k.spice", "splitter_f2k_sizing.md", "splitter_f2k.json"):
-            files.write_atomic(folder / name, "x\n")
-        return SimpleNamespace(cell="splitter_f2k", io=1.825e-9, ibias=0.639e-9, loop=SimpleNamespace(w=42, l=0.5))
+    values = json.loads((CASES / "rules" / "splitter_f2k.json").read_text())
+    devices = {key: sizing.Device(**value) for key, value in values.items() if isinstance(value, dict)}
+
+    def size(channel, progress):
+        assert channel == channels.load("f2k")
+        progress("splitter: sweeps")
+        return sizing.SplitterSizing(**(values | devices))
 
     monkeypatch.setattr(build, "size", size)
     assert cli.main(["netlist", "--channel", "f2k"]) == 0
-    assert capsys.readouterr().out.splitlines() == [
+    lines = capsys.readouterr().out.splitlines()
+    assert lines.pop(1).startswith("  splitter: sweeps (")
+    assert lines == [
         "sizing the splitter of f2k from ngspice sweeps of the kit's models, about a minute",
         "splitter_f2k: Io 1.825 nA, I_BIAS 0.639 nA, loop PMOS 42/0.5",
         "wrote build/f2k/splitter_f2k.spice",

@@ -1,16 +1,10 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kabis import channels, core, spice
+from kabis import core, spice
 from kabis.sizing import Device
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 # TRANSLINEAR WIDTH
@@ -199,39 +193,6 @@ def test_report_has_its_tables():
     text = core.report(sizing_stub(), {"ibias": 0.64e-9})
     for heading in ("| Io |", "## Poles of the loop nodes", "## Headroom", "## Input node voltage", "## Devices"):
         assert heading in text
-
-
-# KABIS SIZE
-def test_channel_name_of_a_frequency():
-    assert channels.name_for(2000.0) == "f2k"
-    assert channels.name_for(6000.0) == "f6k"
-    assert channels.name_for(2500.0) == "f2500"
-    with pytest.raises(channels.InputError):
-        channels.name_for(2000.5)
-
-
-def test_target_must_match_its_channel_file():
-    assert channels.matching(channels.Channel("f2k", 2000.0, 5.0, 4e-12)).name == "f2k"
-    with pytest.raises(channels.InputError, match="holds q = 5, not 4"):
-        channels.matching(channels.Channel("f2k", 2000.0, 4.0, 4e-12))
-
-
-@pytest.mark.parametrize("arguments, says", [
-    (["--f0", "abc", "--q", "5", "--cap", "4p"], "--f0"),
-    (["--f0", "2k", "--q", "0", "--cap", "4p"], "--q"),
-    (["--f0", "2k", "--q", "5", "--cap", "nan"], "--cap"),
-    (["--f0", "3k", "--q", "5", "--cap", "4p"], "no channel file"),
-    (["--f0", "2k", "--q", "4", "--cap", "4p"], "holds q = 5, not 4"),
-    (["--f0", "2k", "--q", "5", "--cap", "5p"], "holds cap_f"),
-])
-def test_bad_size_targets_give_one_line_and_write_nothing(tmp_path, arguments, says):
-    result = subprocess.run([sys.executable, "-m", "kabis.cli", "size", *arguments], cwd=ROOT,
-                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                                                                 "HOME": str(tmp_path)})
-    assert result.returncode == 2
-    assert says in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert not (ROOT / "build" / "f3k").exists()
 
 
 # IO FROM THE SLOPE
