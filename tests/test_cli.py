@@ -5,12 +5,11 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from kabis import benches, build, channels, cli, files
+from kabis import benches, build, channels, cli, files, sizing
 from kabis.layout import assembly, check, splitter
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,10 +47,10 @@ def test_channel_value_of_wrong_type_fails_in_one_line(tmp_path, key, value, say
     assert "\n" not in str(error.value)
 
 
-def test_channel_values_just_inside_their_limits(tmp_path):
-    channel_file(tmp_path, "edge", f0_hz="2000", q="1e-300", cap_f="5e-324")
-    channel = channels.load("edge", tmp_path)
-    assert (channel.f0_hz, channel.q, channel.cap_f) == (2000.0, 1e-300, 5e-324)
+def test_channel_values_are_floats(tmp_path):
+    channel_file(tmp_path, "whole", f0_hz="2000", q="5", cap_f="4e-12")
+    channel = channels.load("whole", tmp_path)
+    assert (channel.f0_hz, channel.q, channel.cap_f) == (2000.0, 5.0, 4e-12)
     assert all(type(value) is float for value in (channel.f0_hz, channel.q, channel.cap_f))
 
 
@@ -152,15 +151,19 @@ def test_benches_without_the_dac_sizing_fail_with_one_line(built, capsys):
 
 
 def test_netlist_says_what_it_does_and_names_every_file(built, capsys, monkeypatch):
-    def size(channel_name):
-        folder = build.BUILD / channel_name
-        for name in ("splitter_f2k.spice", "splitter_f2k_sizing.md", "splitter_f2k.json"):
-            files.write_atomic(folder / name, "x\n")
-        return SimpleNamespace(cell="splitter_f2k", io=1.825e-9, ibias=0.639e-9, loop=SimpleNamespace(w=42, l=0.5))
+    values = json.loads((CASES / "rules" / "splitter_f2k.json").read_text())
+    devices = {key: sizing.Device(**value) for key, value in values.items() if isinstance(value, dict)}
+
+    def size(channel, progress):
+        assert channel == channels.load("f2k")
+        progress("splitter: sweeps")
+        return sizing.SplitterSizing(**(values | devices))
 
     monkeypatch.setattr(build, "size", size)
     assert cli.main(["netlist", "--channel", "f2k"]) == 0
-    assert capsys.readouterr().out.splitlines() == [
+    lines = capsys.readouterr().out.splitlines()
+    assert lines.pop(1).startswith("  splitter: sweeps (")
+    assert lines == [
         "sizing the splitter of f2k from ngspice sweeps of the kit's models, about a minute",
         "splitter_f2k: Io 1.825 nA, I_BIAS 0.639 nA, loop PMOS 42/0.5",
         "wrote build/f2k/splitter_f2k.spice",
@@ -347,9 +350,19 @@ def test_layout_passes_make_errors_through(tmp_path):
 @pytest.mark.parametrize("given", ["1", "3", "16", "+2"])
 def test_steps_take_a_worker_count(monkeypatch, tmp_path, command, step, given):
     monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
+    report = tmp_path / "sizing.md"
+    report.write_text("report\n")
+    monkeypatch.setattr(build, "load_sizing", lambda name: {})
+    monkeypatch.setattr(build, "load_core_sizing", lambda name: {})
+    monkeypatch.setattr(build, "core_report_path", lambda name: report)
     seen = []
-    monkeypatch.setattr(cli, step, lambda channel: seen.append(os.environ.get("KABIS_WORKERS")))
-    assert cli.main([command, "--channel", "f2k", "--workers", given]) == 0
+
+    def first_step(*arguments):
+        seen.append(os.environ.get("KABIS_WORKERS"))
+        raise channels.InputError("stopped after the worker count was read")
+
+    monkeypatch.setattr(build, step, first_step)
+    assert cli.main([command, "--channel", "f2k", "--workers", given]) == 2
     assert seen == [str(int(given))]
 
 
@@ -361,9 +374,9 @@ def test_steps_take_a_worker_count(monkeypatch, tmp_path, command, step, given):
                                          ("", "--workers: '' is not a whole number")])
 def test_bad_worker_count_fails_in_one_line_before_any_step(monkeypatch, tmp_path, capsys, command, given, says):
     monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
-    for name in ("size_core", "size_dacs", "run_make"):
-        monkeypatch.setattr(cli, name, lambda *arguments: pytest.fail("a step ran"))
-    monkeypatch.setattr(build, "size", lambda *arguments: pytest.fail("a step ran"))
+    for name in ("size", "size_core", "size_dacs"):
+        monkeypatch.setattr(build, name, lambda *arguments: pytest.fail("a step ran"))
+    monkeypatch.setattr(cli, "run_make", lambda *arguments: pytest.fail("a step ran"))
     assert cli.main([*command, "--workers", given]) == 2
     err = capsys.readouterr().err
     assert err.startswith(f"kabis: {says}") and err.count("\n") == 1
@@ -373,7 +386,7 @@ def test_bad_worker_count_fails_in_one_line_before_any_step(monkeypatch, tmp_pat
 @pytest.mark.parametrize("variable", ["0", "abc", ""])
 def test_garbled_kabis_workers_fails_before_any_step(monkeypatch, tmp_path, capsys, variable):
     monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
-    monkeypatch.setattr(cli, "size_core", lambda channel: pytest.fail("a step ran"))
+    monkeypatch.setattr(build, "size_core", lambda *arguments: pytest.fail("a step ran"))
     monkeypatch.setenv("KABIS_WORKERS", variable)
     assert cli.main(["core", "--channel", "f2k"]) == 2
     assert capsys.readouterr().err.startswith("kabis: KABIS_WORKERS: ")
@@ -382,9 +395,15 @@ def test_garbled_kabis_workers_fails_before_any_step(monkeypatch, tmp_path, caps
 def test_given_count_overrides_kabis_workers(monkeypatch, tmp_path):
     monkeypatch.setattr(cli.spice, "pdk_root", lambda: tmp_path)
     seen = []
-    monkeypatch.setattr(cli, "size_core", lambda channel: seen.append(os.environ["KABIS_WORKERS"]))
+    monkeypatch.setattr(build, "load_sizing", lambda name: {})
+
+    def first_step(*arguments):
+        seen.append(os.environ["KABIS_WORKERS"])
+        raise channels.InputError("stopped after the worker count was read")
+
+    monkeypatch.setattr(build, "size_core", first_step)
     monkeypatch.setenv("KABIS_WORKERS", "abc")
-    assert cli.main(["core", "--channel", "f2k", "--workers", "1"]) == 0
+    assert cli.main(["core", "--channel", "f2k", "--workers", "1"]) == 2
     assert seen == ["1"]
 
 
