@@ -5,7 +5,7 @@ CELL = splitter_$(CHANNEL)
 CORE = core_$(CHANNEL)
 DAC = dac_$(CHANNEL)
 
-.PHONY: all layout netlist benches gds test status clean
+.PHONY: all layout netlist benches gds test status clean sizing-study
 .DELETE_ON_ERROR:
 
 all: layout
@@ -33,6 +33,10 @@ build/gds/$(CELL).gds: build/$(CHANNEL)/$(CELL).json $(wildcard kabis/layout/*.p
 
 test:
 	$(PYTHON) -m pytest -q
+
+# Outside CI: sizes and measures every target of the grid, about an hour on 8 cores
+sizing-study:
+	$(PYTHON) -m kabis.sizing_study
 
 # The run is named by the commit checked out and the report's file date; give COMMIT and DATE for another run
 REPORT ?= build/signoff/biquad/report.json

@@ -12,7 +12,7 @@ ORDER = (
     "files", "study", "responses", "measure", "channels", "workers", "spice",
     "layout.rules", "layout.assembly", "layout.placement", "layout.router", "layout.devices", "layout.rings",
     "layout.splitter", "layout.testcell", "layout.check",
-    "mismatch", "sizing", "core", "dac", "rules", "benches", "post", "runtimes", "status", "build", "trim", "curves", "cli",
+    "mismatch", "sizing", "core", "dac", "rules", "benches", "post", "runtimes", "status", "build", "trim", "sizing_study", "curves", "cli",
 )
 
 

@@ -57,7 +57,7 @@ Every rule is a function of the sizing results (kabis/rules.py) and reads the fi
 | matching | sigma of ln(io_ratio) and of ln(iq_ratio) | 0.05 and 0.06 | core: sigma_io_ln, sigma_iq_ln |
 | DAC half step | largest half step of each DAC | 1.9 % (Io), 2.1 % (IQ) | each DAC: half_step_pct, half_step_limit_pct |
 
-The issue "kabis size for any target in a stated range" asks for a DAC half step of at most 2 %. We hold each DAC to the plan's own figure for its B instead (B = 27 for Io and B = 24 for IQ, section Circuit), which is stricter for Io and looser for IQ. A DAC sizing that records another limit than the plan's is refused as garbled.
+The plan's Sizing section refuses a DAC half step over 2 %, while its Circuit section sizes the DACs at B = 27 for Io and B = 24 for IQ, half steps of 1.9 % and 2.1 %. We hold each DAC to the figure of its own B, which is stricter for Io and looser for IQ than 2 %. A DAC sizing that records another limit than the plan's is refused as garbled.
 
 The predicted Q rule follows from Q = Io/IQ. The IQ DAC spans range_low to range_high times the sized IQ, so the Q that the trim can reach runs from q_predicted/range_high to q_predicted/range_low, and the target must lie inside it.
 
