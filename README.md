@@ -96,7 +96,7 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 |---|---|
 | `kabis curves --kind ozgf --order 4 --q 1:10` | the DAPGF, OZGF, lowpass or 2-pole 1-zero response for each Q, as a table, `build/curves/KIND_orderN.csv` and `.png`, with the 80 dB check for the DAPGF (doc/curves.md) |
 | `kabis layout --channel f2k` | `make layout` (sizing, netlist, bench decks and GDS), naming every file that it writes or finds up to date |
-| `kabis size --f0 2k --q 5 --cap 4p` | sizing of the splitter, the core and both trim DACs for a target that its channel file must hold, their netlists, `build/f2k/sizing.md` (with the predicted Q, the pole, headroom and mismatch tables), `build/f2k/dac_f2k_sizing.md` and their JSON |
+| `kabis size --f0 2k --q 5 --cap 4p [--name NAME]` | sizing of the splitter, the core and both trim DACs for a target inside the range below, held to the refusal rules, then their netlists, `build/NAME/sizing.md` (with the predicted Q, the pole, headroom, mismatch and rules tables), `build/NAME/dac_NAME_sizing.md`, their JSON and, for a new target, `channels/NAME.toml` (doc/size.md) |
 | `kabis netlist --channel f2k` | sizing of the splitter, `build/f2k/splitter_f2k.spice`, its sizing report and its JSON |
 | `kabis core --channel f2k` | sizing of the core from the splitter's, `build/f2k/core_f2k.spice`, `build/f2k/sizing.md` and its JSON |
 | `kabis dac --channel f2k` | sizing of the two trim DACs from the core's sizing and the measured trim range in `studies/f2k.toml`, their netlists, `build/f2k/dac_f2k_sizing.md` and `build/f2k/dac_f2k.json` |
@@ -111,7 +111,9 @@ While designing, one bench is run alone on the schematics, after `make netlist` 
 
 A signal that ends `kabis layout` (Ctrl-C, SIGTERM or SIGHUP) is passed on to make and every step and ngspice run that it started. make is given 60 s to stop, and whatever is then still running in its process group is killed. kabis exits with 130 after Ctrl-C, 143 after SIGTERM and 129 after SIGHUP.
 
-A channel is a file in `channels/` that gives f0_hz, q and cap_f, each a positive finite number. The channels are `f2k` (2 kHz) and `f6k` (6 kHz), both at Q = 5 and C = 4 pF.
+A channel is a file in `channels/` that gives f0_hz, q and cap_f. The channels are `f2k` (2 kHz) and `f6k` (6 kHz), both at Q = 5 and C = 4 pF.
+
+`kabis size` is built for f0 from 1 kHz to 8 kHz, Q from 1 to 10 and C from 2 pF to 8 pF, both ends included, and a value outside that range is refused in one line, on the command line and in a channel file. For a target that no channel file holds, it writes `channels/NAME.toml` (NAME from f0, such as f3500, or given with `--name`), and `kabis layout --channel NAME` then builds it. Before it writes anything, it holds the sizing to the refusal rules (weak inversion, loop poles at 40*w0 and input poles at 20*f0, 150 mV of headroom, the block's 60,000 um^2, a predicted Q from which the IQ DAC reaches the target, the matching budget and each DAC's half step), prints one line for each broken rule and exits with 4, writing no netlist. The step commands `kabis netlist`, `core` and `dac`, which make runs, never refuse and put the verdicts into the Rules table of `build/CHANNEL/sizing.md`. Today `kabis size` refuses f2k on the headroom rule (-41 mV at ff, 70 C, 1.62 V) and the IQ matching budget (0.0645 against 0.06), and make builds it through the step commands. Each sizing step prints its own time; one sizing of f2k takes about 7 minutes of wall time on two cores (doc/size.md, section Progress). `make sizing-study` sizes and measures a grid of targets over the range (doc/sizing.md), outside CI.
 
 `kabis trim` runs the trim bench `build/benches/biquad_CHANNEL/trim.sp` behind the header that the sign-off writes for a Monte Carlo run, one ngspice process per run in its own folder under `build/CHANNEL/trim_runs/`, on half the CPUs unless `--workers` says otherwise. The corners tt, ss and ff are the sign-off's tt, ss_hot and ff_cold, and sample i runs with seed SEED + i - 1, so `--seed 1` repeats the sign-off's samples. It exits with 3 and names the samples that cannot be trimmed (f0 or the peak outside its window, or no -90 deg crossing), and with 2 without writing the table when a run crashes.
 
