@@ -51,7 +51,7 @@ def size_dacs(channel_name):
         raise FileNotFoundError(f"{path} is missing; run the core step first")
     core_values = json.loads(path.read_text())
     folder = BUILD / channel_name
-    results = dac.size_dacs(channel_name, core_values, folder / "sizing_runs" / "dac")
+    results = dac.size_dacs(channel_name, core_values, folder / "sizing_runs" / "dac", load_sizing(channel_name))
     texts = {folder / f"{result.cell}.spice": dac.render(result) for result in results}
     texts[folder / f"dac_{channel_name}_sizing.md"] = dac.report(results, core_values, load_sizing(channel_name))
     texts[dac_sizing_path(channel_name)] = json.dumps([asdict(result) for result in results], indent=2)

@@ -9,13 +9,17 @@ import jinja2
 import numpy as np
 
 from . import mismatch, spice
-from .sizing import AVT_PFET, IO_TOP, render_splitter, LOOP_LEAST_VSD, Device, io_for, pelgrom_pct, sweep_pfet, thermal_voltage
+from .sizing import (AVT_PFET, IO_TOP, LOOP_LEAST_VSD, Device, density_limit_at, io_for, pelgrom_pct, render_splitter,
+                     sweep_pfet, thermal_voltage)
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
 # PLAN FIGURES
 STATE_PEAK = 2.0             # a state reaches about twice the top Io at m = 1
-TRANSLINEAR_L = 0.5
+TRANSLINEAR_L = 0.5          # um, cut where a loop pole falls under the limit
+SHORTEST_L = 0.25
+LENGTH_STEP = 0.05
+POLE_MARGIN = 1.15           # the next L aims at this much above the pole limit
 FINGER_W = 5.0               # translinear fingers, um
 MIM_CA = 2e-15               # cap_mim_m3_1, F/um^2
 MIM_DW = 0.15                # cap_mim_m3_1 width growth at nominal, um
@@ -24,8 +28,10 @@ NODE_GUESS_F = 0.6e-12       # gates on a capacitor node, a first guess before t
 CLAMP_DAMPING = 2.0          # 1 + np/nn of the clamp followers
 SIGMA_IO_BUDGET = 0.05       # sigma of ln(io_ratio) that the Io DAC's range allows
 SIGMA_IQ_BUDGET = 0.06       # sigma of ln(iq_ratio) that the IQ DAC's range allows
-IO_TOLERANCE = 0.005         # Io and the node C are iterated until Io moves by less than this
-IO_STEPS = 6
+IO_TOLERANCE = 0.001         # Io and the node C are iterated until Io moves by less than this
+IO_STEPS = 8
+NATURAL_TOLERANCE = 0.03     # natural frequency off f0 by more than this moves Io
+NATURAL_SETTLED = 0.005
 POLE_LIMIT = 40.0            # every loop pole at 40*w0 or above
 VOUT = 0.9                   # the benches hold the outputs here
 COPY_VSD = 0.5               # state copies sit about 0.5 V below the state rail
@@ -45,6 +51,9 @@ IQ_MIRROR = Device(16.0, 16.0, 8)
 IQ_SINK = Device(8.0, 16.0, 4)
 G2_UNITS = 4                 # translinear units in the diode that sets the Io of division A
 RESULT_MIRROR = Device(3.36, 2.0, 2)       # 1.68 um fingers, which match better than 0.42 um ones
+RESULT_STEPS = (RESULT_MIRROR, Device(1.68, 2.0, 1), Device(1.68, 1.0, 1), Device(0.84, 1.0, 1))
+TRANSLINEAR_NODES = ("sa", "sb", "sc")     # shared sources, whose pole the translinear L sets
+RESULT_NODES = ("rb1", "rb2")              # the result mirrors' bottom pair
 
 
 @dataclass
@@ -107,6 +116,7 @@ class CoreSizing:
     q_poles: float = 0.0
     f_natural_hz: float = 0.0
     io_steps: int = 0
+    natural_correction: float = 1.0
     state_gate_v: float = 0.0
     io_step_pct: float = 0.0
     leak_g1: float = 0.0
@@ -128,14 +138,14 @@ def environment():
 
 
 def render(sizing, probe=False):
-    """Cell netlist; probe adds the four capacitor nodes to the ports, for the sizing runs only."""
-    values = asdict(sizing)
+    """Cell netlist from a sizing or its JSON; probe adds the four capacitor nodes to the ports, for the sizing runs only."""
+    values = dict(sizing) if isinstance(sizing, dict) else asdict(sizing)
     values["probe"] = probe
-    values["state_cap"] = sizing.state_cap
-    values["miller"] = sizing.miller
     for name, value in list(values.items()):
         if isinstance(value, dict) and set(value) == {"w", "l", "fingers"}:
             values[name] = Device(**value)
+        elif isinstance(value, dict) and set(value) == {"side", "units"}:
+            values[name] = Cap(**value)
     return environment().get_template("cells/core.sp.j2").render(**values)
 
 
@@ -144,15 +154,94 @@ def state_cap_for(cap_f, units=STATE_CAP_UNITS):
     return Cap(round(side, 2), units)
 
 
-def translinear_for(current, density_limit):
+def translinear_for(current, density_limit, length=TRANSLINEAR_L):
     """Width for weak inversion at the largest state current, in whole 5 um fingers."""
     squares = current / density_limit
-    fingers = max(2, math.ceil(squares * TRANSLINEAR_L / FINGER_W))
+    fingers = max(2, math.ceil(squares * length / FINGER_W - 1e-9))
     fingers += fingers % 2  # even, for a common-centroid row
-    return Device(fingers * FINGER_W, TRANSLINEAR_L, fingers)
+    return Device(fingers * FINGER_W, length, fingers)
 
 
-def devices(translinear, cap_f):
+def settle_width(io, capacitance, device, mim_f, density_limit, steps=20):
+    """Io and translinear device at which the two agree, from the node C measured with the old device.
+
+    The node C is taken as the MIM capacitor plus gates in proportion to the translinear width, so Io follows
+    the width that it sets. Without this the plain iteration moved Io by 7 % a run at f6k and ran out of runs.
+    """
+    if not (io > 0 and capacitance > 0 and device.w > 0):
+        raise ValueError(f"Io {io!r}, C {capacitance!r} and width {device.w!r} must be positive")
+    per_um = max(0.0, capacitance - mim_f) / device.w
+    trial = translinear_for(STATE_PEAK * IO_TOP * io, density_limit, device.l)
+    for _ in range(steps):
+        estimate = io * (capacitance + per_um * (trial.w - device.w)) / capacitance
+        following = translinear_for(STATE_PEAK * IO_TOP * estimate, density_limit, device.l)
+        if following.w == trial.w:
+            return estimate, trial
+        trial = following
+    raise spice.SimulationError(f"the translinear width did not settle in {steps} steps from {device.w:g} um at "
+                                f"Io {io * 1e9:.4g} nA")
+
+
+def natural_correction(correction, natural_hz, f0_hz):
+    """Factor on the Io of the node C: kept while the pole pair's natural frequency lies near f0, else moved onto it.
+
+    The node C with the other nodes held leaves out the coupling between the halves, which sets the natural
+    frequency 2.8 % under f0 at f2k and 6.8 % under at f6k. A miss beyond NATURAL_TOLERANCE is corrected in full,
+    and then held to NATURAL_SETTLED; a smaller one is left, so that f2k keeps the netlist that its sign-off and
+    matching study were run on.
+    """
+    if not (natural_hz > 0 and f0_hz > 0 and correction > 0):
+        raise ValueError(f"natural frequency {natural_hz!r}, f0 {f0_hz!r} and correction {correction!r} must be positive")
+    limit = NATURAL_TOLERANCE if correction == 1.0 else NATURAL_SETTLED
+    if abs(natural_hz / f0_hz - 1) <= limit:
+        return correction
+    return correction * f0_hz / natural_hz
+
+
+def least_loop_pole(rows, nodes=None):
+    """Least pole over w0 of the loop nodes, or of the named ones; the input path has its own limit."""
+    ratios = [row["ratio"] for row in rows if row["path"] != "input" and (nodes is None or row["node"] in nodes)]
+    if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise ValueError("the pole table has no positive loop pole")
+    return min(ratios)
+
+
+def shorter_length(length, least_ratio):
+    """Next translinear L when the least loop pole sits under the limit, or None at the shortest.
+
+    The pole per square goes as 1/L^2 at a fixed current density, less where junctions count, so L is cut by the
+    square root of the shortfall with a margin, and rounded down to a LENGTH_STEP.
+    """
+    if not least_ratio > 0:
+        raise ValueError(f"least pole ratio {least_ratio!r} must be positive")
+    if least_ratio >= POLE_LIMIT or length <= SHORTEST_L + 1e-9:
+        return None
+    wanted = length * math.sqrt(least_ratio / (POLE_LIMIT * POLE_MARGIN))
+    steps = math.floor(wanted / LENGTH_STEP + 1e-9)
+    following = min(steps * LENGTH_STEP, length - LENGTH_STEP)
+    return round(max(SHORTEST_L, following), 3)
+
+
+def smaller_result(device, least_ratio):
+    """Next bottom pair of the result mirrors when their node sits under the pole limit, or None at the least.
+
+    In weak inversion the node's pole goes as 1/(W*L) at its current, so the area is cut by the shortfall with a
+    margin. Matching suffers, and the mismatch table shows by how much.
+    """
+    if not least_ratio > 0:
+        raise ValueError(f"least pole ratio {least_ratio!r} must be positive")
+    if least_ratio >= POLE_LIMIT:
+        return None
+    area = device.w * device.l
+    smaller = [step for step in RESULT_STEPS if step.w * step.l < area - 1e-9]
+    if not smaller:
+        return None
+    wanted = area * least_ratio / (POLE_LIMIT * POLE_MARGIN)
+    fitting = [step for step in smaller if step.w * step.l <= wanted + 1e-9]
+    return fitting[0] if fitting else smaller[-1]
+
+
+def devices(translinear, cap_f, result=RESULT_MIRROR):
     return dict(
         translinear=translinear,
         cascode=Device(10.0, 0.5, 2),
@@ -167,12 +256,12 @@ def devices(translinear, cap_f):
         g2_sink=Device(G2_UNITS * BIAS_SINK.w, BIAS_SINK.l, G2_UNITS * BIAS_SINK.fingers),
         iq_sink=IQ_SINK,
         iq_mirror=IQ_MIRROR,
-        result=RESULT_MIRROR,
+        result=result,
         result_cascode=Device(1.68, 1.0, 4),
         mirror_p=Device(1.0, 4.0, 1),
         clamp=Device(0.42, 16.0, 1),
         clamp_diode=Device(2.0, 1.0, 1),
-        replica=Device(translinear.w / translinear.fingers, TRANSLINEAR_L, 1),
+        replica=Device(translinear.w / translinear.fingers, translinear.l, 1),
         rail_diode=Device(0.42, 16.0, 1),
         rail_feed=Device(2.0, 0.5, 1),
         cascode_diode=Device(0.42, 8.0, 1),
@@ -220,11 +309,16 @@ option gmin=1e-15 abstol=1e-16
 """
 
 
-def run_op(sizing, netlist, folder, name, vectors, **conditions):
-    control = "op\nprint " + " ".join(vectors)
+def op_log(sizing, netlist, folder, name, printed, **conditions):
+    control = f"op\nprint {printed}"
     log = spice.run(sizing_deck(sizing, netlist, control=control, **conditions), Path(folder) / name, name)
     if re.search(r"transient op started", log, re.I):
         raise spice.SimulationError(f"{name}: the operating point did not converge")
+    return log
+
+
+def run_op(sizing, netlist, folder, name, vectors, **conditions):
+    log = op_log(sizing, netlist, folder, name, " ".join(vectors), **conditions)
     values = {}
     for vector in vectors:
         match = re.search(rf"^{re.escape(vector.lower())}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I)
@@ -235,29 +329,38 @@ def run_op(sizing, netlist, folder, name, vectors, **conditions):
 
 
 def admittance(sizing, netlist, folder, frequency):
-    """Small-signal admittances of the four capacitor nodes at f, with the other nodes held."""
+    """Small-signal admittances of the four capacitor nodes at f, with the other nodes held.
+
+    One run drives each node in turn with an AC current and reads the four node voltages, which gives the
+    impedance matrix of the four nodes; its inverse is the admittance. Driving by current leaves the operating
+    point that of the free circuit. Forcing the nodes by voltage sources instead found another operating point
+    at f6k, with a node conductance 40 times too large, and nodesets from the free run made it fail to converge.
+    """
     nodes = ("g1u", "g2u", "g1l", "g2l")
-    held = run_op(sizing, netlist, folder, "held", [f"v({node})" for node in nodes])
-    matrix = np.zeros((4, 4), dtype=complex)
-
-    def column_of(drive):
-        sources = "".join(
-            f"Vf{node} f{node} 0 dc {held[f'v({node})']:.9g}{' ac 1' if node == drive else ''}\n"
-            f"Rf{node} f{node} {node} 1\n" for node in nodes)
-        control = f"ac lin 1 {frequency:g} {frequency:g}\nprint " + " ".join(f"i(vf{node})" for node in nodes)
-        deck = sizing_deck(sizing, netlist, control=control).replace(".control", sources + ".control", 1)
-        log = spice.run(deck, Path(folder) / drive, f"admittance_{drive}")
-        column = []
-        for node in nodes:
-            match = re.search(rf"^i\(vf{node}\)\s*=\s*([-+0-9.eE]+),\s*([-+0-9.eE]+)", log, re.M)
-            if not match:
-                raise spice.SimulationError(f"admittance_{drive}: no i(vf{node}) in the log")
-            column.append(-complex(float(match.group(1)), float(match.group(2))))
-        return column
-
-    for index, column in enumerate(parallel(column_of, nodes)):
-        matrix[:, index] = column
-    return matrix, held
+    voltages = " ".join(f"v({node})" for node in nodes)
+    sources = "".join(f"Ia{node} 0 {node} dc 0 ac 0\n" for node in nodes)
+    runs = "".join(f"alter ia{node} acmag = 1\nac lin 1 {frequency:g} {frequency:g}\nprint {voltages}\n"
+                   f"alter ia{node} acmag = 0\n" for node in nodes)
+    control = f"set numdgt=12\nop\nprint {voltages}\n{runs}"
+    deck = sizing_deck(sizing, netlist, control=control).replace(".control", f"{sources}.control", 1)
+    log = spice.run(deck, Path(folder), "admittance")
+    if re.search(r"transient op started", log, re.I):
+        raise spice.SimulationError("admittance: the operating point did not converge")
+    held = {}
+    for node in nodes:
+        match = re.search(rf"^v\({node}\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if not match:
+            raise spice.SimulationError(f"admittance: no operating-point value of v({node}) in the log")
+        held[f"v({node})"] = float(match.group(1))
+    found = re.findall(r"^v\((g[12][ul])\)\s*=\s*([-+0-9.eE]+),\s*([-+0-9.eE]+)\s*$", log, re.M)
+    expected = [node for _ in nodes for node in nodes]
+    if [name for name, _, _ in found] != expected:
+        raise spice.SimulationError(f"admittance: {len(found)} AC node voltages in the log, expected the four nodes "
+                                    "for each of four drives")
+    impedance = np.array([complex(float(real), float(imag)) for _, real, imag in found]).reshape(4, 4).T
+    if not np.all(np.isfinite(impedance)) or np.linalg.cond(impedance) > 1e9:
+        raise spice.SimulationError("admittance: the nodes' impedance matrix is singular")
+    return np.linalg.inv(impedance), held
 
 
 # POLE TABLE
@@ -468,39 +571,81 @@ def area_estimate(sizing):
 
 # SIZING
 
-def size_core(channel, splitter, folder):
-    folder = Path(folder)
+def settle_io(channel, length, density_limit, limiting_corner, start, folder, result=RESULT_MIRROR):
+    """Io, node C and translinear device iterated until the next C moves Io by less than IO_TOLERANCE."""
     cell = f"core_{channel.name}"
-    density_limit = splitter["loop_density_limit"]
     ut = thermal_voltage(27.0)
-    node_f = channel.cap_f + NODE_GUESS_F
-    node_g1 = node_g2 = node_f
-    translinear = Device(80.0, TRANSLINEAR_L, 16)
-    sizing = None
     w0 = 2 * math.pi * channel.f0_hz
-    io_used = None
-    for step in range(IO_STEPS):
+    mim_f = state_cap_for(channel.cap_f).farads
+    node_g1, node_g2, translinear = start
+    sizing = io_used = None
+    correction = 1.0
+    for step in range(IO_STEPS + 1):
         sweep = sweep_pfet(translinear.w, translinear.l, folder / f"translinear_{step}", vsd=COPY_VSD)
         io, n_state = io_for(channel.f0_hz, sweep, math.sqrt(node_g1 * node_g2))
-        if io_used is not None and abs(io / io_used - 1) < IO_TOLERANCE:
-            sizing.io_step_pct = 100 * (io / io_used - 1)
-            break
+        io *= correction
+        if io_used is None:
+            translinear = translinear_for(STATE_PEAK * IO_TOP * io, density_limit, length)
+        else:
+            move = io / io_used - 1
+            if abs(move) < IO_TOLERANCE:
+                following = natural_correction(correction, admittance_q(matrix, channel.f0_hz)[0], channel.f0_hz)
+                if following == correction:
+                    sizing.io_step_pct = 100 * move
+                    return sizing, sweep, matrix
+                io *= following / correction
+                correction = following
+            if step == IO_STEPS:
+                raise spice.SimulationError(f"{cell}: Io still moved by {100 * move:+.2f} % after {IO_STEPS} "
+                                            f"admittance runs, more than {100 * IO_TOLERANCE:g} %")
+            io, translinear = settle_width(io, math.sqrt(node_g1 * node_g2), translinear, mim_f, density_limit)
         io_used = io
         io_top = IO_TOP * io
         peak = STATE_PEAK * io_top
-        translinear = translinear_for(peak, density_limit)
         sizing = CoreSizing(
             cell=cell, f0_hz=channel.f0_hz, q=channel.q, cap_f=channel.cap_f, ut=ut, n_state=n_state,
             io=io, iq=io / channel.q, io_top=io_top, state_peak=peak, density_limit=density_limit,
-            limiting_corner=splitter["limiting_corner"], node_g1_f=node_g1, node_g2_f=node_g2,
-            sigma_state_pct=0.0, sigma_state_kit_pct=0.0, io_steps=step + 1, **devices(translinear, channel.cap_f))
-        netlist = render(sizing, probe=True)
-        matrix, held = admittance(sizing, netlist, folder / f"admittance_{step}", channel.f0_hz)
+            limiting_corner=limiting_corner, node_g1_f=node_g1, node_g2_f=node_g2,
+            sigma_state_pct=0.0, sigma_state_kit_pct=0.0, io_steps=step + 1, natural_correction=correction,
+            **devices(translinear, channel.cap_f, result))
+        matrix, held = admittance(sizing, render(sizing, probe=True), folder / f"admittance_{step}", channel.f0_hz)
         sizing.state_gate_v = float(np.mean(list(held.values())))
         node_g1, node_g2 = abs(matrix[0, 0].imag) / w0, abs(matrix[1, 1].imag) / w0
-    else:
-        raise spice.SimulationError(f"{cell}: Io still moved by {100 * (io / io_used - 1):+.2f} % after "
-                                    f"{IO_STEPS} admittance runs, more than {100 * IO_TOLERANCE:g} %")
+
+
+def settle_length(channel, splitter, folder):
+    """The sizing of settle_io whose loop poles meet the limit, with its pole table.
+
+    The translinear L starts at TRANSLINEAR_L and is cut while a shared source sits under the limit, and the result
+    mirrors' bottom pair shrinks while its node does; each change is sized afresh.
+    """
+    length, result = TRANSLINEAR_L, RESULT_MIRROR
+    density_limit, limiting_corner = splitter["loop_density_limit"], splitter["limiting_corner"]
+    start = (channel.cap_f + NODE_GUESS_F,) * 2 + (Device(80.0, TRANSLINEAR_L, 16),)
+    run_folder = folder = Path(folder)
+    while True:
+        sizing, sweep, matrix = settle_io(channel, length, density_limit, limiting_corner, start, run_folder, result)
+        sizing.poles = pole_table(sizing, render(sizing, probe=True), run_folder / "poles")
+        following = shorter_length(length, least_loop_pole(sizing.poles, TRANSLINEAR_NODES))
+        smaller = smaller_result(result, least_loop_pole(sizing.poles, RESULT_NODES))
+        if following is None and smaller is None:
+            return sizing, sweep, matrix
+        result = smaller or result
+        if following is not None:
+            length = following
+            density_limit, corner, _ = density_limit_at(length, folder / f"length_{length:g}")
+            limiting_corner = f"{corner[0]} {corner[1]:g} C, pfet 10/{length:g}"
+        run_folder = folder / f"length_{length:g}_result_{result.w:g}_{result.l:g}"
+        start = (sizing.node_g1_f, sizing.node_g2_f, translinear_for(sizing.state_peak, density_limit, length))
+
+
+def size_core(channel, splitter, folder):
+    folder = Path(folder)
+    ut = thermal_voltage(27.0)
+
+    # IO, NODE C AND L
+    sizing, sweep, matrix = settle_length(channel, splitter, folder)
+    translinear = sizing.translinear
     io, n_state = sizing.io, sizing.n_state
     netlist = render(sizing, probe=True)
 
@@ -509,8 +654,7 @@ def size_core(channel, splitter, folder):
     sizing.sigma_state_pct = pelgrom_pct(AVT_PFET, n_state, ut, translinear.w, translinear.l)
     sizing.sigma_state_kit_pct = kit_sigma_pct(translinear, vsg_io, folder / "mismatch")
 
-    # POLES, PREDICTED Q, HEADROOM, AREA
-    sizing.poles = pole_table(sizing, netlist, folder / "poles")
+    # PREDICTED Q, HEADROOM, AREA
     sizing.phase_a_deg = excess_phase(sizing.poles, channel.f0_hz, "a")
     sizing.phase_d_deg = excess_phase(sizing.poles, channel.f0_hz, "d")
     sizing.phase_self_deg = excess_phase(sizing.poles, channel.f0_hz, "self 2")
@@ -544,12 +688,17 @@ def report(sizing, splitter):
         ("n at Io", f"{s.n_state:.3f}", f".dc sweep of pfet_01v8 {s.translinear.w:g}/{s.translinear.l:g} at VSD = {COPY_VSD} V, tt, 27 C"),
         ("C of G1, effective at f0", f"{s.node_g1_f * 1e12:.3f} pF", f"Im(Y)/w0 of the node at the operating point, others held; MIM {s.state_cap.farads * 1e12:.2f} pF plus gates"),
         ("C of G2, effective at f0", f"{s.node_g2_f * 1e12:.3f} pF", "as for G1"),
-        ("Io", f"{s.io * 1e9:.4f} nA", f"2*pi*f0*n*C*UT, C the geometric mean of the two C above; after {s.io_steps} admittance runs the next C moved Io by {s.io_step_pct:+.2f} %"),
+        ("Io", f"{s.io * 1e9:.4f} nA", f"2*pi*f0*n*C*UT, C the geometric mean of the two C above"
+         + (f", times {s.natural_correction:.4f}, which moves the natural frequency below onto f0 because it missed by more than {100 * NATURAL_TOLERANCE:g} %"
+            if s.natural_correction != 1.0 else "")
+         + f"; after {s.io_steps} admittance runs the next C moved Io by {s.io_step_pct:+.2f} %"),
         ("IQ", f"{s.iq * 1e9:.4f} nA", f"Io/Q, Q = {s.q:g}"),
         ("top of the Io range", f"{s.io_top * 1e9:.4f} nA", f"{IO_TOP} * Io"),
         ("largest state current", f"{s.state_peak * 1e9:.3f} nA", f"{STATE_PEAK} * top Io, m = 1"),
-        ("weak-inversion density limit", f"{s.density_limit * 1e12:.1f} pA/sq", f"gm*n0*UT/ID >= 0.9 at VSD = {LOOP_LEAST_VSD} V, least over tt 27 C, ss 0 C and ff 0 C ({s.limiting_corner}), from the splitter's sizing"),
-        ("translinear PMOS", f"{s.translinear.w:g}/{s.translinear.l:g} um, {s.translinear.fingers} fingers", "largest state current over the density limit, whole 5 um fingers, even count"),
+        ("weak-inversion density limit", f"{s.density_limit * 1e12:.1f} pA/sq", f"gm*n0*UT/ID >= 0.9 at VSD = {LOOP_LEAST_VSD} V, least over tt 27 C, ss 0 C and ff 0 C ({s.limiting_corner}), "
+         + ("from the splitter's sizing" if s.translinear.l == TRANSLINEAR_L else "swept at the translinear L")),
+        ("translinear PMOS", f"{s.translinear.w:g}/{s.translinear.l:g} um, {s.translinear.fingers} fingers", "largest state current over the density limit, whole 5 um fingers, even count; "
+         f"L = {TRANSLINEAR_L:g} um, cut in {LENGTH_STEP:g} um steps while a shared source's pole sits under {POLE_LIMIT:g}*w0"),
         ("state capacitor", f"{s.state_cap.units} x cap_mim_m3_1 {s.state_cap.side:g}/{s.state_cap.side:g} um", f"{s.state_cap.farads * 1e12:.3f} pF at 2 fF/um^2"),
         ("sigma(dI/I) of a state device, Pelgrom", f"{s.sigma_state_pct:.2f} %", "A_VT 5.86 mV*um over n*UT*sqrt(W*L)"),
         ("sigma(dI/I) of a state device, kit", f"{s.sigma_state_kit_pct:.2f} %", "20 instances at the VSG of Io with the kit's mismatch (tt_mm, seed 11)"),

@@ -4,10 +4,10 @@ import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import spice
+from . import benches, post, spice
 from .channels import InputError
-from .core import environment, parallel
-from .sizing import AVT_NFET, AVT_PFET, Device, thermal_voltage
+from .core import SIGMA_IO_BUDGET, SIGMA_IQ_BUDGET, environment, parallel, render as render_core
+from .sizing import AVT_NFET, AVT_PFET, Device, render_splitter, thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDIES = ROOT / "studies"
@@ -30,13 +30,20 @@ MIRROR = Device(16.0, 16.0, 8)
 MIRROR_CASCODE = Device(8.0, 0.5, 2)
 PLACEMENT_FACTOR = 3.0       # drawn area over bare gate area, as in the core's estimate
 
+# PREDICTED NEED
+NEED_CORNERS = {"tt": ("tt", 27, None), "ss_hot": ("ss", 70, "high"), "ff_cold": ("ff", 0, "low")}   # process, C, res and cap
+NEED_SIGMAS = 2.5            # the largest of 40 to 120 normal draws lies about 2.2 to 2.6 sigma out
+SIGMA_BUDGET = {"io": SIGMA_IO_BUDGET, "iq": SIGMA_IQ_BUDGET}
+
 
 @dataclass
 class DacSizing:
     cell: str
     current: str                 # "io" or "iq"
     sized_a: float               # the core's sized Io or IQ
-    need: list                   # least and greatest ratio to the sized current over the study's samples
+    need: list                   # least and greatest ratio to the sized current
+    need_source: str = "study"   # "study" (measured) or "corners" (predicted)
+    corner_need: dict = field(default_factory=dict)    # corner to its ratio, when predicted
     fixed: int = 0               # B
     reference_units: int = REFERENCE_UNITS
     scale: int = 1               # k of the k:1 output mirror
@@ -82,6 +89,67 @@ def load_study(channel_name, folder=STUDIES):
             raise InputError(f"{path}: {current}_ratio must be [least, greatest] with 0 < least < greatest")
         need[current] = [float(pair[0]), float(pair[1])]
     return need
+
+
+# PREDICTED NEED
+
+def widen_need(corner_ratios, sigmas=NEED_SIGMAS):
+    """Least and greatest io and iq ratio over the corners, each end moved out by sigmas times the budget's sigma in ln."""
+    if not corner_ratios:
+        raise InputError("no corner ratios to predict the DAC ranges from")
+    need = {}
+    for current, sigma in SIGMA_BUDGET.items():
+        ratios = []
+        for corner, values in corner_ratios.items():
+            ratio = values.get(current) if isinstance(values, dict) else None
+            if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not (math.isfinite(ratio) and ratio > 0):
+                raise InputError(f"corner {corner}: {current}_ratio {ratio!r} must be a positive number")
+            ratios.append(float(ratio))
+        need[current] = [min(ratios) * math.exp(-sigmas * sigma), max(ratios) * math.exp(sigmas * sigma)]
+    return need
+
+
+def corner_header(name):
+    """Nominal models of one of the sign-off's corners, the files that its own header loads, without Monte Carlo."""
+    if name not in NEED_CORNERS:
+        raise InputError(f"no corner {name!r}; the corners are {', '.join(NEED_CORNERS)}")
+    process, temp_c, passives = NEED_CORNERS[name]
+    folder = f"{spice.pdk_root()}/sky130A/libs.tech/combined"
+    rescap = f"res_{passives or 'typical'}__cap_{passives or 'typical'}"
+    files = ([f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passives or 'nom'}.spice",
+              f"continuous/parameters_cap_{passives or 'nom'}.spice"]
+             + [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+             + [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice", f"rescap/{rescap}.spice",
+                f"rescap/{rescap}__lin.spice"])
+    parameters = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                  ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    return parameters + [f".include {folder}/{path}" for path in files] + [f".temp {temp_c:g}", ".param vdd=1.8"]
+
+
+def corner_ratios(core_values, splitter_values, folder, corners=tuple(NEED_CORNERS)):
+    """io_ratio and iq_ratio that the core's trim search finds at each corner, on the schematic with ideal Io and IQ."""
+    missing = [key for key in ("cell", "f0_hz", "q", "io", "iq", "q_predicted", "state_gate_v") if key not in core_values]
+    if missing:
+        raise InputError(f"the core's sizing holds no {', '.join(missing)}; rerun the core step")
+    settings = {"cell": core_values["cell"], "splitter": splitter_values["cell"], "ibias": splitter_values["ibias"],
+                "io": core_values["io"], "iq": core_values["iq"], "f0": core_values["f0_hz"], "q": core_values["q"],
+                "q_predicted": core_values["q_predicted"], "state_gate_v": core_values["state_gate_v"]}
+    netlists = {"splitter.spice": render_splitter(splitter_values), "core.spice": render_core(core_values)}
+
+    def ratios_at(name):
+        run_folder = Path(folder) / f"need_{name}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        for file_name, text in netlists.items():
+            (run_folder / file_name).write_text(text)
+        preamble = corner_header(name) + [f".include {file_name}" for file_name in netlists]
+        spice.run(benches.render_core("core_trim", preamble, **settings), run_folder, "core_trim")
+        try:
+            figures, _ = post.core_trim(run_folder, None)
+        except post.MeasureError as error:
+            raise InputError(f"{core_values['cell']} at {name}: {error}") from None
+        return {"io": figures["io_ratio"], "iq": figures["iq_ratio"]}
+
+    return dict(zip(corners, parallel(ratios_at, corners)))
 
 
 # RANGE
@@ -186,8 +254,8 @@ def area_estimate(sizing):
 
 # SIZING
 
-def size_dac(cell, current, sized_a, need, output_voltage, folder):
-    sizing = DacSizing(cell, current, sized_a, list(need), output_voltage=output_voltage)
+def size_dac(cell, current, sized_a, need, output_voltage, folder, source="study", corner_need=None):
+    sizing = DacSizing(cell, current, sized_a, list(need), source, dict(corner_need or {}), output_voltage=output_voltage)
     sizing.half_step_limit_pct = HALF_STEP_LIMIT_PCT[current]
     (sizing.fixed, sizing.range_low, sizing.range_high,
      sizing.margin_low_pct, sizing.margin_high_pct) = dac_range(need, sizing.half_step_limit_pct)
@@ -207,15 +275,23 @@ def size_dac(cell, current, sized_a, need, output_voltage, folder):
     return sizing
 
 
-def size_dacs(channel_name, core_values, folder):
-    """The Io and IQ DACs of a channel, from the core's sizing and the matching study's trim range."""
-    need = load_study(channel_name)
+def size_dacs(channel_name, core_values, folder, splitter_values=None, studies=STUDIES):
+    """The Io and IQ DACs of a channel, from the core's sizing and the matching study's trim range, or without a
+    study from the ranges that the process corners need, widened by the matching budget."""
     voltages = core_values.get("reference_voltage", {}).get("tt 27 C")
     if not isinstance(voltages, dict) or not all(isinstance(voltages.get(k), (int, float)) for k in ("io", "iq")):
         raise InputError(f"core_{channel_name}: no IO and IQ node voltages at tt 27 C; rerun the core step")
-    jobs = [(f"dac_{channel_name}_{current}", current, core_values[current], need[current], voltages[current])
-            for current in ("io", "iq")]
-    return parallel(lambda job: size_dac(*job, folder), jobs, workers=2)
+    if (Path(studies) / f"{channel_name}.toml").is_file():
+        need, source, corners = load_study(channel_name, studies), "study", {}
+    else:
+        if splitter_values is None:
+            raise InputError(f"no matching study {Path(studies) / channel_name}.toml, and no splitter sizing to "
+                             "predict the DAC ranges from")
+        corners = corner_ratios(core_values, splitter_values, folder)
+        need, source = widen_need(corners), "corners"
+    jobs = [(f"dac_{channel_name}_{current}", current, core_values[current], need[current], voltages[current],
+             {corner: values[current] for corner, values in corners.items()}) for current in ("io", "iq")]
+    return parallel(lambda job: size_dac(*job[:5], folder, source, job[5]), jobs, workers=2)
 
 
 # NETLIST
@@ -231,9 +307,19 @@ def render(sizing):
 # REPORT
 
 def report(dacs, core_values, splitter_values):
+    if any(d.need_source not in ("study", "corners") for d in dacs):
+        raise InputError("a DAC's need comes from neither a study nor the corners")
+    predicted = dacs[0].need_source == "corners"
+    if predicted:
+        need_text = ("that the core's trim search needs at the corners " + ", ".join(dacs[0].corner_need)
+                     + f" (schematic, ideal Io and IQ, no mismatch), each end moved out by {NEED_SIGMAS:g} times "
+                     "the matching budget's sigma of ln(io_ratio) and ln(iq_ratio), "
+                     + " and ".join(f"{SIGMA_BUDGET[d.current]:g}" for d in dacs) + ", because no matching study exists")
+    else:
+        need_text = "that the core needed over the matching study's samples"
     lines = [f"# Trim DACs of {splitter_values['cell'].split('_', 1)[1]}", "",
              "Each DAC gives Iu*(B + code) for code 0 to 31. Its range is centred in ln on the least and greatest "
-             "ratio that the core needed over the matching study's samples, with the least B whose largest half "
+             f"ratio {need_text}, with the least B whose largest half "
              "step, 1/(2*B) at code 0, stays within the plan's limit. The leakage is that of one switched unit with "
              f"its gates at VSS and its drains at VDD, at {LEAK_CORNER[0]} and {LEAK_CORNER[1]:g} C on the kit's models.", "",
              "| Quantity | " + " | ".join(d.cell for d in dacs) + " |", "|---|" + "---|" * len(dacs)]
@@ -242,7 +328,12 @@ def report(dacs, core_values, splitter_values):
         lines.append(f"| {name} | " + " | ".join(text(d) for d in dacs) + " |")
 
     row("sized current", lambda d: f"{d.current.upper()} = {d.sized_a * 1e9:.4g} nA")
-    row("need over the study's samples", lambda d: f"{d.need[0]:.3f} to {d.need[1]:.3f}")
+    if predicted:
+        for corner in dacs[0].corner_need:
+            row(f"need at {corner}", lambda d: f"{d.corner_need[corner]:.3f}")
+        row("need, widened by the budget", lambda d: f"{d.need[0]:.3f} to {d.need[1]:.3f}")
+    else:
+        row("need over the study's samples", lambda d: f"{d.need[0]:.3f} to {d.need[1]:.3f}")
     row("B, M, k", lambda d: f"{d.fixed}, {d.reference_units}, {d.scale}")
     row("range", lambda d: f"{d.range_low:.3f} to {d.range_high:.3f}")
     row("margin at the bottom and top", lambda d: f"{d.margin_low_pct:.1f} %, {d.margin_high_pct:.1f} %")

@@ -11,6 +11,7 @@ AVT_MV_UM = {"pfet": 5.86, "nfet": 3.36}
 
 VT_STEP = 1e-3               # V, the delvto given to one device at a time
 REFERENCE_STEP = 0.01        # relative step of IO and IQ for the trim's own slopes
+RERUN_LIMIT = 10             # moves that may be run again alone after the shared run failed them
 DEVICE_LINE = re.compile(r"^(X\w+) (?:\S+ ){4}sky130_fd_pr__(pfet|nfet)_01v8 w=(\S+) l=(\S+) m=(\d+)", re.M)
 
 
@@ -50,11 +51,16 @@ def split_halves(netlist, cell):
     return netlist, devices_of(text), devices_of(top.group(0))
 
 
-def sensitivity_deck(title, library, netlist, cell, sources, frequencies, moves):
-    """One ngspice run: a nominal .ac, then one per move, each printing f0 and the BP peak."""
+def sensitivity_deck(title, library, netlist, cell, sources, frequencies, moves, state_gate_v=None):
+    """One ngspice run: a nominal .ac, then one per move, each printing f0 and the BP peak.
+
+    Each run's operating point starts from the one before, and at f1k with Q = 10 one move then fell back to a
+    transient operating point in another state, so the state nodes are started near their voltage at rest.
+    """
     blocks = []
     for tag, change, undo in moves:
         blocks.append(f"""{change}
+destroy all
 run
 let lp = i(vlpu) - i(vlpl)
 let bp = i(vbpu) - i(vbpl)
@@ -65,6 +71,9 @@ echo "{tag} $&f0_found $&peak" >> sensitivity.txt
 {undo}
 """)
     start, stop = frequencies
+    nodeset = ""
+    if state_gate_v is not None:
+        nodeset = ".nodeset " + " ".join(f"v(xdut.{node})={state_gate_v:.6g}" for node in ("g1u", "g2u", "g1l", "g2l")) + "\n"
     return f"""{title}
 .lib {library} tt
 .temp 27
@@ -75,10 +84,12 @@ Vlpl lpl 0 0.9
 Vbpu bpu 0 0.9
 Vbpl bpl 0 0.9
 xdut vdd 0 iu il io iq lpu lpl bpu bpl {cell}
-.ac dec 100 {start:g} {stop:g}
+{nodeset}.ac dec 100 {start:g} {stop:g}
 .control
 set num_threads=1
 option gmin=1e-15 abstol=1e-16
+* a zero step turns off the transient fallback, so that a move without an operating point fails alone
+optran 1 1 1 0 2n 0
 echo "" > sensitivity.txt
 {''.join(blocks)}
 .endc
@@ -86,24 +97,58 @@ echo "" > sensitivity.txt
 """
 
 
-def read_sensitivity(path, tags):
+def read_sensitivity(path, tags, partial=False):
+    """f0 and peak of each tag; with partial, a garbled line is left out instead of failing the read."""
     rows = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3:
-            raise MismatchError(f"{Path(path).name} line {number}: {len(fields)} fields, expected 3")
         try:
-            f0, peak = float(fields[1]), float(fields[2])
-        except ValueError:
-            raise MismatchError(f"{Path(path).name} line {number}: not a number: {line.strip()!r}") from None
-        if not (f0 > 0 and peak > 0 and math.isfinite(f0) and math.isfinite(peak)):
-            raise MismatchError(f"{Path(path).name} line {number}: f0 and peak must be positive: {line.strip()!r}")
+            if len(fields) != 3:
+                raise MismatchError(f"{Path(path).name} line {number}: {len(fields)} fields, expected 3")
+            try:
+                f0, peak = float(fields[1]), float(fields[2])
+            except ValueError:
+                raise MismatchError(f"{Path(path).name} line {number}: not a number: {line.strip()!r}") from None
+            if not (f0 > 0 and peak > 0 and math.isfinite(f0) and math.isfinite(peak)):
+                raise MismatchError(f"{Path(path).name} line {number}: f0 and peak must be positive: {line.strip()!r}")
+        except MismatchError:
+            if partial:
+                continue
+            raise
         rows[fields[0]] = (f0, peak)
+    if partial:
+        return rows
     missing = [tag for tag in tags if tag not in rows]
     if missing:
         raise MismatchError(f"{Path(path).name}: no result for {', '.join(missing[:3])}")
+    return rows
+
+
+def run_moves(deck_of, moves, folder):
+    """f0 and peak of every move, from one run; a move whose operating point failed there is run again alone.
+
+    Each run's operating point starts from the last one, and at f1k with Q = 10 two moves of 95 found none
+    that way, while each converged in a run of its own.
+    """
+    tags = [tag for tag, _, _ in moves]
+    (folder / "sensitivity.txt").unlink(missing_ok=True)
+    try:
+        spice.run(deck_of(moves), folder, "sensitivity")
+        return read_sensitivity(folder / "sensitivity.txt", tags)
+    except (spice.SimulationError, MismatchError):
+        if not (folder / "sensitivity.txt").is_file():
+            raise
+        rows = read_sensitivity(folder / "sensitivity.txt", tags, partial=True)
+    failed = [move for move in moves if move[0] not in rows]
+    if len(failed) > RERUN_LIMIT:
+        raise MismatchError(f"{len(failed)} of {len(moves)} moves found no operating point, more than {RERUN_LIMIT} "
+                            f"to run again alone: {', '.join(move[0] for move in failed[:3])}")
+    for move in failed:
+        alone = folder / f"alone_{move[0]}"
+        spice.run(deck_of([move]), alone, "sensitivity")
+        rows.update(read_sensitivity(alone / "sensitivity.txt", [move[0]]))
     return rows
 
 
@@ -156,10 +201,11 @@ def sensitivity_table(sizing, netlist, folder, splitter=None):
     for name, kind, _, _, _ in devices:
         vector = f"@m.xdut.{name}.msky130_fd_pr__{kind}_01v8[delvto]".replace("xdut.xsplit.", "xsplit.")
         moves.append((name, f"alter {vector} = {VT_STEP}", f"alter {vector} = 0"))
-    deck = sensitivity_deck(f"{sizing.cell} threshold sensitivities", spice.model_library(), netlist, sizing.cell,
-                            sources, (sizing.f0_hz / 10, sizing.f0_hz * 10), moves)
-    spice.run(deck, folder, "sensitivity")
-    results = read_sensitivity(Path(folder) / "sensitivity.txt", [tag for tag, _, _ in moves])
+    def deck_of(chosen):
+        return sensitivity_deck(f"{sizing.cell} threshold sensitivities", spice.model_library(), netlist, sizing.cell,
+                                sources, (sizing.f0_hz / 10, sizing.f0_hz * 10), chosen, sizing.state_gate_v or None)
+
+    results = run_moves(deck_of, moves, Path(folder))
 
     f0_nominal, peak_nominal = results["nominal"]
 

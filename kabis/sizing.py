@@ -26,6 +26,7 @@ FOLLOWER_SCALE = 4         # B runs at this multiple of I_BIAS and A at its reci
 WEAK_INVERSION_CORNERS = (("tt", 27.0), ("ss", 0.0), ("ff", 0.0))
 LOOP_LEAST_VSD = 0.3       # A's drain sits about 0.3 V below s1, held by its follower
 DEEP_WINDOW = (0.03e-12, 1e-12)  # A per square where n0 is read
+SWEEP_WIDTH_UM = 100.0     # widest piece of a swept device
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
@@ -58,13 +59,16 @@ class Sweep:
 
 
 def sweep_pfet(w_um, l_um, folder, corner="tt", temp_c=27.0, vsd=0.9):
+    # Some of the kit's bins end at 100 um and none passes about 1000 um, so a wider device is swept as equal pieces
+    pieces = max(1, math.ceil(w_um / SWEEP_WIDTH_UM - 1e-9))
+    device = f"w={w_um} l={l_um}" if pieces == 1 else f"w={w_um / pieces:g} l={l_um} m={pieces}"
     deck = f"""pfet_01v8 {w_um}/{l_um} weak-inversion sweep
 .lib {spice.model_library()} {corner}
 .temp {temp_c}
 Vs s 0 1.8
 Vg g 0 1.8
 Vd d 0 {1.8 - vsd:g}
-X1 d g s s sky130_fd_pr__pfet_01v8 w={w_um} l={l_um}
+X1 d g s s sky130_fd_pr__pfet_01v8 {device}
 .control
 set num_threads=1
 option gmin=1e-15
@@ -150,6 +154,21 @@ def pelgrom_pct(avt_mv_um, slope, ut, w_um, l_um):
     return 100.0 * avt_mv_um * 1e-3 / (slope * ut * math.sqrt(w_um * l_um))
 
 
+def density_limit_at(l_um, folder):
+    """Least weak-inversion density limit of a 10 um wide pfet_01v8 over the corners, the corner, and the tt sweep.
+
+    The limit is lowest in the cold, so every corner of the range is swept and the least is kept.
+    """
+    limits, typical = {}, None
+    for corner, temp_c in WEAK_INVERSION_CORNERS:
+        sweep = sweep_pfet(10.0, l_um, Path(folder) / f"loop_{corner}_{temp_c:g}", corner, temp_c, LOOP_LEAST_VSD)
+        limits[(corner, temp_c)] = sweep.weak_inversion_density()
+        if corner == "tt":
+            typical = sweep
+    limiting_corner = min(limits, key=limits.get)
+    return limits[limiting_corner], limiting_corner, typical
+
+
 def size_splitter(channel, folder):
     folder = Path(folder)
 
@@ -165,15 +184,7 @@ def size_splitter(channel, folder):
     iu_top = (io_top + math.sqrt(io_top ** 2 + 4 * ibias ** 2)) / 2
 
     # LOOP W/L FOR WEAK INVERSION AT THE LARGEST CURRENT
-    # The limit is lowest in the cold, so every corner of the range is swept and the least is kept.
-    limits = {}
-    for corner, temp_c in WEAK_INVERSION_CORNERS:
-        sweep = sweep_pfet(10.0, LOOP_LENGTH_UM, folder / f"loop_{corner}_{temp_c:g}", corner, temp_c, LOOP_LEAST_VSD)
-        limits[(corner, temp_c)] = sweep.weak_inversion_density()
-        if corner == "tt":
-            loop_sweep = sweep
-    limiting_corner = min(limits, key=limits.get)
-    density_limit = limits[limiting_corner]
+    density_limit, limiting_corner, loop_sweep = density_limit_at(LOOP_LENGTH_UM, folder)
     ratio = iu_top / density_limit
     width = 2 * math.ceil(ratio * LOOP_LENGTH_UM / 2)  # two centroid units each
     loop = Device(width, LOOP_LENGTH_UM)

@@ -118,3 +118,129 @@ def test_netlist_holds_every_unit_once():
     # the output mirror is k:1
     assert re.search(r"^XPDB pd sum VDD VDD \S+pfet_01v8 w=2 l=16.0 m=16 mult=16$", text, re.M)
     assert re.search(r"^XPOB po sum VDD VDD \S+pfet_01v8 w=2 l=16.0 m=8 mult=8$", text, re.M)
+
+
+# PREDICTED NEED WITHOUT A STUDY
+
+CORNER_RATIOS = {"tt": {"io": 1.04, "iq": 1.30}, "ss_hot": {"io": 1.31, "iq": 1.64}, "ff_cold": {"io": 0.865, "iq": 1.07}}
+
+
+def test_predicted_need_widens_the_corners_by_the_budget():
+    need = dac.widen_need(CORNER_RATIOS)
+    k = dac.NEED_SIGMAS
+    assert need["io"] == pytest.approx([0.865 * math.exp(-k * 0.05), 1.31 * math.exp(k * 0.05)])
+    assert need["iq"] == pytest.approx([1.07 * math.exp(-k * 0.06), 1.64 * math.exp(k * 0.06)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_predicted_need_takes_the_ends_in_both_orders(order):
+    ratios = dict(list(CORNER_RATIOS.items())[::order])
+    assert dac.widen_need(ratios) == dac.widen_need(CORNER_RATIOS)
+
+
+F2K_CORNERS = {"tt": {"io": 1.042, "iq": 1.273}, "ss_hot": {"io": 1.302, "iq": 1.592}, "ff_cold": {"io": 0.865, "iq": 1.046}}
+
+
+def test_predicted_range_of_f2k_holds_its_study():
+    # the corners that the sizing's own search found on core_f2k; the study measured 0.770 to 1.403 and 0.887 to 1.913
+    need = dac.widen_need(F2K_CORNERS)
+    assert need["io"] == pytest.approx([0.763, 1.476], abs=1e-3)
+    assert need["iq"] == pytest.approx([0.901, 1.849], abs=1e-3)
+    for current, (low, high) in {"io": (0.770, 1.403), "iq": (0.887, 1.913)}.items():
+        _, bottom, top, _, _ = dac.dac_range(need[current], dac.HALF_STEP_LIMIT_PCT[current])
+        assert bottom < low and top > high
+
+
+@pytest.mark.parametrize("ratios, says", [
+    ({}, "no corner ratios"),
+    ({"tt": {"io": 1.0}}, "iq_ratio"),
+    ({"tt": {"io": 0.0, "iq": 1.0}}, "io_ratio"),
+    ({"tt": {"io": float("nan"), "iq": 1.0}}, "io_ratio"),
+    ({"tt": {"io": True, "iq": 1.0}}, "io_ratio"),
+    ({"tt": None}, "io_ratio"),
+])
+def test_garbled_corner_ratios_fail(ratios, says):
+    with pytest.raises(InputError, match=says):
+        dac.widen_need(ratios)
+
+
+CORE_VALUES = {"io": 6.7e-9, "iq": 1.34e-9, "reference_voltage": {"tt 27 C": {"io": 0.86, "iq": 0.40}}}
+
+
+def test_dacs_without_a_study_need_the_splitter(tmp_path):
+    with pytest.raises(InputError, match="no splitter sizing"):
+        dac.size_dacs("f6k", CORE_VALUES, tmp_path, None, studies=tmp_path)
+
+
+def test_dacs_without_a_study_take_the_corners(tmp_path, monkeypatch):
+    monkeypatch.setattr(dac, "corner_ratios", lambda core, splitter, folder: CORNER_RATIOS)
+    monkeypatch.setattr(dac, "unit_leak", lambda sizing, folder: 0.587e-12)
+    io, iq = dac.size_dacs("f6k", CORE_VALUES, tmp_path, {"cell": "splitter_f6k"}, studies=tmp_path)
+    assert io.need_source == iq.need_source == "corners"
+    assert io.need == pytest.approx(dac.widen_need(CORNER_RATIOS)["io"])
+    assert iq.corner_need == {"tt": 1.30, "ss_hot": 1.64, "ff_cold": 1.07}
+    text = dac.report([io, iq], {"area_um2": 40000.0}, {"cell": "splitter_f6k"})
+    assert "| need at ss_hot | 1.310 | 1.640 |" in text
+    assert f"moved out by {dac.NEED_SIGMAS:g} times the matching budget" in text
+
+
+def test_dacs_with_a_study_keep_it(tmp_path, monkeypatch):
+    (tmp_path / "f2k.toml").write_text((CASES / "study_good.toml").read_text())
+    monkeypatch.setattr(dac, "corner_ratios", lambda *args: pytest.fail("a study must not be predicted"))
+    monkeypatch.setattr(dac, "unit_leak", lambda sizing, folder: 0.587e-12)
+    io, iq = dac.size_dacs("f2k", CORE_VALUES, tmp_path, {"cell": "splitter_f2k"}, studies=tmp_path)
+    assert io.need_source == "study" and io.need == [0.770, 1.403] and iq.need == [0.887, 1.913]
+    assert "over the matching study's samples" in dac.report([io, iq], {"area_um2": 40000.0}, {"cell": "splitter_f2k"})
+
+
+def test_corner_ratios_need_the_core_figures(tmp_path):
+    with pytest.raises(InputError, match="q_predicted"):
+        dac.corner_ratios({"cell": "core_f6k", "f0_hz": 6e3, "q": 5.0, "io": 1e-9, "iq": 2e-10, "state_gate_v": 0.8},
+                          {"cell": "splitter_f6k", "ibias": 1e-9}, tmp_path)
+
+
+def test_corner_header_loads_the_corner_without_mismatch(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    (tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = dac.corner_header("ss_hot")
+    assert ".param MC_MM_SWITCH=0" in lines and ".temp 70" in lines and ".param vdd=1.8" in lines
+    assert f".include {tmp_path}/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice" in lines
+    assert any(line.endswith("parameters_fet_ss.spice") for line in lines)
+    assert any(line.endswith("rescap/res_high__cap_high__lin.spice") for line in lines)
+    with pytest.raises(InputError, match="no corner 'nokit'"):
+        dac.corner_header("nokit")
+
+
+SPLITTER = {"cell": "splitter_f6k", "ibias": 2e-9, "f0_hz": 6e3, "loop": {"w": 132, "l": 0.5, "fingers": 2}}
+
+
+def test_a_corner_search_that_misses_fails_in_one_line(monkeypatch, tmp_path):
+    core_values = {"cell": "core_f6k", "f0_hz": 6e3, "q": 5.0, "io": 6.7e-9, "iq": 1.34e-9, "q_predicted": 8.6,
+                   "state_gate_v": 0.8}
+    monkeypatch.setattr(dac, "render_splitter", lambda values: "* splitter\n")
+    monkeypatch.setattr(dac, "render_core", lambda values: "* core\n")
+    monkeypatch.setattr(dac, "corner_header", lambda name: [".temp 27"])
+    monkeypatch.setattr(dac.spice, "run", lambda deck, folder, name: "")
+
+    def missed(folder, args):
+        raise dac.post.MeasureError("f0 search ends at 5000 Hz after 5 runs")
+    monkeypatch.setattr(dac.post, "core_trim", missed)
+    with pytest.raises(InputError, match="core_f6k at (tt|ss_hot|ff_cold): f0 search ends"):
+        dac.corner_ratios(core_values, SPLITTER, tmp_path)
+
+
+def test_corner_ratios_are_read_per_corner(monkeypatch, tmp_path):
+    core_values = {"cell": "core_f6k", "f0_hz": 6e3, "q": 5.0, "io": 6.7e-9, "iq": 1.34e-9, "q_predicted": 8.6,
+                   "state_gate_v": 0.8}
+    monkeypatch.setattr(dac, "render_splitter", lambda values: "* splitter\n")
+    monkeypatch.setattr(dac, "render_core", lambda values: "* core\n")
+    monkeypatch.setattr(dac, "corner_header", lambda name: [f"* corner {name}"])
+    decks = {}
+    monkeypatch.setattr(dac.spice, "run", lambda deck, folder, name: decks.setdefault(Path(folder).name, deck))
+    ratios = {"need_tt": (1.02, 1.38), "need_ss_hot": (1.25, 1.85), "need_ff_cold": (0.87, 1.18)}
+    monkeypatch.setattr(dac.post, "core_trim", lambda folder, args: (dict(zip(("io_ratio", "iq_ratio"), ratios[Path(folder).name])), []))
+    found = dac.corner_ratios(core_values, SPLITTER, tmp_path)
+    assert found == {"tt": {"io": 1.02, "iq": 1.38}, "ss_hot": {"io": 1.25, "iq": 1.85}, "ff_cold": {"io": 0.87, "iq": 1.18}}
+    assert "* corner ss_hot" in decks["need_ss_hot"] and ".include core.spice" in decks["need_ss_hot"]
+    assert (tmp_path / "need_tt" / "splitter.spice").read_text() == "* splitter\n"

@@ -12,7 +12,7 @@ ORDER = (
     "files", "study", "responses", "measure", "channels", "spice",
     "layout.rules", "layout.assembly", "layout.placement", "layout.router", "layout.devices", "layout.rings",
     "layout.splitter", "layout.testcell", "layout.check",
-    "mismatch", "sizing", "core", "dac", "benches", "post", "runtimes", "build", "trim", "curves", "cli",
+    "mismatch", "sizing", "core", "benches", "post", "dac", "runtimes", "build", "trim", "curves", "cli",
 )
 
 

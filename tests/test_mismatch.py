@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -108,3 +109,81 @@ def test_budget_is_the_root_sum_with_counts():
 def test_budget_fails_without_devices():
     with pytest.raises(mismatch.MismatchError, match="no devices"):
         mismatch.budget([])
+
+
+# DECK
+def test_sensitivity_deck_starts_the_state_nodes_at_rest():
+    moves = [("nominal", "", ""), ("xu.xa2", "alter a = 1", "alter a = 0")]
+    deck = mismatch.sensitivity_deck("t", "lib", "", "core_x", "", (200.0, 20e3), moves, 0.81)
+    assert ".nodeset v(xdut.g1u)=0.81 v(xdut.g2u)=0.81 v(xdut.g1l)=0.81 v(xdut.g2l)=0.81\n.ac dec 100 200 20000" in deck
+    assert ".nodeset" not in mismatch.sensitivity_deck("t", "lib", "", "core_x", "", (200.0, 20e3), moves)
+
+
+# MOVES RUN AGAIN ALONE
+MOVES = [("nominal", "", ""), ("xu.xa2", "alter a = 1", "alter a = 0"), ("xu.xb1", "alter b = 1", "alter b = 0")]
+
+
+def fake_moves(monkeypatch, shared, alone=None, fail=True):
+    calls = []
+
+    def run(deck, folder, name):
+        calls.append(Path(folder).name)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        text = shared if len(calls) == 1 else alone[Path(folder).name]
+        (Path(folder) / "sensitivity.txt").write_text(text)
+        if len(calls) == 1 and fail:
+            raise mismatch.spice.SimulationError("sensitivity.sp: Error: measure f0_found out of interval")
+        return ""
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    return calls
+
+
+def test_a_move_that_failed_in_the_shared_run_is_run_alone(monkeypatch, tmp_path):
+    shared = "\nnominal 972.3 15.52\nxu.xa2  52736.5\nxu.xb1 972.1 15.37\n"
+    calls = fake_moves(monkeypatch, shared, {"alone_xu.xa2": "\nxu.xa2 972.5 15.68\n"})
+    rows = mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)
+    assert rows == {"nominal": (972.3, 15.52), "xu.xa2": (972.5, 15.68), "xu.xb1": (972.1, 15.37)}
+    assert calls[1:] == ["alone_xu.xa2"]
+
+
+def test_a_move_that_fails_alone_too_fails_the_table(monkeypatch, tmp_path):
+    shared = "\nnominal 972.3 15.52\nxu.xa2  52736.5\nxu.xb1 972.1 15.37\n"
+    fake_moves(monkeypatch, shared, {"alone_xu.xa2": "\nxu.xa2  4.9\n"})
+    with pytest.raises(mismatch.MismatchError, match="line 2: 2 fields"):
+        mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)
+
+
+def test_more_failed_moves_than_the_limit_fail(monkeypatch, tmp_path):
+    moves = [("nominal", "", "")] + [(f"x{index}", "", "") for index in range(mismatch.RERUN_LIMIT + 1)]
+    fake_moves(monkeypatch, "\nnominal 972.3 15.52\n")
+    with pytest.raises(mismatch.MismatchError, match=f"{mismatch.RERUN_LIMIT + 1} of {mismatch.RERUN_LIMIT + 2} moves"):
+        mismatch.run_moves(lambda chosen: str(chosen), moves, tmp_path)
+
+
+def test_a_clean_shared_run_reads_every_move_once(monkeypatch, tmp_path):
+    calls = fake_moves(monkeypatch, "\nnominal 972.3 15.52\nxu.xa2 972.5 15.68\nxu.xb1 972.1 15.37\n", fail=False)
+    assert len(mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)) == 3 and len(calls) == 1
+
+
+def test_a_shared_run_without_its_file_fails(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        raise mismatch.spice.SimulationError("ngspice is not on PATH")
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    with pytest.raises(mismatch.spice.SimulationError, match="not on PATH"):
+        mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)
+
+
+def test_every_move_runs_on_a_fresh_plot():
+    deck = mismatch.sensitivity_deck("t", "lib", "", "core_x", "", (200.0, 20e3), MOVES, 0.81)
+    assert deck.count("destroy all\nrun\n") == len(MOVES)
+    assert "optran 1 1 1 0 2n 0" in deck
+
+
+def test_a_stale_file_of_an_earlier_run_is_not_read(monkeypatch, tmp_path):
+    (tmp_path / "sensitivity.txt").write_text("\nnominal 972.3 15.52\nxu.xa2 972.5 15.68\nxu.xb1 972.1 15.37\n")
+
+    def run(deck, folder, name):
+        raise mismatch.spice.SimulationError("sensitivity.sp: Error on line 3")
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    with pytest.raises(mismatch.spice.SimulationError, match="line 3"):
+        mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)

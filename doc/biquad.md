@@ -69,13 +69,36 @@ The benches hold the outputs at 0.9 V. The output copies are saturated down to a
 `kabis size --f0 2k --q 5 --cap 4p` sizes the splitter and then the core, and writes build/f2k/sizing.md. The steps are those of the plan's Sizing section:
 
 - n at Io from a .dc sweep of the translinear device at VSD = 0.5 V.
-- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. No wiring estimate is added, because the schematic has no wiring; the extracted value will take its place once the core is drawn. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes. Io and C are iterated until the next C moves Io by less than 0.5% (at most six admittance runs), and the report gives the C that Io was computed from.
+- C of each capacitor node as Im(Y)/w0 at f0, with the other three nodes held, from a small-signal run at the operating point. One ngspice run drives each node in turn with an AC current and reads the four node voltages, and the admittance Y is the inverse of that impedance matrix. This counts the MIM capacitor, every gate on the node and the reactive part of the lagging self terms. No wiring estimate is added, because the schematic has no wiring; the extracted value will take its place once the core is drawn. Io = 2*pi*f0*n*C*UT with C the geometric mean of the two nodes. Io and C are iterated until the next C moves Io by less than 0.1% (at most eight admittance runs), and the report gives the C that Io was computed from.
+- The translinear width follows Io, and its gates add to the node C. At each step the node C is taken as the MIM capacitor plus gates in proportion to the width, and the next run uses the Io and width at which the two agree.
+- When the natural frequency of the pole pair (below) misses f0 by more than 3%, Io is scaled by f0 over it and the iteration goes on until it lies within 0.5%. The node C leaves out the coupling between the halves (the neutralisers and the cross-term copies), which lowers the natural frequency by 2.8% at f2k and 6.8% at f6k. The threshold keeps f2k's netlist.
+- The translinear L is 0.5 um unless a shared source (S_A, S_B or S_C) has its pole under 40*w0 in the pole table. Then L is cut by the square root of the shortfall with a 15% margin, rounded down to 0.05 um (0.25 um at least), the density limit is swept again at the new L at the three corners, and the core is sized again. In weak inversion at a fixed density a node's pole per square goes as 1/L^2, so a larger current does not help.
+- The bottom pair of the result mirrors stays at 3.36/2 um unless its node (rb1, rb2) has its pole under 40*w0, which happens at a small Io. Then it steps down to 1.68/2, 1.68/1 or 0.84/1 um, by the shortfall with the same margin, and the core is sized again. The pair's matching worsens as its area falls, which the mismatch table shows.
+- The .dc sweeps of a device wider than 100 um run it as equal parallel pieces, because the kit has no bin wider than about 1000 um.
 - W/L of the translinear devices from the weak-inversion density limit (the same limit and rule as the splitter) at twice the top of the Io range, in whole 5 um fingers.
 - Pelgrom's sigma of a state device, compared with 20 instances drawn with the kit's mismatch.
 - The spread of the trimmed Io and IQ, predicted per device (see Matching).
 - The pole table of every loop node and of the input mirror at its quiescent current, and the excess phase of each integrator at f0.
-- The predicted Q, from the admittance of the four capacitor nodes of the last admittance run: the pole pair of det(G + s*C) = 0 with G + j*w0*C = Y(j*w0). It counts the lag and coupling of every node of the loops and the clamps' damping. The pole table's Q, 1/(1/Q - (1 + 1/Q)*(1 - cos(self lag)) + 2*(leak into G1 + leak into G2)/Io - (phase a + phase d)) with the phases in radians, is printed beside it as a breakdown. It runs 5% low at f2k, because it leaves out the coupling of the neutralisers and of the cross-term copies between the halves.
+- The predicted Q, from the admittance of the four capacitor nodes of the last admittance run: the pole pair of det(G + s*C) = 0 with G + j*w0*C = Y(j*w0). It counts the lag and coupling of every node of the loops and the clamps' damping, because every node other than the four capacitor nodes is free in the admittance run, so its lag at f0 is in Y(j*w0) exactly. Only the change of Y with frequency beyond G + s*C near w0 is left out. The input path lies outside the loops, so its lag is not counted; it lowers the measured f0 by about 1.5% at f2k and f6k. The pole table's Q, 1/(1/Q - (1 + 1/Q)*(1 - cos(self lag)) + 2*(leak into G1 + leak into G2)/Io - (phase a + phase d)) with the phases in radians, is printed beside it as a breakdown. It runs 5% low at f2k, because it leaves out the coupling of the neutralisers and of the cross-term copies between the halves.
 - The headroom of every device group at the largest state current, and an area estimate.
+
+## Sizing of other targets
+
+The first sizing failed on f6k (6 kHz, Q = 5, 4 pF) after six admittance runs. Its translinear width moved with Io by about 7% a run, and one voltage-forced run settled in another operating point, which threw the node C off. With the changes above, `kabis size --f0 6k --q 5 --cap 4p` takes 6.2 minutes on two cores and gives:
+
+| Quantity | f6k |
+|---|---|
+| translinear PMOS | 240/0.3 um, 48 fingers; at 0.5 um S_A sat at 22*w0 |
+| Io, IQ | 6.701 nA, 1.340 nA, after a factor of 1.073 that puts the natural frequency on f0 |
+| least loop pole | 46*w0 (S_A) |
+| predicted Q, natural frequency | 8.65, 5979 Hz |
+| untrimmed f0 (core_ac at tt, schematic) | 5886 Hz, -1.9% |
+| Q from the BP peak | 8.27, -4.3% on the predicted Q |
+| predicted sigma of ln(io_ratio), ln(iq_ratio) | 0.030, 0.051 |
+| worst headroom row | -50 mV (XAC3, ff, 70 C, 1.62 V) |
+| area estimate, core alone | 42,740 um^2 |
+
+The untrimmed f0 and Q were measured by the core_ac deck of `kabis benches`, run with ngspice on the schematics of the splitter and the core at tt. The predicted Q stays well above 5, because each gate on a loop node lags more at 6 kHz, and the IQ DAC takes it up (the DAC note, section Range without a matching study). The cascodes XAC3 and XBC2 also leave saturation at ss, 0 C and 1.8 V (-35 mV), where f2k keeps 193 mV, because the result mirrors' input stack rises with the larger current.
 
 ## Results of the sizing run
 
@@ -137,7 +160,7 @@ Least VDS - VDSAT in mV of each device group at the largest state current (IIN a
 
 The trim DACs set one Io and one IQ for both halves, so what they must cover is the spread of the Io that puts f0 on 2 kHz and of the IQ that then puts the BP peak on its Q = 5 value (io_ratio and iq_ratio of the trim bench, over their sized values). The plan's DAC ranges hold for a sigma of ln(io_ratio) of at most 0.05 and of ln(iq_ratio) of at most 0.06 at every corner.
 
-The sizing predicts both spreads per device. One ngspice run at tt, with the core fed by the splitter's schematic, moves the threshold of each device by 1 mV in turn (delvto) and records f0 and the BP peak by .ac. Two more runs give the trim's own slopes, f0 and the peak over Io and IQ. The shift of the trimmed Io and IQ that undoes a device's move, times Pelgrom's sigma of its threshold (A_VT/sqrt(W*L)), is that device's part, and the root sum is the prediction. A device of a half counts twice. The largest parts and the trade of the signal-path mirrors against their poles are in the sizing report, section Mismatch.
+The sizing predicts both spreads per device. One ngspice run at tt, with the core fed by the splitter's schematic, moves the threshold of each device by 1 mV in turn (delvto) and records f0 and the BP peak by .ac. A move whose operating point fails in that run, where each operating point starts from the last, is run again in a run of its own. Two more runs give the trim's own slopes, f0 and the peak over Io and IQ. The shift of the trimmed Io and IQ that undoes a device's move, times Pelgrom's sigma of its threshold (A_VT/sqrt(W*L)), is that device's part, and the root sum is the prediction. A device of a half counts twice. The largest parts and the trade of the signal-path mirrors against their poles are in the sizing report, section Mismatch.
 
 - f0 depends on the gain of both integrators: the result mirrors (about half of the Io variance), the translinear devices of divisions B and C, the Io reference XIOB and the Io sinks of B and C.
 - The peak-gain trim takes up every gain error between IIN and the BP output as well as the damping, so the splitter's copies and mirror, the core's input mirror, division A, the result mirror of G1 (which carries division A) and the output copies count in the IQ spread as much as the IQ mirrors do.

@@ -18,7 +18,7 @@ Io and IQ of the biquad core are each set by a 5-bit binary current DAC built fr
 
 ## Sizing
 
-`kabis dac --channel f2k` (also run by `kabis size` and `make all`) sizes both DACs from the core's sizing and from the trim range that the core's matching study measured. That range is kept in studies/f2k.toml, which `python3 -m kabis.study` writes from the study's `signoff sim --out` folder (the core's note, section Matching).
+`kabis dac --channel f2k` (also run by `kabis size` and `make all`) sizes both DACs from the core's sizing and from the trim range that the core's matching study measured. That range is kept in studies/f2k.toml, which `python3 -m kabis.study` writes from the study's `signoff sim --out` folder (the core's note, section Matching). A channel without a study gets a predicted range (see Range without a matching study).
 
 - B is the least whole number whose largest half step, 1/(2*B) of the current at code 0, stays within the plan's limit: 1.9% for the Io DAC and 2.1% for the IQ DAC (B = 27 and B = 24 in the plan's DAC ranges).
 - The range, (B + 31)/B, is centred in ln on the least and greatest ratio that the core needed over the 120 samples of the study, which sets Iu. Sizing fails with one line when the need spans more than the range.
@@ -43,6 +43,25 @@ The sizing run of the commit that adds this note (build/f2k/dac_f2k_sizing.md) g
 | area estimate | 5,041 um^2 | 4,933 um^2 |
 
 The IQ DAC's margin is thin because the IQ spread missed its budget (the core's note, section Matching). Its range is as wide as the plan's half step of 2.1% allows. The core and both DACs come to 33,133 um^2 by estimate, and 37,248 um^2 with the splitter's drawn 4,115 um^2, against the block's 60,000 um^2.
+
+## Range without a matching study
+
+A matching study takes 120 trim runs, so a new channel is sized from a predicted need instead, as the plan's changes describe under DAC range without a matching study. The core's trim search runs once at tt, ss_hot and ff_cold on the schematic with ideal Io and IQ sources, and the least and greatest ratio of the three corners are moved out by 2.5 times the matching budget's sigma (0.05 in ln for Io, 0.06 for IQ). The report then lists the ratio of each corner and the widened need.
+
+On f2k the predicted range is 0.724 to 1.556 of Io and 0.852 to 1.954 of IQ, against 0.709 to 1.524 and 0.861 to 1.972 from the study. Both hold every sample of the study (0.770 to 1.403 and 0.887 to 1.913), although the widened IQ need itself falls 3.5% short of the study's top, because the measured IQ spread exceeds its budget.
+
+For f6k the sizing run of the commit that adds this section gave:
+
+| Quantity | dac_f6k_io | dac_f6k_iq |
+|---|---|---|
+| sized current | Io = 6.701 nA | IQ = 1.340 nA |
+| need at tt, ss_hot, ff_cold | 1.019, 1.245, 0.865 | 1.380, 1.849, 1.179 |
+| need, widened by the budget | 0.763 to 1.410 | 1.015 to 2.149 |
+| B, range | 27, 0.708 to 1.521 | 24, 0.976 to 2.236 |
+| Iu, IREF | 175.7 pA, 2.811 nA | 54.47 pA, 0.8716 nA |
+| unit current over leakage | 299 | 93 |
+
+The IQ need at tt, 1.38, comes mostly from the core's predicted Q of 8.65 at Io/IQ = 5 (the core's note, section Sizing of other targets).
 
 ## Bench
 

@@ -36,7 +36,31 @@ Sizing steps 4 and 5 of the plan are carried out as follows for the biquad core.
 - Mirrors in the signal path trade matching against their node's pole. The bottom pair of each result mirror is 3.36/2 um in 1.68 um fingers (four times the area of the first core; 1.68 um fingers match about 25% better than 0.42 um ones on the kit's model), which puts its node at about 54*w0. The core's input mirror is 2/4 um (twice the area), at about 30*w0. The splitter's NMOS mirror stays at 2/1 um: at 4/4 um its pole fell under the input path's 20*f0 (review P1), and at 2/4 um the splitter failed its settling row.
 - The floor clamps are 0.42/16 um, four times longer, so their leak into each capacitor node falls to about 2% of IQ at Q = 5.
 - The predicted Q is the Q of the differential pole pair of det(G + s*C) = 0, where G + j*w0*C is the small-signal admittance of the four capacitor nodes at f0 from the sizing's last admittance run. It counts the lag of every node of the loops and the damping of the clamps. The pole table's sum (excess phase per integrator, the self term with a factor 1 + 1/Q, and twice the clamps' leak over Io) is kept as a breakdown.
-- Io and the nodes' C are iterated until Io moves by less than 0.5%, at most six admittance runs, and the report gives the C that Io was computed from.
+- The admittance comes from one ngspice run that drives each of the four nodes in turn with an AC current and reads the four node voltages. The inverse of that impedance matrix is the admittance with the other three nodes held. A current drive keeps the operating point of the free circuit. The first sizing held the nodes with voltage sources, one run a node, and at f6k one of those runs settled in another operating point.
+- Io and the nodes' C are iterated until Io moves by less than 0.1%, at most eight admittance runs, and the report gives the C that Io was computed from. The translinear width follows Io and its gates add to the node C, so each step takes the node C as the MIM capacitor plus gates in proportion to the width and runs the Io and width at which the two agree.
+- Where the natural frequency of the pole pair misses f0 by more than 3%, Io is scaled onto f0 and the iteration goes on until the natural frequency lies within 0.5%. The node C leaves out the coupling between the halves, which lowers the natural frequency by 2.8% at f2k and 6.8% at f6k. The threshold leaves f2k's netlist as its sign-off and matching study ran it.
+- The translinear L is 0.5 um unless a shared source of a division has its pole under 40*w0. Then L is cut by the square root of the shortfall with a 15% margin, rounded down to 0.05 um and no shorter than 0.25 um, the weak-inversion density limit is swept again at that L, and the core is sized again. The pole per square goes as 1/L^2 at a fixed current density, and the shared source of division A, which carries only I_BIAS and its result, is the slowest node.
+- The result mirrors' bottom pair, 3.36/2 um, steps down to 1.68/2, 1.68/1 or 0.84/1 um where its node has its pole under 40*w0, which a small Io brings about. Shortening the translinear L does not move that node.
+
+## DAC range without a matching study
+
+The DAC ranges of f2k are centred on its matching study, 120 samples of the core's trim bench. A channel without such a study gets a predicted need, and f2k keeps its measured one.
+
+- The core's trim search (Io until the lowpass phase crosses -90 deg within 0.1% of f0, then IQ until the BP peak lies within 0.01 dB of the 2-pole 1-zero peak at Q) runs once at tt, ss_hot and ff_cold on the schematic, with the splitter's schematic in front, ideal Io and IQ sources and no mismatch. The three runs take about 15 s together on two cores.
+- The least and greatest io_ratio and iq_ratio of the three corners are moved out by 2.5 times the matching budget's sigma in ln, 0.05 for Io and 0.06 for IQ. The largest of 40 to 120 normal draws lies about 2.2 to 2.6 sigma from their mean.
+- The range is centred on that need in ln as before, and the sizing fails with one line where the need spans more than (B + 31)/B.
+
+On f2k the prediction was checked against the study:
+
+| Figure | io_ratio | iq_ratio |
+|---|---|---|
+| corners tt, ss_hot, ff_cold | 1.042, 1.302, 0.865 | 1.273, 1.592, 1.046 |
+| predicted need | 0.763 to 1.476 | 0.901 to 1.849 |
+| measured need (study, extracted splitter) | 0.770 to 1.403 | 0.887 to 1.913 |
+| DAC range from the prediction | 0.724 to 1.556 | 0.852 to 1.954 |
+| DAC range from the study | 0.709 to 1.524 | 0.861 to 1.972 |
+
+The predicted Io need holds the measured one. The predicted IQ need falls 1.6% short at the bottom and 3.5% at the top, because the measured sigma of ln(iq_ratio) is 0.070 to 0.085 against the budget of 0.06 (the core's note, section Matching), but the range built on it still holds every sample of the study.
 
 ## Trim search of the block
 
