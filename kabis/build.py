@@ -89,8 +89,11 @@ def load_core_sizing(channel_name):
     return json.loads(path.read_text())
 
 
-def size_dacs(channel_name, core_values, progress=quiet):
-    results = dac.size_dacs(channel_name, core_values, BUILD / channel_name / "sizing_runs" / "dac")
+def size_dacs(channel_name, core_values, progress=quiet, splitter_values=None):
+    """Both DACs; a channel without a matching study runs the splitter and core netlists at the corners."""
+    if splitter_values is None:
+        splitter_values = load_sizing(channel_name)
+    results = dac.size_dacs(channel_name, core_values, BUILD / channel_name / "sizing_runs" / "dac", splitter_values)
     progress(f"DACs: ranges, B and k of {', '.join(result.cell for result in results)}, from the leakage of a unit")
     return results
 

@@ -202,7 +202,7 @@ def command_size(args):
     splitter_values = asdict(splitter)
     core_result = build.size_core(channel, splitter_values, progress)
     core_values = asdict(core_result)
-    dacs = build.size_dacs(name, core_values, progress)
+    dacs = build.size_dacs(name, core_values, progress, splitter_values)
 
     # RULES
     checks = rules.check(splitter, core_result, dacs)

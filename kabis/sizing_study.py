@@ -147,7 +147,7 @@ def study(target, folder, monte_carlo_targets=MONTE_CARLO):
         outcome.q_predicted = core_result.q_predicted
         outcome.area_um2 = core_result.area_um2
         try:
-            dacs = build.size_dacs(target.name, asdict(core_result))
+            dacs = build.size_dacs(target.name, asdict(core_result), splitter_values=splitter_values)
         except channels.InputError as error:
             dacs = None
             outcome.error = f"DACs not sized: {error}"

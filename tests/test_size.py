@@ -382,7 +382,8 @@ def test_core_sizing_reports_every_step(tmp_path, monkeypatch):
     monkeypatch.setattr(core, "io_for", lambda f0_hz, sweep, capacitance: (1.8e-9, 1.33))
     monkeypatch.setattr(core, "admittance", lambda *args: (matrix, {"v(g1u)": 0.9}))
     monkeypatch.setattr(core, "kit_sigma_pct", lambda *args: 2.0)
-    monkeypatch.setattr(core, "pole_table", lambda *args: [{"path": "a", "pole_hz": 1e5}])
+    monkeypatch.setattr(core, "pole_table", lambda *args: [{"node": node, "path": "a", "pole_hz": 1e6, "ratio": 80.0}
+                                                           for node in core.TRANSLINEAR_NODES + core.RESULT_NODES])
     monkeypatch.setattr(core, "clamp_leak", lambda *args: (1e-12, 1e-12))
     monkeypatch.setattr(core, "admittance_q", lambda *args: (2000.0, 6.0))
     monkeypatch.setattr(core, "render_splitter", lambda values: "")
@@ -394,8 +395,8 @@ def test_core_sizing_reports_every_step(tmp_path, monkeypatch):
     result = core.size_core(channels.Channel("f2k", 2000.0, 5.0, 4e-12), case("splitter"), tmp_path, progress=steps.append)
     assert result.io_steps == 1
     assert [step.split(",")[0] for step in steps] == [
-        "core: translinear sweep and admittance run 1", "core: translinear sweep 2", "core: kit mismatch of the state device",
-        "core: pole table", "core: clamp leak", "core: mismatch table", "core: headroom", "core: input and reference voltages at 3 corners",
+        "core: translinear sweep and admittance run 1 at L = 0.5 um", "core: translinear sweep 2", "core: pole table", "core: kit mismatch of the state device", "core: clamp leak",
+        "core: mismatch table", "core: headroom", "core: input and reference voltages at 3 corners",
     ]
 
 
@@ -422,7 +423,7 @@ def project(tmp_path, monkeypatch):
         progress("core: faked")
         return sized(CoreSizing, renamed(state["core"], channel.name))
 
-    def size_dacs(channel_name, core_values, progress):
+    def size_dacs(channel_name, core_values, progress, splitter_values=None):
         return [sized(DacSizing, renamed(values, channel_name)) for values in case("dac")]
 
     def finish_block(channel_name, results, progress=build.quiet):
