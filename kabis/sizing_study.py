@@ -162,7 +162,7 @@ def study(target, folder, monte_carlo_targets=MONTE_CARLO):
         outcome.input_pole_khz = figures.get("input_pole_khz", math.nan)
         if (target.f0_hz, target.q, target.cap_f) in monte_carlo_targets:
             outcome.sigma_ln = monte_carlo(splitter_values, core_result, folder / "monte_carlo")
-    except (channels.InputError, spice.SimulationError, MeasureError, FileNotFoundError) as error:
+    except (channels.InputError, spice.SimulationError, MeasureError, FileNotFoundError, ValueError) as error:
         outcome.error = "; ".join(filter(None, [outcome.error, str(error)]))
     outcome.seconds = time.monotonic() - start
     return outcome

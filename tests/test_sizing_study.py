@@ -96,9 +96,10 @@ def test_section_needs_its_markers_once_and_in_order(text):
         sizing_study.replace_section(text, "x")
 
 
-def test_study_of_a_broken_target_records_the_error(monkeypatch, tmp_path):
+@pytest.mark.parametrize("error", [channels.InputError, ValueError])
+def test_study_of_a_broken_target_records_the_error(monkeypatch, tmp_path, error):
     def fails(*arguments, **keywords):
-        raise channels.InputError("no sizing")
+        raise error("no sizing")
 
     monkeypatch.setattr(sizing_study.build, "size", fails)
     result = sizing_study.study(TARGET, tmp_path)
