@@ -36,6 +36,7 @@ POLE_LIMIT = 40.0            # every loop pole at 40*w0 or above
 VOUT = 0.9                   # the benches hold the outputs here
 COPY_VSD = 0.5               # state copies sit about 0.5 V below the state rail
 HEADROOM_MARGIN = 0.150
+HEADROOM_GMIN = (1e-15, 1e-13, 1e-12)   # S, tried in turn where an operating point does not converge
 HEADROOM_POINTS = (          # corner, temperature, supply
     ("ff", 0.0, 1.8), ("ss", 0.0, 1.8), ("ss", 0.0, 1.62), ("ff", 70.0, 1.62),
 )
@@ -281,7 +282,7 @@ def parallel(function, items, workers=None):
 
 # BENCH DECK FOR THE SIZING RUNS
 
-def sizing_deck(sizing, netlist, corner="tt", temp_c=27.0, vdd=1.8, iin=0.0, ibias=None, control=""):
+def sizing_deck(sizing, netlist, corner="tt", temp_c=27.0, vdd=1.8, iin=0.0, ibias=None, control="", gmin=1e-15):
     """Core alone, fed by ideal branch currents IU, IL from the splitter law, outputs held at VOUT."""
     ibias = sizing.io_top * 0.25 if ibias is None else ibias
     iu = (iin + math.sqrt(iin * iin + 4 * ibias * ibias)) / 2
@@ -302,7 +303,7 @@ Vbpl bpl 0 {VOUT}
 xdut vdd 0 iu il io iq lpu lpl bpu bpl g1u g2u g1l g2l {sizing.cell}
 .control
 set num_threads=1
-option gmin=1e-15 abstol=1e-16
+option gmin={gmin:g} abstol=1e-16
 {control}
 .endc
 .end
@@ -514,10 +515,19 @@ def headroom(sizing, netlist, folder):
 
     def rows_of(point):
         corner, temp_c, vdd, sign = point
-        values = run_op(sizing, netlist, folder, f"headroom_{corner}_{temp_c:g}_{vdd:g}_{'+' if sign > 0 else '-'}",
-                        vectors, corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin)
+        name = f"headroom_{corner}_{temp_c:g}_{vdd:g}_{'+' if sign > 0 else '-'}"
+        # At f1k and at 8 kHz on 2 pF some points found no operating point from the junction guesses and did with
+        # a larger gmin, which moves nothing here by more than 1 pA
+        for gmin in HEADROOM_GMIN:
+            try:
+                values = run_op(sizing, netlist, folder, name, vectors, corner=corner, temp_c=temp_c, vdd=vdd,
+                                iin=sign * iin, gmin=gmin)
+                break
+            except spice.SimulationError as error:
+                if "did not converge" not in str(error) or gmin == HEADROOM_GMIN[-1]:
+                    raise
         return [dict(corner=corner, temp_c=temp_c, vdd=vdd, iin=sign * iin, group=group,
-                     slack_v=least_slack(values, names), worst=worst_device(values, names))
+                     slack_v=least_slack(values, names), worst=worst_device(values, names), gmin=gmin)
                 for group, names in groups.items()]
 
     return [row for rows in parallel(rows_of, points) for row in rows]

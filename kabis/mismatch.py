@@ -12,6 +12,7 @@ AVT_MV_UM = {"pfet": 5.86, "nfet": 3.36}
 VT_STEP = 1e-3               # V, the delvto given to one device at a time
 REFERENCE_STEP = 0.01        # relative step of IO and IQ for the trim's own slopes
 RERUN_LIMIT = 10             # moves that may be run again alone after the shared run failed them
+ALONE_LIMIT = 0.1            # largest |ln| change of f0 or peak that a move run alone may give
 DEVICE_LINE = re.compile(r"^(X\w+) (?:\S+ ){4}sky130_fd_pr__(pfet|nfet)_01v8 w=(\S+) l=(\S+) m=(\d+)", re.M)
 
 
@@ -51,7 +52,7 @@ def split_halves(netlist, cell):
     return netlist, devices_of(text), devices_of(top.group(0))
 
 
-def sensitivity_deck(title, library, netlist, cell, sources, frequencies, moves, state_gate_v=None):
+def sensitivity_deck(title, library, netlist, cell, sources, frequencies, moves, state_gate_v=None, fallback=False):
     """One ngspice run: a nominal .ac, then one per move, each printing f0 and the BP peak.
 
     Each run's operating point starts from the one before, and at f1k with Q = 10 one move then fell back to a
@@ -71,6 +72,8 @@ echo "{tag} $&f0_found $&peak" >> sensitivity.txt
 {undo}
 """)
     start, stop = frequencies
+    # a zero step turns off the transient fallback, so that a move without an operating point fails alone
+    optran = "" if fallback else "optran 1 1 1 0 2n 0\n"
     nodeset = ""
     if state_gate_v is not None:
         nodeset = ".nodeset " + " ".join(f"v(xdut.{node})={state_gate_v:.6g}" for node in ("g1u", "g2u", "g1l", "g2l")) + "\n"
@@ -88,9 +91,7 @@ xdut vdd 0 iu il io iq lpu lpl bpu bpl {cell}
 .control
 set num_threads=1
 option gmin=1e-15 abstol=1e-16
-* a zero step turns off the transient fallback, so that a move without an operating point fails alone
-optran 1 1 1 0 2n 0
-echo "" > sensitivity.txt
+{optran}echo "" > sensitivity.txt
 {''.join(blocks)}
 .endc
 .end
@@ -126,11 +127,14 @@ def read_sensitivity(path, tags, partial=False):
     return rows
 
 
-def run_moves(deck_of, moves, folder):
+def run_moves(deck_of, moves, folder, mirror=None):
     """f0 and peak of every move, from one run; a move whose operating point failed there is run again alone.
 
     Each run's operating point starts from the last one, and at f1k with Q = 10 two moves of 95 found none
-    that way, while each converged in a run of its own.
+    that way. Alone, a move may fall back to a transient from rest, the way the circuit starts, and its figures
+    must then lie near the nominal ones. One of them still found none at +1 mV and converged at -1, +0.5 and
+    +2 mV, so a move that fails alone is run once more with the opposite step (mirror), and its figures are
+    reflected about the nominal ones in ln.
     """
     tags = [tag for tag, _, _ in moves]
     (folder / "sensitivity.txt").unlink(missing_ok=True)
@@ -145,11 +149,35 @@ def run_moves(deck_of, moves, folder):
     if len(failed) > RERUN_LIMIT:
         raise MismatchError(f"{len(failed)} of {len(moves)} moves found no operating point, more than {RERUN_LIMIT} "
                             f"to run again alone: {', '.join(move[0] for move in failed[:3])}")
+    if failed and "nominal" not in rows:
+        raise MismatchError("the nominal run found no operating point")
+    f0_nominal, peak_nominal = rows.get("nominal", (None, None))
     for move in failed:
-        alone = folder / f"alone_{move[0]}"
-        spice.run(deck_of([move]), alone, "sensitivity")
-        rows.update(read_sensitivity(alone / "sensitivity.txt", [move[0]]))
+        try:
+            f0, peak = run_alone(deck_of, move, folder / f"alone_{move[0]}")
+        except (spice.SimulationError, MismatchError):
+            opposite = mirror(move) if mirror else None
+            if opposite is None:
+                raise
+            f0, peak = run_alone(deck_of, opposite, folder / f"alone_{move[0]}_opposite")
+            f0, peak = f0_nominal ** 2 / f0, peak_nominal ** 2 / peak
+        if abs(math.log(f0 / f0_nominal)) > ALONE_LIMIT or abs(math.log(peak / peak_nominal)) > ALONE_LIMIT:
+            raise MismatchError(f"move {move[0]} run alone gives f0 {f0:g} Hz and peak {peak:g}, against {f0_nominal:g} Hz "
+                                f"and {peak_nominal:g} nominal; its operating point is another state")
+        rows[move[0]] = (f0, peak)
     return rows
+
+
+def run_alone(deck_of, move, folder):
+    spice.run(deck_of([move], fallback=True), folder, "sensitivity")
+    return read_sensitivity(folder / "sensitivity.txt", [move[0]])[move[0]]
+
+
+def opposite_move(move):
+    """The threshold move with the opposite step, or None for a move that is not one."""
+    tag, change, undo = move
+    step = f"[delvto] = {VT_STEP}"
+    return (tag, change.replace(step, f"[delvto] = {-VT_STEP}"), undo) if change.endswith(step) else None
 
 
 def trim_shifts(slopes, reference):
@@ -201,11 +229,12 @@ def sensitivity_table(sizing, netlist, folder, splitter=None):
     for name, kind, _, _, _ in devices:
         vector = f"@m.xdut.{name}.msky130_fd_pr__{kind}_01v8[delvto]".replace("xdut.xsplit.", "xsplit.")
         moves.append((name, f"alter {vector} = {VT_STEP}", f"alter {vector} = 0"))
-    def deck_of(chosen):
+    def deck_of(chosen, fallback=False):
         return sensitivity_deck(f"{sizing.cell} threshold sensitivities", spice.model_library(), netlist, sizing.cell,
-                                sources, (sizing.f0_hz / 10, sizing.f0_hz * 10), chosen, sizing.state_gate_v or None)
+                                sources, (sizing.f0_hz / 10, sizing.f0_hz * 10), chosen, sizing.state_gate_v or None,
+                                fallback)
 
-    results = run_moves(deck_of, moves, Path(folder))
+    results = run_moves(deck_of, moves, Path(folder), opposite_move)
 
     f0_nominal, peak_nominal = results["nominal"]
 

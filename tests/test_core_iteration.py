@@ -359,3 +359,49 @@ def test_wide_devices_are_swept_in_pieces(monkeypatch, tmp_path, width, line):
     with pytest.raises(spice.SimulationError):
         sizing.sweep_pfet(width, 0.5, tmp_path)
     assert f"X1 d g s s sky130_fd_pr__pfet_01v8 {line}" in decks[0]
+
+
+# HEADROOM RUNS THAT NEED A LARGER GMIN
+def headroom_values(vectors):
+    return {vector: (-0.4 if vector.endswith("[vds]") else -0.1) for vector in vectors}
+
+
+def test_headroom_point_that_does_not_converge_is_run_with_a_larger_gmin(monkeypatch, tmp_path):
+    tried = []
+
+    def run_op(sizing, netlist, folder, name, vectors, gmin=1e-15, **conditions):
+        tried.append((name, gmin))
+        if name == "headroom_ss_0_1.62_-" and gmin < 1e-12:
+            raise spice.SimulationError(f"{name}: the operating point did not converge")
+        return headroom_values(vectors)
+    monkeypatch.setattr(core, "run_op", run_op)
+    rows = core.headroom(stub(), "", tmp_path)
+    assert [gmin for name, gmin in tried if name == "headroom_ss_0_1.62_-"] == list(core.HEADROOM_GMIN)
+    assert {row["gmin"] for row in rows if (row["corner"], row["vdd"], row["iin"] < 0) == ("ss", 1.62, True)} == {1e-12}
+    assert {row["gmin"] for row in rows if row["corner"] == "ff"} == {1e-15}
+    assert all(row["slack_v"] == pytest.approx(0.3) for row in rows)
+
+
+def test_headroom_point_that_never_converges_fails(monkeypatch, tmp_path):
+    def run_op(sizing, netlist, folder, name, vectors, gmin=1e-15, **conditions):
+        raise spice.SimulationError(f"{name}: the operating point did not converge")
+    monkeypatch.setattr(core, "run_op", run_op)
+    with pytest.raises(spice.SimulationError, match="did not converge"):
+        core.headroom(stub(), "", tmp_path)
+
+
+def test_headroom_point_with_another_failure_is_not_run_again(monkeypatch, tmp_path):
+    tried = []
+
+    def run_op(sizing, netlist, folder, name, vectors, gmin=1e-15, **conditions):
+        tried.append(gmin)
+        raise spice.SimulationError(f"{name}: no value for @m.xdut.xu.xaf")
+    monkeypatch.setattr(core, "run_op", run_op)
+    with pytest.raises(spice.SimulationError, match="no value"):
+        core.headroom(stub(), "", tmp_path)
+    assert set(tried) == {1e-15}
+
+
+def test_sizing_deck_takes_its_gmin():
+    assert "option gmin=1e-15 abstol=1e-16" in core.sizing_deck(stub(), "")
+    assert "option gmin=1e-12 abstol=1e-16" in core.sizing_deck(stub(), "", gmin=1e-12)

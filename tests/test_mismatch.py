@@ -141,7 +141,7 @@ def fake_moves(monkeypatch, shared, alone=None, fail=True):
 def test_a_move_that_failed_in_the_shared_run_is_run_alone(monkeypatch, tmp_path):
     shared = "\nnominal 972.3 15.52\nxu.xa2  52736.5\nxu.xb1 972.1 15.37\n"
     calls = fake_moves(monkeypatch, shared, {"alone_xu.xa2": "\nxu.xa2 972.5 15.68\n"})
-    rows = mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)
+    rows = mismatch.run_moves(lambda moves, fallback=False: str(moves), MOVES, tmp_path)
     assert rows == {"nominal": (972.3, 15.52), "xu.xa2": (972.5, 15.68), "xu.xb1": (972.1, 15.37)}
     assert calls[1:] == ["alone_xu.xa2"]
 
@@ -150,7 +150,7 @@ def test_a_move_that_fails_alone_too_fails_the_table(monkeypatch, tmp_path):
     shared = "\nnominal 972.3 15.52\nxu.xa2  52736.5\nxu.xb1 972.1 15.37\n"
     fake_moves(monkeypatch, shared, {"alone_xu.xa2": "\nxu.xa2  4.9\n"})
     with pytest.raises(mismatch.MismatchError, match="line 2: 2 fields"):
-        mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)
+        mismatch.run_moves(lambda moves, fallback=False: str(moves), MOVES, tmp_path)
 
 
 def test_more_failed_moves_than_the_limit_fail(monkeypatch, tmp_path):
@@ -177,6 +177,26 @@ def test_every_move_runs_on_a_fresh_plot():
     deck = mismatch.sensitivity_deck("t", "lib", "", "core_x", "", (200.0, 20e3), MOVES, 0.81)
     assert deck.count("destroy all\nrun\n") == len(MOVES)
     assert "optran 1 1 1 0 2n 0" in deck
+    assert "optran" not in mismatch.sensitivity_deck("t", "lib", "", "core_x", "", (200.0, 20e3), MOVES, 0.81, fallback=True)
+
+
+@pytest.mark.parametrize("alone, ok", [("972.5 15.68", True), ("1075.0 15.52", False), ("879.0 15.52", False),
+                                       ("972.3 17.2", False), ("972.3 14.0", False), ("1070.0 17.1", True)])
+def test_a_move_run_alone_must_lie_near_the_nominal(monkeypatch, tmp_path, alone, ok):
+    # ALONE_LIMIT is 0.1 in ln: 1075 and 879 against 972.3, 17.2 and 14.0 against 15.52 lie just past it
+    shared = "\nnominal 972.3 15.52\nxu.xa2  52736.5\nxu.xb1 972.1 15.37\n"
+    fake_moves(monkeypatch, shared, {"alone_xu.xa2": f"\nxu.xa2 {alone}\n"})
+    if ok:
+        assert mismatch.run_moves(lambda moves, fallback=False: str(moves), MOVES, tmp_path)["xu.xa2"][0] > 0
+    else:
+        with pytest.raises(mismatch.MismatchError, match="another state"):
+            mismatch.run_moves(lambda moves, fallback=False: str(moves), MOVES, tmp_path)
+
+
+def test_a_failed_nominal_run_fails_the_table(monkeypatch, tmp_path):
+    fake_moves(monkeypatch, "\nnominal  4.9\nxu.xa2 972.5 15.68\nxu.xb1 972.1 15.37\n")
+    with pytest.raises(mismatch.MismatchError, match="nominal run"):
+        mismatch.run_moves(lambda moves, fallback=False: str(moves), MOVES, tmp_path)
 
 
 def test_a_stale_file_of_an_earlier_run_is_not_read(monkeypatch, tmp_path):
@@ -187,3 +207,30 @@ def test_a_stale_file_of_an_earlier_run_is_not_read(monkeypatch, tmp_path):
     monkeypatch.setattr(mismatch.spice, "run", run)
     with pytest.raises(mismatch.spice.SimulationError, match="line 3"):
         mismatch.run_moves(lambda moves: str(moves), MOVES, tmp_path)
+
+
+def test_a_move_that_fails_alone_is_run_with_the_opposite_step(monkeypatch, tmp_path):
+    moves = [("nominal", "", ""), ("xu.xr1c", "alter @m.xdut.xu.xr1c.msky130_fd_pr__nfet_01v8[delvto] = 0.001", "alter x = 0")]
+    runs = []
+
+    def run(deck, folder, name):
+        runs.append((Path(folder).name, deck))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if len(runs) == 1:
+            (Path(folder) / "sensitivity.txt").write_text("\nnominal 972.0 15.5\nxu.xr1c  \n")
+            raise mismatch.spice.SimulationError("Error: measure f0_found out of interval")
+        if Path(folder).name == "alone_xu.xr1c":
+            raise mismatch.spice.SimulationError("Error: The operating point could not be simulated successfully.")
+        (Path(folder) / "sensitivity.txt").write_text("\nxu.xr1c 972.5 15.6\n")
+        return ""
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    rows = mismatch.run_moves(lambda chosen, fallback=False: repr(chosen), moves, tmp_path, mismatch.opposite_move)
+    assert rows["xu.xr1c"] == pytest.approx((972.0 ** 2 / 972.5, 15.5 ** 2 / 15.6))
+    assert runs[-1][0] == "alone_xu.xr1c_opposite" and "[delvto] = -0.001" in runs[-1][1]
+
+
+def test_only_threshold_moves_have_an_opposite():
+    move = ("xu.xa2", "alter @m.xdut.xu.xa2.msky130_fd_pr__pfet_01v8[delvto] = 0.001", "alter @m.xdut.xu.xa2.msky130_fd_pr__pfet_01v8[delvto] = 0")
+    assert mismatch.opposite_move(move)[1].endswith("[delvto] = -0.001")
+    assert mismatch.opposite_move(move)[2] == move[2]
+    assert mismatch.opposite_move(("io", "alter iio dc = 1.01e-09", "alter iio dc = 1e-09")) is None

@@ -80,7 +80,7 @@ The benches hold the outputs at 0.9 V. The output copies are saturated down to a
 - The spread of the trimmed Io and IQ, predicted per device (see Matching).
 - The pole table of every loop node and of the input mirror at its quiescent current, and the excess phase of each integrator at f0.
 - The predicted Q, from the admittance of the four capacitor nodes of the last admittance run: the pole pair of det(G + s*C) = 0 with G + j*w0*C = Y(j*w0). It counts the lag and coupling of every node of the loops and the clamps' damping, because every node other than the four capacitor nodes is free in the admittance run, so its lag at f0 is in Y(j*w0) exactly. Only the change of Y with frequency beyond G + s*C near w0 is left out. The input path lies outside the loops, so its lag is not counted; it lowers the measured f0 by about 1.5% at f2k and f6k. The pole table's Q, 1/(1/Q - (1 + 1/Q)*(1 - cos(self lag)) + 2*(leak into G1 + leak into G2)/Io - (phase a + phase d)) with the phases in radians, is printed beside it as a breakdown. It runs 5% low at f2k, because it leaves out the coupling of the neutralisers and of the cross-term copies between the halves.
-- The headroom of every device group at the largest state current, and an area estimate.
+- The headroom of every device group at the largest state current, and an area estimate. A headroom point whose operating point does not converge is run again with gmin raised to 1e-13 S and then 1e-12 S, which the JSON records for each row. This was needed at f1k with 2 pF and at 8 kHz with 2 pF.
 
 ## Sizing of other targets
 
@@ -99,6 +99,25 @@ The first sizing failed on f6k (6 kHz, Q = 5, 4 pF) after six admittance runs. I
 | area estimate, core alone | 42,740 um^2 |
 
 The untrimmed f0 and Q were measured by the core_ac deck of `kabis benches`, run with ngspice on the schematics of the splitter and the core at tt. The predicted Q stays well above 5, because each gate on a loop node lags more at 6 kHz, and the IQ DAC takes it up (the DAC note, section Range without a matching study). The cascodes XAC3 and XBC2 also leave saturation at ss, 0 C and 1.8 V (-35 mV), where f2k keeps 193 mV, because the result mirrors' input stack rises with the larger current.
+
+We sized a few more targets inside the range f0 = 1 kHz to 8 kHz, Q = 1 to 10 and C = 2 pF to 8 pF, each with `kabis netlist`, `kabis core` and `kabis dac` on its own channel file, and measured the untrimmed f0 and the Q from the BP peak in the same way. The DAC ranges are predicted (the DAC note, section Range without a matching study), except for f2k. The area is the core's estimate and the core with both DACs, without the splitter.
+
+| Target (f0, Q, C) | Exit, time | Untrimmed f0 | Q, against predicted | Predicted Q over Q, IQ DAC range | Area (um^2) | Worst headroom row | Least loop pole |
+|---|---|---|---|---|---|---|---|
+| 2 kHz, 5, 4 pF (f2k) | 0, 254 s | -4.0% | 6.48, +0.5% | 1.29, 0.861 to 1.972 | 23,159; 33,133 | -41 mV, XAC2, ff 70 C 1.62 V | 55*w0, rb1 |
+| 6 kHz, 5, 4 pF (f6k) | 0, 369 s | -1.9% | 8.27, -4.3% | 1.73, 0.976 to 2.236 | 42,740; 52,714 | -50 mV, XAC3, ff 70 C 1.62 V | 46*w0, S_A (L = 0.3 um) |
+| 3.5 kHz, 3, 2 pF | 0, 418 s | -3.7% | 4.07, +3.2% | 1.31, 0.880 to 2.016 | 19,696; 29,669 | -45 mV, XAC2, ff 70 C 1.62 V | 50*w0, rb1 (L = 0.4 um, mirror 1.68/2) |
+| 2 kHz, 10, 4 pF | 0, 286 s | -3.3% | 20.4, -2.1% | 2.08, 1.025 to 2.350 | 23,159; 34,693 | -41 mV, XAC2, ff 70 C 1.62 V | 54*w0, rb2 |
+| 1 kHz, 10, 2 pF | 2 (DAC), 334 s | -2.7% | 15.5, -13.6% | 1.80, none: the IQ need spans 2.300 against 2.292 | 12,761 | -30 mV, XAC2, ff 70 C 1.62 V | 52*w0, rb2 (mirror 1.68/2) |
+| 8 kHz, 1, 2 pF | 2 (DAC), 727 s | -15.8% | 1.09, +3.8% | 1.05, none: the ss_hot search ran out of runs | 31,372 | -88 mV, XAC3, ss 0 C 1.62 V | 46*w0, S_A (L = 0.25 um, mirror 1.68/2) |
+| 8 kHz, 1, 8 pF | 2, 466 s | not sized: Io still moved by 7.6% after eight admittance runs | | | | | |
+
+The targets that miss are listed:
+
+- 1 kHz, 10, 2 pF. The Q from the BP peak lies 13.6% under the predicted Q, the predicted sigma of ln(iq_ratio) is 0.23 against 0.06, and the IQ need of the corners, widened by the budget, spans just more than the IQ DAC. At Q = 10 the peak follows every gain error of the loop, and the translinear devices are 20/0.5 um.
+- 8 kHz, 1, 2 pF. The untrimmed f0 lies 15.8% low although the natural frequency is on 8 kHz, because the input path's lag (a fitted pole at 12.8 kHz, 1.6*f0) pulls the -90 deg crossing at Q = 1. The splitter and the input mirror keep the sizes of 2 kHz and fall far under the input path's 20*f0. The core's trim search at ss_hot also ran out of its five runs for the peak, so no DAC was sized.
+- 8 kHz, 1, 8 pF. Io is about 30 nA, the translinear devices grow past 1000 um and Io still moved by 7.6% after eight admittance runs. The translinear area alone would be far over the block's 60,000 um^2, so the range must bound f0*C as well (f6k, at 24 kHz*pF, already uses 52,714 um^2 without the splitter).
+- (800 Hz, 8, 6 pF) lies outside the range and was not run.
 
 ## Results of the sizing run
 
