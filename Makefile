@@ -20,7 +20,7 @@ build/$(CHANNEL)/$(CELL).json: channels/$(CHANNEL).toml kabis/sizing.py kabis/sp
 build/$(CHANNEL)/$(CORE).json: build/$(CHANNEL)/$(CELL).json kabis/core.py kabis/mismatch.py kabis/sizing.py kabis/spice.py templates/cells/core.sp.j2 templates/cells/splitter.sp.j2
 	$(KABIS) core --channel $(CHANNEL)
 
-build/$(CHANNEL)/$(DAC).json: build/$(CHANNEL)/$(CORE).json studies/$(CHANNEL).toml kabis/dac.py kabis/build.py templates/cells/dac.sp.j2 templates/cells/biquad.sp.j2
+build/$(CHANNEL)/$(DAC).json: build/$(CHANNEL)/$(CORE).json $(wildcard studies/$(CHANNEL).toml) kabis/dac.py kabis/build.py templates/cells/dac.sp.j2 templates/cells/biquad.sp.j2
 	$(KABIS) dac --channel $(CHANNEL)
 
 benches: build/$(CHANNEL)/$(CELL).json build/$(CHANNEL)/$(CORE).json build/$(CHANNEL)/$(DAC).json

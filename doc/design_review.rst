@@ -405,3 +405,63 @@ The THD, step and untrimmed .ac benches moved from the core onto biquad_f2k (the
      - low
      - Not changed. The step bench runs at the three corners only, and its codes are the trim bench's there, (13, 12), (23, 21) and (6, 6). Both decks render the same search from one template.
      - templates/benches/trim_search.j2; the step and trim rows of the block's note
+
+Review of the sizing for any target
+-----------------------------------
+
+The core's Io and node-C iteration, the natural-frequency correction, the cut of the translinear L, the step-down of the result mirrors and the DAC range without a matching study changed the plan's Sizing section (the changes to the plan, sections Matching budget of the core and DAC range without a matching study). One fresh reviewer, with only the requirements, the plan and the changes to the plan, worked targets inside the range through numeric models (no circuit simulation). The responses name what the sizing range study measured (the sizing note, section Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The predicted DAC range widens the corners' need by 2.5 times the budget's sigma, while f2k's study measured 0.070 to 0.085 for ln(iq_ratio) against 0.06; in the model one of 40 samples lies beyond 2.5 sigma on one side with a chance of 0.22, and some ss_hot sample needs more IQ than the DAC's top with a chance of 0.56 at the widest corner spread.
+     - high
+     - Open. f2k keeps its measured range. f6k and every new target rest on the prediction, and no 40-sample study of f6k is run. The matching rule refuses f2k itself (0.0645 against 0.06), so `kabis size` does not hand out a target whose predicted sigma is over the budget.
+     - listed under ``kabis:size``
+   * - W2
+     - The Pelgrom table leaves out the DAC units, the k:1 scaler and the DAC's output copies, which the block's Monte Carlo includes; at 1 kHz, Q = 10 and 2 pF an IQ unit of about 1.6 pA makes a scaler likely.
+     - medium
+     - Open. The DAC's own Pelgrom sigma is in its report (1.84 % at code 31 for f2k), not in the matching rule.
+     - listed under ``kabis:size``
+   * - W3
+     - If each step recomputes Io from C, the natural-frequency correction is undone, and the model leaves 6 kHz 6.8 % low and 8 kHz, Q = 1, 8 pF 8.8 % low after eight runs.
+     - medium
+     - The correction is a factor carried through the iteration (natural_correction in the core's sizing), and the iteration stops only when both Io and the natural frequency have settled, with one line after eight runs. The study's rows at 6 kHz and 8 kHz give the measured untrimmed f0; 8 kHz, Q = 1, 8 pF did not settle in the study.
+     - tests/test_core_iteration.py; the sizing note's table
+   * - W4
+     - The 3 % threshold of the correction leaves f2k 2.8 % low while 2.3 kHz is corrected, so Io jumps about 3 % between neighbouring targets; the input poles move the trimmed crossing below the natural frequency.
+     - low
+     - Recorded. The threshold keeps f2k's netlist, on which its sign-off and matching study ran (untrimmed f0 -3.85 % on the block at tt). The trim takes up the rest.
+     - row f0_untrimmed_f2k
+   * - W5
+     - The pole of a shared source goes as 1/L only, not 1/L^2, where wells and junctions count, so one cut can leave it short; the translinear sigma grows by 1.25 at 0.40 um and 2 at 0.25 um.
+     - medium
+     - The sizing measures the poles again after every cut and cuts again down to 0.25 um. A target still short then is refused by the loop-pole rule. The larger sigma is in the Pelgrom table from the drawn sizes, so the matching rule sees it.
+     - tests/test_core_iteration.py; tests/test_size.py (loop pole and matching rules)
+   * - W6
+     - A result mirror's pole over w0 goes with the node C, so every 2 pF target steps down to 1.68/2 um with 1.41 times the sigma, which reaches the IQ budget and the even-order THD; the L cut shrinks node C and moves this node too.
+     - medium
+     - Partly. Every pole is measured again after each change, and the step-down's sigma is in the Pelgrom table. Its THD is not budgeted (review B4).
+     - listed under ``kabis:proof:f2k`` (B4)
+   * - W7
+     - The predicted need aims the IQ search at the exact 2-pole 1-zero peak while the block's trim aims at 20*log10(Q), 1.2 % of IQ apart at Q = 5; below Q = 1.34 no IQ reaches 20*log10(Q) +/- 0.5 dB (the least peak is 3.01 dB), yet the sizing passes.
+     - medium
+     - Open. The gain row of the specification is at Q = 5 only. A rule that refuses a Q whose gain window cannot be reached is not built.
+     - listed under ``kabis:size``
+   * - W8
+     - On a predicted range the MSB fault is expected to fail only 1.7 of 40 samples at an ss_hot sigma of 0.035, and is missed with a chance of 0.17 (0.31 for a new channel).
+     - medium
+     - Recorded. The MSB fault runs on f2k, whose DAC range comes from its measured study (8 of 40 ss_hot samples by hand, and the fault fails its row in the sign-off run).
+     - fault dac_msb_half
+   * - W9
+     - f2k's IQ DAC has B = 24, a half step of 2.08 %, over the plan's 2 % refusal rule.
+     - low
+     - Recorded. The half-step rule holds each DAC to the plan's figure for its own B, 1.9 % for Io and 2.1 % for IQ (the kabis size note, section Refusal rules).
+     - tests/test_size.py (half-step rule)

@@ -172,7 +172,8 @@ def command_core(args):
 def command_dac(args):
     """Size the DACs and put every rule's verdict into the core's report; the sign-off builds through this step."""
     check_environment(args.channel)
-    print(f"sizing the trim DACs of {args.channel} from the core's sizing and its matching study", flush=True)
+    print(f"sizing the trim DACs of {args.channel} from the core's sizing and its matching study, or the corners' "
+          "need where it has none", flush=True)
     splitter_values, core_values = build.load_sizing(args.channel), build.load_core_sizing(args.channel)
     report_path = build.core_report_path(args.channel)
     if not report_path.is_file():
@@ -332,7 +333,8 @@ def main(argv=None):
         ("netlist", command_netlist, "size the splitter and write its netlist, sizing report and JSON to build/CHANNEL/"),
         ("core", command_core, "size the biquad core from the splitter's sizing and write its netlist, "
                                "build/CHANNEL/sizing.md and its JSON"),
-        ("dac", command_dac, "size the two trim DACs from the core's sizing and the matching study in studies/, "
+        ("dac", command_dac, "size the two trim DACs from the core's sizing and the matching study in studies/ (or, without one, "
+                             "the corners' need widened by the matching budget), "
                              "and write their netlists, report and JSON to build/CHANNEL/"),
         ("benches", command_benches, "write the bench decks from the sizing to build/benches/"),
         ("gds", command_gds, "draw the layout from the sizing into build/gds/"),

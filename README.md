@@ -127,29 +127,28 @@ CI runs `.ci/run`, which must finish within 60 minutes on a machine that may hav
 
 The projection is the bench runs' ngspice CPU plus the time of their post scripts, divided by 2, plus the wall time of the steps that run on one core: the packages, the build, the tests and every sign-off check other than spec (DRC, LVS, extraction and the faults). The time of a post script is the wall time from its run's CPU record to its post log, which bounds its CPU from above.
 
-The table is from the fresh-clone run of `.ci/run` (empty HOME, signoff 1.6c, 8-core machine, 1,429 s in all, SIGNOFF OPEN) of commit 9f85dd0, which adds the block and its trim search, as `python3 -m kabis.runtimes` printed it. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
+The table is from the fresh-clone run of `.ci/run` (empty HOME, signoff 1.6c, 8-core machine, 1,829 s in all, SIGNOFF OPEN) of commit 76952b9, which moves the THD, step and untrimmed benches onto the block, as `python3 -m kabis.runtimes` printed it. Three sizing jobs shared the machine during that run, and the benches that both runs hold read 13 % to 44 % more CPU than in the quieter fresh-clone run of commit 9f85dd0 (thd_f2k at tt took 64.5 s, and 34.9 s in a `signoff sim` run of that bench on a quieter machine). The tests step of that run failed once, on a Ctrl-C test that timed out under the load; that test and the code it tests have since been rewritten. A share is the bench's CPU and post time spread over 2 cores, against 60 minutes.
 
 | Bench | Runs | ngspice CPU (s) | Post (s) | Share of 60 min on 2 cores |
 |---|---|---|---|---|
-| splitter_f2k_dc | 3 | 54.5 | 4.5 | 0.8 % |
-| splitter_f2k_dc, Monte Carlo samples | 20 | 406.2 | 31.5 | 6.1 % |
-| splitter_f2k_supply | 3 | 51.8 | 4.2 | 0.8 % |
-| splitter_f2k_ac | 3 | 3.6 | 3.8 | 0.1 % |
-| splitter_f2k_step | 3 | 41.5 | 4.5 | 0.6 % |
-| core_f2k_ac | 3 | 19.4 | 3.8 | 0.3 % |
-| core_f2k_step | 3 | 68.1 | 4.5 | 1.0 % |
-| core_f2k_supply | 3 | 7.5 | 3.8 | 0.2 % |
-| core_f2k_trim | 3 | 65.4 | 4.3 | 1.0 % |
-| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 504.4 | 28.1 | 7.4 % |
-| thd_f2k | 3 | 179.0 | 4.9 | 2.6 % |
-| thd_f2k, Monte Carlo samples | 20 | 434.9 | 29.7 | 6.5 % |
-| dac_f2k_io and dac_f2k_iq | 6 | 9.0 | 8.4 | 0.2 % |
-| dac_f2k_io and dac_f2k_iq, Monte Carlo samples | 40 | 62.5 | 51.8 | 1.6 % |
-| trim_f2k | 3 | 16.8 | 5.6 | 0.3 % |
-| trim_f2k, Monte Carlo samples (40 at each corner) | 120 | 1,028.0 | 165.5 | 16.6 % |
-| supply_f2k | 3 | 10.9 | 4.0 | 0.2 % |
-| all bench runs | 259 | 2,963.5 | 362.8 | 46.2 % |
-| faults check (5 builds of the project and their bench runs, the MSB fault's 40 ss_hot trim runs among them) | | | | 14.9 % (535 s of wall time on one core) |
-| trim runs to come for the 6 kHz channel, at the 8.6 s of trim_f2k above | 123 | 1,058 | | 14.7 % |
+| splitter_f2k_dc | 3 | 61.4 | 5.2 | 0.9 % |
+| splitter_f2k_dc, Monte Carlo samples | 20 | 439.0 | 50.7 | 6.8 % |
+| splitter_f2k_supply | 3 | 61.0 | 9.0 | 1.0 % |
+| splitter_f2k_ac | 3 | 5.2 | 7.7 | 0.2 % |
+| splitter_f2k_step | 3 | 56.0 | 9.2 | 0.9 % |
+| core_f2k_supply | 3 | 10.9 | 7.6 | 0.3 % |
+| core_f2k_trim | 3 | 100.8 | 9.0 | 1.5 % |
+| core_f2k_trim, Monte Carlo samples (the spread rows) | 20 | 607.5 | 50.0 | 9.1 % |
+| dac_f2k_io and dac_f2k_iq | 6 | 10.5 | 12.6 | 0.3 % |
+| dac_f2k_io and dac_f2k_iq, Monte Carlo samples | 40 | 72.1 | 82.5 | 2.1 % |
+| trim_f2k | 3 | 18.9 | 8.8 | 0.4 % |
+| trim_f2k, Monte Carlo samples (40 at each corner) | 120 | 1,172.3 | 220.6 | 19.3 % |
+| supply_f2k | 3 | 14.8 | 4.9 | 0.3 % |
+| ac_f2k | 3 | 29.3 | 6.1 | 0.5 % |
+| step_f2k | 3 | 93.6 | 6.1 | 1.4 % |
+| thd_f2k | 3 | 219.0 | 7.1 | 3.1 % |
+| thd_f2k, Monte Carlo samples | 20 | 390.2 | 37.0 | 5.9 % |
+| all bench runs | 259 | 3,362.5 | 533.9 | 54.1 % |
+| faults check (5 builds of the project and their bench runs, the MSB fault's 40 ss_hot trim runs among them) | | | | 18.3 % (657 s of wall time on one core) |
 
-A trim run takes 8.6 s of CPU on average over the 120 samples (2 to 6 .ac runs), against the plan's 12 s. With the package step (12 s), the build (314 s), the tests (136 s), DRC (10 s), LVS (2 s) and extraction (2 s), the projection of CI as it stands is 2,674 s, 45 of the 60 minutes. The 6 kHz channel's trim runs would add about 9 minutes. .ci/run prints the projection of every run.
+A trim run of the block took 9.8 s of CPU on average over the 120 samples of that run (2 to 6 .ac runs), against the plan's 12 s, and 8.6 s in the quiet run. With the package step (10 s), the build (333 s), the tests (185 s), DRC (16 s), LVS (3 s) and extraction (3 s), the projection of that run is 3,155 s, 52.6 of the 60 minutes. Since then the core's trim search sweeps f0/10 to 10*f0 instead of f0/100 to 100*f0, which takes a third of its CPU off (core_f2k_trim at the three corners 18 s to 27 s a run instead of 28 s to 37 s, the same figures), about 4 minutes of the projection. The 6 kHz channel's 123 trim runs would add about 9 minutes. .ci/run prints the projection of every run.
