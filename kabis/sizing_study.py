@@ -208,10 +208,11 @@ def table(outcomes):
     for outcome in outcomes:
         target = outcome.target
         ratio = 100 * (outcome.q_measured / outcome.q_predicted - 1) if outcome.q_predicted > 0 else math.nan
-        broken = ", ".join(sorted({check.rule for check in outcome.broken})) or "none"
+        broken = ", ".join(sorted({check.rule for check in outcome.broken})) or ("not checked" if outcome.error and not
+                                                                                 math.isfinite(outcome.q_predicted) else "none")
         found = misses(outcome)
         if outcome.error:
-            found.append(outcome.error)
+            found.append(outcome.error.replace(f"{ROOT}/", ""))
         lines.append(f"| {target.name} | {target.f0_hz / 1e3:g} kHz | {target.q:g} | {target.cap_f * 1e12:g} pF | "
                      f"{outcome.seconds:.0f} | {cell(outcome.f0_error_pct, 1)} | {cell(outcome.q_measured, 2)} | "
                      f"{cell(outcome.q_predicted, 2)} | {cell(ratio, 1)} | {cell(outcome.input_pole_khz, 1)} | "

@@ -105,4 +105,5 @@ def test_study_of_a_broken_target_records_the_error(monkeypatch, tmp_path, error
     result = sizing_study.study(TARGET, tmp_path)
     assert result.error == "no sizing"
     assert "no sizing" not in sizing_study.misses(result)
-    assert sizing_study.table([result])[2].endswith("no sizing |")
+    row = sizing_study.table([result])[2]
+    assert "| not checked | untrimmed f0 not measured;" in row and row.endswith("; no sizing |")

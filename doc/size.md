@@ -82,4 +82,4 @@ kabis size refuses f2k today, while make still builds it through the step comman
 
 Every other rule holds for f2k, the closest being the weak inversion of the splitter's loop PMOS (32.22 against 32.35 pA per square) and the IQ DAC's half step (2.08 % against 2.1 %).
 
-f6k does not reach the rules yet. Its core's Io iteration does not settle within six admittance runs (Io moves between 6.18 nA and 7.52 nA), and kabis size stops there with exit status 2.
+f6k now sizes (the core's note, section Sizing of other targets) and lands its untrimmed f0 (-1.9 %) and Q (-4.3 % of the predicted 8.65), but breaks the headroom rule (-50 mV at ff, 70 C, 1.62 V) and the area rule (the core alone estimated at 42,740 um^2), so kabis size refuses it too. The sizing note (section Results) gives the rules that every target of the range study breaks.
