@@ -239,11 +239,17 @@ sys.exit(cli.main(["layout", "--channel", "f2k", *sys.argv[3:]]))
 FAKE_MAKE = CASES / "fake_make"
 
 
+def terminal_signals():
+    # A job that a non-interactive shell starts in the background inherits SIGINT ignored, and Python then
+    # installs no Ctrl-C handler; kabis runs here as a terminal's foreground job would.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def layout_with_makefile(folder, makefile, *arguments, environment=None, stop_seconds=60):
     (folder / "Makefile").write_text(makefile)
     return subprocess.Popen([sys.executable, "-c", LAYOUT, str(folder), str(stop_seconds), *arguments], cwd=ROOT,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
-                            env=environment)
+                            env=environment, preexec_fn=terminal_signals)
 
 
 def with_fake_make(**variables):
