@@ -5,7 +5,7 @@ biquad_f2k is the 2 kHz channel as one cell: the splitter splitter_f2k, the core
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V and ground |
-| IIN | input | signal current |
+| IIN | input | signal current from a current source with little capacitance. The figures are measured with an ideal source and no capacitance on IIN. |
 | IBIAS | input | I_BIAS of the splitter, sunk by the block |
 | IREFO, IREFQ | input | reference currents of the Io and IQ DACs |
 | DO4 to DO0, DQ4 to DQ0 | input | Io and IQ codes, static CMOS levels |
@@ -78,6 +78,8 @@ Three more benches hold the block at its own codes (the changes to the plan, sec
 | untrimmed Q against 6.41 | -0.13% | -1.95% | +0.40% | q_untrimmed_f2k at tt, within 10% |
 | Q at Q = 1 | 1.07 | 1.10 | 1.05 | printed |
 | fitted input pole | 11.3 kHz | 9.8 kHz | 12.8 kHz | stretch, at least 40 kHz |
+
+Capacitance on IIN slows the splitter and lowers f0 at Q = 1, which raises the Io code that the THD run needs and the THD. With a source of a bond pad's capacitance the THD row fails at ss_hot, where the Io DAC reaches its top code.
 
 At m = 4 at ss_hot and at m = 8 at every corner the LP changes by 9.7% to 79% of its fundamental from one period to the next, so those THD figures are not measured. On the core fed by ideal sources the LP had settled at m = 4 at every corner and at m = 8 at tt. Over the Monte Carlo samples, the IQ path's mismatch puts Q at about 1 +/- 8%, and the THD spread comes from the mismatch between the core's halves (review B4). The sample at 2.10% is one of 20 at tt, where the stretch row reads its samples.
 

@@ -17,7 +17,7 @@ The translinear loop is an alternating loop of four pfet_01v8 devices, each in i
 | XUC | IUO | vb | s2 | copy of IU | 42/0.5 |
 | XLC | ILO | IIN | s1 | copy of IL | 42/0.5 |
 
-XA and XB each sit in a flipped voltage follower with a feed PMOS (XF1, XF2) from VDD, so s1 and s2 supply any current while A and B carry exactly what their cascoded NMOS sinks draw. B runs at four times I_BIAS and A at I_BIAS with four times the width, so (IA/WA)*(IB/WB) equals (I_BIAS/W)^2 and the law is unchanged. The faster follower on s2 does not keep the loop damped when IIN is large and positive, where IL and the conductance of the diode L are small. There the extracted splitter peaks by 6.3 dB near 50 kHz, against 2.6 dB at IIN = 0 and 1.1 dB at IIN = -top Io (see Results).
+XA and XB each sit in a flipped voltage follower with a feed PMOS (XF1, XF2) from VDD, so s1 and s2 supply any current while A and B carry exactly what their cascoded NMOS sinks draw. B runs at four times I_BIAS and A at I_BIAS with four times the width, so (IA/WA)*(IB/WB) equals (I_BIAS/W)^2 and the law is unchanged. The faster follower on s2 does not keep the loop damped when IIN is large and positive, where IL and the conductance of the diode L are small. There the extracted splitter, driven by an ideal source with no capacitance on IIN, peaks by 6.3 dB near 50 kHz, against 2.6 dB at IIN = 0 and 1.1 dB at IIN = -top Io (see Results).
 
 XU's current is mirrored into the input node by a cascoded NMOS mirror (XN1, XN1C, XN2, XN2C), where KCL gives IL + IIN = IU. The difference is therefore set by KCL and not by the loop devices, so a mis-sized loop device only scales IU*IL. The loop gate vb comes from a long, narrow diode XR, which places s1 about 0.2 V below VDD. Every path from VDD to VSS holds one translinear VSG and at most two saturated devices.
 
@@ -26,7 +26,7 @@ The output copies XUC and XLC sit outside the loop. A gain error e between the t
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V and ground |
-| IIN | input | signal current into the block, zero mean, peak up to the top Io |
+| IIN | input | signal current into the block, zero mean, peak up to the top Io, from a current source with little capacitance. The figures are measured with an ideal source and no capacitance on IIN. |
 | IBIAS | input | I_BIAS, sunk by the block |
 | IUO, ILO | output | copies of IU and IL, sourced into nodes held by the next stage |
 
